@@ -1,0 +1,32 @@
+* knit_bias: ptat current reference for the amplifier and the start-up
+.subckt knit_bias VDD VSS NB SU
+* weak-inversion pair 1:8, n vt ln8 = 73 mV across rb sets 0.5 uA
+XMB1 NB NB VSS VSS sg13_lv_nmos w=8u l=2u
+XMB2 PB NB RS VSS sg13_lv_nmos w=64u l=2u ng=8
+XRB1 RS RB1 VSS rppd w=1u l=70u
+XRB2 RB1 RB2 VSS rppd w=1u l=70u
+XRB3 RB2 RB3 VSS rppd w=1u l=70u
+XRB4 RB3 RB4 VSS rppd w=1u l=70u
+XRB5 RB4 RB5 VSS rppd w=1u l=70u
+XRB6 RB5 RB6 VSS rppd w=1u l=70u
+XRB7 RB6 RB7 VSS rppd w=1u l=70u
+XRB8 RB7 VSS VSS rppd w=1u l=70u
+
+* pmos mirror, long l for supply rejection of the bias
+XMPA PB PB VDD VDD sg13_lv_pmos w=8u l=4u
+XMPB NB PB VDD VDD sg13_lv_pmos w=8u l=4u
+
+* own start-up: a weak always-on leaker holds SU high while the bias is dead
+* four long pmos in series keep the leaker near 50 nA at every corner
+XML1 SU1 VSS VDD VDD sg13_lv_pmos w=0.15u l=10u
+XML2 SU2 VSS SU1 VDD sg13_lv_pmos w=0.15u l=10u
+XML3 SU3 VSS SU2 VDD sg13_lv_pmos w=0.15u l=10u
+XML4 SU VSS SU3 VDD sg13_lv_pmos w=0.15u l=10u
+* a running bias sinks about 0.25 uA from SU, far above the leaker, and cuts the kick
+XMS SU NB VSS VSS sg13_lv_nmos w=4u l=2u
+XMK PB SU VSS VSS sg13_lv_nmos w=1u l=1u
+
+* estimated wiring
+XCN NB VSS cparasitic c=20f
+XCP PB VDD cparasitic c=20f
+.ends knit_bias
