@@ -16,10 +16,11 @@ def netlist():
         "* written by spice/knit_npn.py; edit that script, not this file",
         ".subckt knit_npn VA VQ2 VSS",
         "* q1, 48 units at about 34 nA each",
+        "* self-heating off: 20 nW heats a unit by under 1 mK, and its thermal node stalls the operating point",
     ]
-    lines += [f"XQ1_{n:03d} VA VA VSS VSS npn13G2 Nx=1" for n in range(Q1_UNITS)]
+    lines += [f"XQ1_{n:03d} VA VA VSS VSS npn13G2 Nx=1 selft=0" for n in range(Q1_UNITS)]
     lines.append("* q2, 384 units, eight times the area of q1")
-    lines += [f"XQ2_{n:03d} VQ2 VQ2 VSS VSS npn13G2 Nx=1" for n in range(Q2_UNITS)]
+    lines += [f"XQ2_{n:03d} VQ2 VQ2 VSS VSS npn13G2 Nx=1 selft=0" for n in range(Q2_UNITS)]
     lines += [
         "* estimated wiring of the array",
         "XCA VA VSS cparasitic c=150f",

@@ -1,0 +1,37 @@
+PYTHON ?= .venv/bin/python
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all netlists check-netlists venv test signoff sim clean
+
+all: netlists
+
+# the regular netlists are typed out by their scripts
+netlists:
+	python3 spice/knit_npn.py
+	python3 spice/knit_res.py
+	python3 spice/knit_trim.py
+
+check-netlists: netlists
+	git diff --exit-code -- spice/
+
+venv: .venv/bin/python
+
+.venv/bin/python: requirements.txt
+	python3 -m venv .venv
+	.venv/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+test: venv
+	$(PYTHON) -m pytest -q tests
+
+signoff: venv netlists
+	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+# one bench at one corner while designing, e.g. make sim BENCH=trim CORNER=slow_cold
+BENCH ?= untrimmed
+CORNER ?= tt
+sim: venv
+	signoff sim signoff/knitbandgap.toml $(BENCH) --corner $(CORNER) --samples 0
+
+clean:
+	rm -rf build

@@ -1,0 +1,26 @@
+knitbandgap supply rejection and output resistance at code 32
+.param code=32
+Vsup vsup 0 dc {vdd} ac 1
+Iout 0 vref dc 0 ac 0
+.include fixture.sp
+.include ../spice/knit_core.spice
+.include ../spice/knitbandgap.spice
+
+.control
+save vdd vref
+
+* supply to vref
+ac dec 20 10 1meg
+let psrr_db = db(v(vdd)/v(vref))
+meas ac psrr_1k_db find psrr_db at=1k
+
+* 1 A into vref, supply quiet
+alter vsup acmag=0
+alter iout acmag=1
+ac dec 20 1 1k
+let zout = mag(v(vref))
+meas ac rout_ohm find zout at=10
+let rout_kohm = rout_ohm / 1000
+print rout_kohm
+.endc
+.end
