@@ -1,0 +1,37 @@
+Design failures
+===============
+
+Each failure met while designing the macro, with its cause and the fix. Figures
+come from the schematic at the corner named.
+
+Box temperature coefficient of the first core
+---------------------------------------------
+
+The first core had R2 = 74 units against R1 = 8, from the plan's R2/R1 of 9.3.
+Vref rose 6.2 mV from 0 to 85 C at tt (121 ppm/C, limit 50). The PTAT part of the
+mirror current had to carry also the amplifier's offset, which grows with
+temperature, and the Q1 units at 34 nA see a VBE slope of -1.73 mV/K at constant
+current. R2 was cut to 68 units and R3 to 37, which left a box of 0.6 mV at tt
+and 1.2 mV at fast_hot (dc temperature sweeps of the whole circuit at code 32).
+
+Operating point stalled at fast_hot
+-----------------------------------
+
+An operating point at fast_hot ran for over ten minutes in gmin stepping, and
+ngspice reported that the HBT temperature limiting function received NaN. The kit
+turns on self-heating in every npn13G2, and the thermal node of each of the 432
+units is one more unknown with a 1e9 ohm return. A unit dissipates about 20 nW
+(under 1 mK of heating), so self-heating was turned off in knit_npn (selft=0).
+The same operating point then converged in 5 to 20 s at every corner.
+
+Phase margin of 20 degrees
+--------------------------
+
+The first loop bench gave 19.6 deg at tt, 22.3 at slow_cold and 17.5 at fast_hot
+(limit 55), with the loop crossing near 300 kHz. The tail ran at 1 uA, twice the
+plan's gm1, and the second stage at 2 uA put its pole (gm2 into the 12 pF of
+mirror gates on VG) near 730 kHz. The tail was halved to 0.5 uA, the second stage
+doubled to 4 uA, and the nulling resistor raised to 31 kohm, so that its
+left-half-plane zero sits near the VG pole. The loop bench then gave 73.7 deg at
+tt, 75.6 at slow_cold and 71.3 at fast_hot, with 45 to 48 dB of loop gain at
+1 kHz.
