@@ -35,3 +35,27 @@ doubled to 4 uA, and the nulling resistor raised to 31 kohm, so that its
 left-half-plane zero sits near the VG pole. The loop bench then gave 73.7 deg at
 tt, 75.6 at slow_cold and 71.3 at fast_hot, with 45 to 48 dB of loop gain at
 1 kHz.
+
+Operating point lost on a mismatch sample
+-----------------------------------------
+
+In a 10-sample untrimmed run at tt, sample 6 failed direct Newton, gmin stepping
+and source stepping in turn, with singular matrices at internal nodes of the Q2
+units and the R2b string, and then fell into ngspice's transient search for an
+operating point. The same deck converged by source stepping alone in 5 to 7 s on
+each of six seeds, so every simulation now starts its operating point by source
+stepping (options noopiter and gminsteps=0 in the sign-off configuration). Source
+stepping ramps the supply from zero, which is also the path on which the start-up
+circuit is designed to work.
+
+Start-up threshold moved onto the degenerate state
+--------------------------------------------------
+
+An attempt to cut the mirrors' share of the untrimmed sigma reshaped M1 to M3
+from 40/10 um to 20/20 um at the same area. The start-up's copy (5/10 um) then
+carried half of the core current instead of an eighth, so its compare point fell
+to about 0.5 uA a branch. In a 12-sample untrimmed run at tt, three samples came
+to rest with both diodes off (VA = VB = 0.135 V, Vref 74 to 77 mV), the start-up
+inverter half on and the amplifier holding VG. The mirrors went back to 40/10 um,
+and a 24-sample run then gave no sample in that state (sigma 3.54 mV). Any change
+of the mirror or of the copy must keep the copy ratio near one eighth.

@@ -1,0 +1,117 @@
+Design review
+=============
+
+The plan was reviewed before any design work, and a second set of cases was
+worked through it later. Each finding below is a case in which the plan, as
+first written, would have failed or come close. The table keeps the failing
+case, its severity, the fix, and the bench or run that covers it now.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - slow_cold at 1.08 V, 0 C: a strong-inversion PMOS load leaves the input
+       pair 26 to 84 mV of VDS, and the first stage loses most of its gain.
+     - blocks rows
+     - Load mirror in weak inversion (48/8 um at 0.25 uA a side), so the
+       pair keeps its VDS at 1.08 V and 0 C.
+     - loop and psrr benches at slow_cold (loop gain and rejection at 1 kHz)
+   * - R2
+     - tt, nominal: R2/R1 taken from a textbook VBE slope gives 262 ppm/C.
+     - blocks tempco
+     - R2/R1 set from the kit's own VBE slope in a temperature sweep of the
+       whole circuit (R2 = 68 units against R1 = 8).
+     - tempco bench at every corner
+   * - R3
+     - Every corner: an LSB sized without the closed switch's shunt gives a
+       23.7 mV low span.
+     - blocks trim rows
+     - Unit of 222 ohm, switch i of width 96 um / 2^i, so each closed segment
+       keeps about 3% of itself and the mean step stays near 0.78 mV.
+     - trim bench at every corner
+   * - R4
+     - slow_cold, code 31 to 32: with the MSB at VSS the carry step grows past
+       what the span and step rows allow together.
+     - blocks trim rows
+     - LSB at VSS and MSB on top, so a switch that loses gate drive shortens
+       the carry step.
+     - trim bench (step_max_mv, step_min_mv) at every corner
+   * - R5
+     - tt, 50 seeds: the npn term of the untrimmed sigma is too large with a
+       small array.
+     - risks untrimmed_sigma
+     - Q1 of 48 and Q2 of 384 separate Nx = 1 units, no m.
+     - untrimmed bench, 50 seeds at tt
+   * - R6
+     - slow_cold: with the bias dead, a start-up that compares a core copy
+       with a bias copy is undecided.
+     - risks start-up rows
+     - The bias starts itself from a weak leaker. Its start-up flag (SU) also
+       pulls the core start-up's compare node low while the bias is dead.
+     - startup bench at every corner, from the ramp and from NB = 0, VG = VDD
+   * - R7
+     - tt: about 11 pF on VG leaves a thin phase margin.
+     - risks phase_margin
+     - Nulling resistor in series with the Miller capacitor, placed so that its
+       zero sits near the VG pole. The loop gain at 1 kHz is sized from the
+       supply rejection row, not from 40 dB.
+     - loop bench at every corner
+   * - R8
+     - A tolerance grid in the resistor check splits equal devices that sit
+       on a bin edge.
+     - blocks the rescheck
+     - Integer nanometres, exact (L, W) ordering, per-pair tolerance.
+     - not built yet, listed in signoff/pending
+   * - R9
+     - slow_cold, code 32: a closed switch's gate is a trim pin at VDD, so its
+       Ron moves with the supply.
+     - budget note
+     - Budgeted in the supply rejection and the envelope. The benches drive the
+       trim pins from the supply through 1 kohm, so both rows include it.
+     - psrr and envelope benches
+
+Cases of the second review
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - slow_cold with the start-up releasing early: the core rests near 1 uA
+       with both diodes off and Vref sits steady near 171 mV, or the bias
+       stays dead at zero. Settling against the run's own final value passes.
+     - hides a dead part
+     - A start-up run counts as settled only when its final Vref lies within
+       580 to 620 mV and its final bias current within a factor of two of the
+       design value. Otherwise its settle time is the whole run.
+     - startup bench at every corner, from the ramp and from NB = 0, VG = VDD
+   * - S2
+     - A unit resistor drawn 1 um wide instead of 2 um at the same R passes
+       DRC, stock LVS and every simulated row.
+     - lets a drawn fault land
+     - A rescheck bench in the configuration of knit_res, with a binding row of
+       zero mismatched or unpaired resistors, and the layout fault aimed at it.
+     - not built yet, listed in signoff/pending
+   * - S3
+     - VREF is the unbuffered top of R3, with about 160 kohm of output
+       resistance. A DC load of 10 nA moves it by 1.6 mV, more than the
+       trimmed accuracy.
+     - misuse by the integrator
+     - The output resistance and the load limit (5 pF, no DC load, a buffer
+       outside the macro) are stated with the pins.
+     - psrr bench prints rout_kohm at every corner
