@@ -1,0 +1,235 @@
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from knitbandgap import measure
+from knitbandgap.measure import MeasureError
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def case(name):
+    return (CASES / name).read_text()
+
+
+# printed values
+
+def test_values_of_an_operating_point():
+    found = measure.sections(case("op_check.txt"), "knit_step")
+    assert list(found) == ["check", "end"]
+    assert measure.value(found["check"], "v(vref)") == pytest.approx(0.59980939048, abs=1e-14)
+    assert measure.value(found["check"], "V(VSUP)") == 1.2
+    assert measure.analysis_temperatures(found["check"]) == [27.0]
+
+
+def test_missing_value_fails():
+    with pytest.raises(MeasureError, match="no line"):
+        measure.value(case("op_check.txt"), "v(xdut.vg)")
+
+
+@pytest.mark.parametrize("line", ["v(vref) = 5.99e-01x", "v(vref) = ", "v(vref) = nan", "v(vref) = 6.0e-01 7.0e-01"])
+def test_garbled_value_fails(line):
+    with pytest.raises(MeasureError):
+        measure.values(f"No. of Data Rows : 1\n{line}\n")
+
+
+def test_value_printed_twice_fails():
+    with pytest.raises(MeasureError, match="twice"):
+        measure.values("v(vref) = 6.0e-01\nv(vref) = 6.1e-01\n")
+
+
+def test_step_repeated_fails():
+    with pytest.raises(MeasureError, match="twice"):
+        measure.sections("knit_step check\nknit_step check\n", "knit_step")
+
+
+# printed tables
+
+def test_table_across_a_page_break():
+    found = measure.table(case("dc_page_break.txt"))
+    assert list(found) == ["v-sweep", "v(vref)", "v(vsup)"]
+    assert found["v-sweep"].tolist() == [0.0, 1.0, 2.0, 3.0, 4.0]
+    assert found["v(vref)"][0] == pytest.approx(0.62284619176, abs=1e-14)
+    assert found["v(vref)"][4] == pytest.approx(0.61971255001, abs=1e-14)
+    assert np.all(found["v(vsup)"] == 1.2)
+
+
+@pytest.mark.parametrize("name, message", [
+    ("dc_truncated.txt", "4 rows of 5"),
+    ("dc_garbled.txt", "not a number"),
+    ("dc_short_row.txt", "3 fields"),
+    ("op_check.txt", "no printed table"),
+])
+def test_bad_table_fails(name, message):
+    with pytest.raises(MeasureError, match=message):
+        measure.table(case(name))
+
+
+def test_table_row_out_of_order_fails():
+    text = case("dc_page_break.txt").replace("3\t3.0000000000e+00", "5\t3.0000000000e+00")
+    with pytest.raises(MeasureError, match="follows"):
+        measure.table(text)
+
+
+def test_table_without_row_count_fails():
+    text = case("dc_page_break.txt").replace("No. of Data Rows : 5\n", "")
+    with pytest.raises(MeasureError, match="Data Rows"):
+        measure.table(text)
+
+
+def test_missing_column_fails():
+    with pytest.raises(MeasureError, match="no column"):
+        measure.column(measure.table(case("dc_page_break.txt")), "v(xdut.vg)")
+
+
+# log errors
+
+def test_clean_log_has_no_errors():
+    assert measure.log_errors(case("op_check.txt")) == []
+    assert measure.log_errors("Warning: Dynamic gmin stepping failed\nNote: Starting source stepping\n") == []
+
+
+@pytest.mark.parametrize("name", ["missing_vector.txt", "bad_parameter.txt"])
+def test_log_errors_found(name):
+    assert measure.log_errors(case(name))
+
+
+def test_timestep_too_small_is_an_error():
+    assert measure.log_errors("Error: Transient op failed, timestep too small\n")
+
+
+def test_transient_fallback_is_an_error():
+    assert measure.log_errors("Warning: source stepping failed\nNote: Transient op started\n")
+
+
+# trim code
+
+CODES = np.arange(64.0)
+
+
+def test_nearest_code_of_a_linear_trim():
+    vrefs = 0.625 - 0.0008 * CODES
+    assert measure.nearest_code(CODES, vrefs) == 31
+    assert measure.nearest_code(CODES, 0.625 - 0.0016 * CODES) == 16
+    assert measure.nearest_code(CODES, 0.575 + 0.0008 * CODES) == 31
+    assert measure.nearest_code(CODES, 0.575 + 0.0008 * CODES, target=0.59) == 19
+
+
+def test_nearest_code_in_shuffled_order():
+    order = np.random.default_rng(5).permutation(64)
+    assert measure.nearest_code(CODES[order], (0.625 - 0.0008 * CODES)[order]) == 31
+
+
+@pytest.mark.parametrize("low, high, expected", [(0.5 + 0.25, 0.5 - 0.125, 11), (0.5 + 0.125, 0.5 - 0.25, 10)])
+def test_nearest_code_unequal_in_both_orders(low, high, expected):
+    vrefs = np.full(64, 2.0)
+    vrefs[10], vrefs[11] = low, high
+    assert measure.nearest_code(CODES, vrefs, target=0.5) == expected
+    vrefs[10], vrefs[11] = high, low
+    assert measure.nearest_code(CODES, vrefs, target=0.5) == 21 - expected
+
+
+@pytest.mark.parametrize("first, second", [(0.75, 0.25), (0.25, 0.75)])
+def test_nearest_code_tie_takes_the_lower_code(first, second):
+    vrefs = np.full(64, 2.0)
+    vrefs[40], vrefs[41] = first, second
+    assert measure.nearest_code(CODES, vrefs, target=0.5) == 40
+
+
+def test_nearest_code_with_nan_fails():
+    vrefs = 0.625 - 0.0008 * CODES
+    vrefs[17] = np.nan
+    with pytest.raises(MeasureError, match="NaN"):
+        measure.nearest_code(CODES, vrefs)
+
+
+@pytest.mark.parametrize("codes", [np.arange(63.0), np.append(np.arange(63.0), 62.0), np.arange(1.0, 65.0)])
+def test_nearest_code_with_a_missing_code_fails(codes):
+    with pytest.raises(MeasureError, match="every code"):
+        measure.nearest_code(codes, 0.6 + 0 * codes)
+
+
+def test_fractional_code_fails():
+    codes = CODES.copy()
+    codes[3] = 3.5
+    with pytest.raises(MeasureError, match="whole"):
+        measure.nearest_code(codes, 0.6 + 0 * codes)
+
+
+# box temperature coefficient
+
+TEMPS = np.arange(0.0, 85.5, 0.5)
+
+
+def test_box_of_a_linear_drift():
+    vrefs = 0.6 * (1 + 50e-6 * (TEMPS - 27))
+    assert measure.box_ppm(TEMPS, vrefs) == pytest.approx(50.0, rel=1e-9)
+    assert measure.box_ppm(TEMPS, 0.6 * (1 - 25e-6 * (TEMPS - 27))) == pytest.approx(25.0, rel=1e-9)
+
+
+def test_box_of_a_parabola():
+    # top at 42.5 C, ends 180.625 uV below it, 27 C at 599.975975 mV
+    vrefs = 0.6 - 1e-7 * (TEMPS - 42.5) ** 2
+    assert measure.box_ppm(TEMPS, vrefs) == pytest.approx(180.625e-6 / (0.599975975 * 85) * 1e6, rel=1e-9)
+    assert measure.box_ppm(TEMPS, vrefs) == pytest.approx(3.54181, abs=1e-5)
+
+
+def test_box_uses_the_room_point_not_the_first():
+    vrefs = 0.3 + 0.3 * (TEMPS == 27)
+    assert measure.box_ppm(TEMPS, vrefs) == pytest.approx(0.3 / (0.6 * 85) * 1e6)
+
+
+def test_box_without_room_point_fails():
+    temps = np.arange(0.0, 90.0, 5.0)
+    with pytest.raises(MeasureError, match="27 C"):
+        measure.box_ppm(temps, 0.6 + 0 * temps)
+
+
+@pytest.mark.parametrize("temps", [np.arange(1.0, 86.0), np.arange(0.0, 85.0), np.arange(-10.0, 86.0)])
+def test_box_outside_the_range_fails(temps):
+    with pytest.raises(MeasureError, match="0 to 85"):
+        measure.box_ppm(temps, 0.6 + 0 * temps)
+
+
+def test_box_with_nan_fails():
+    vrefs = 0.6 + 0 * TEMPS
+    vrefs[-1] = np.nan
+    with pytest.raises(MeasureError, match="NaN"):
+        measure.box_ppm(TEMPS, vrefs)
+
+
+# envelope
+
+def test_envelope_picks_the_largest_error_below_target():
+    supplies = [1.08, 1.2, 1.32, 1.32]
+    temps = [27.0, 85.0, 0.0, 85.0]
+    vrefs = [0.6005, 0.6012, 0.5987, 0.6]
+    error, vdd, temp = measure.envelope(supplies, temps, vrefs)
+    assert error == pytest.approx(1.3, abs=1e-9)
+    assert (vdd, temp) == (1.32, 0.0)
+
+
+@pytest.mark.parametrize("order", [[0, 1], [1, 0]])
+def test_envelope_unequal_in_both_orders(order):
+    supplies = np.array([1.08, 1.32])[order]
+    temps = np.array([0.0, 85.0])[order]
+    vrefs = np.array([0.6021, 0.5984])[order]
+    error, vdd, temp = measure.envelope(supplies, temps, vrefs)
+    assert error == pytest.approx(2.1, abs=1e-9)
+    assert (vdd, temp) == (1.08, 0.0)
+
+
+def test_envelope_with_nan_fails():
+    with pytest.raises(MeasureError, match="NaN"):
+        measure.envelope([1.2, 1.2], [0.0, 85.0], [0.6, np.nan])
+
+
+def test_envelope_of_nothing_fails():
+    with pytest.raises(MeasureError, match="empty"):
+        measure.envelope([], [], [])
+
+
+def test_envelope_lengths_must_agree():
+    with pytest.raises(MeasureError, match="length"):
+        measure.envelope([1.2, 1.32], [0.0], [0.6, 0.6])
