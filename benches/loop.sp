@@ -26,7 +26,7 @@ XCORE VDD VSS VG VA VB VREF LAD knit_core
 XPAIR VB VA DP DN TAIL VSS knit_pair
 XAMP VDD VSS DP DN TAIL VGO NB knit_amp
 XBIAS VDD VSS NB SU knit_bias
-XSTART VDD VSS VG NB SU knit_startup
+XSTART VDD VSS VG DP NB SU knit_startup
 XTRIM LAD VSS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 knit_trim
 
 * injection, v(vg) = v(vgo) + v(vinj)
