@@ -59,3 +59,28 @@ to rest with both diodes off (VA = VB = 0.135 V, Vref 74 to 77 mV), the start-up
 inverter half on and the amplifier holding VG. The mirrors went back to 40/10 um,
 and a 24-sample run then gave no sample in that state (sigma 3.54 mV). Any change
 of the mirror or of the copy must keep the copy ratio near one eighth.
+
+Relaxation cycle of the first start-up
+--------------------------------------
+
+The first start-up pulled VG low through an NMOS while the core copy lost
+against the bias copy. In a 10 us supply ramp at tt the core never settled: Vref
+cycled between 260 and 620 mV with a period near 1.6 us, and ngspice took 2 ns
+steps throughout. While VG was held low the amplifier saw VB well above VA and
+wound its Miller capacitor towards less current. At the release its second stage
+drove VG to VDD, the core fell into the state with both diodes off, where the
+amplifier sees no input, and the start-up fired again. The kick now holds DP,
+the first stage's output, at VDD through a PMOS, so the second stage turns off
+and its own sink pulls VG down. The Miller capacitor is then wound towards more
+current, and the release overshoots upwards, never back into the dead state. A
+quick transient then settled in 12 to 17 us at tt, slow_cold and fast_hot.
+
+Start-up compare point too close at fast_hot
+--------------------------------------------
+
+The PTAT bias runs at about 0.5 uA at slow_cold and 0.98 uA at fast_hot. With the
+compare sink at half a bias unit, it matched the core copy at fast_hot, node Y
+sat 0.23 V below VDD and the kick PMOS leaked 53 nA into DP, which moved Vref to
+623 mV. The sink was cut to a quarter unit, and two inverters now restore Y to
+full rails before the kick, whose leakage at fast_hot fell to 0.17 nA (Vref
+596.7 mV at code 32).
