@@ -6,13 +6,7 @@ Vsup vsup 0 {vdd}
 * supply, trim pins and load as in fixture.sp
 Rsup vsup VDD 10
 Vvss VSS 0 0
-Vcode code 0 {code}
-Bt0 t0 0 v = v(vsup) * (floor(v(code) + 0.5) - 2*floor(v(code)/2 + 0.25))
-Bt1 t1 0 v = v(vsup) * (floor(v(code)/2 + 0.25) - 2*floor(v(code)/4 + 0.125))
-Bt2 t2 0 v = v(vsup) * (floor(v(code)/4 + 0.125) - 2*floor(v(code)/8 + 0.0625))
-Bt3 t3 0 v = v(vsup) * (floor(v(code)/8 + 0.0625) - 2*floor(v(code)/16 + 0.03125))
-Bt4 t4 0 v = v(vsup) * (floor(v(code)/16 + 0.03125) - 2*floor(v(code)/32 + 0.015625))
-Bt5 t5 0 v = v(vsup) * (floor(v(code)/32 + 0.015625) - 2*floor(v(code)/64 + 0.0078125))
+.include pins.sp
 Rt0 t0 TRIM0 1k
 Rt1 t1 TRIM1 1k
 Rt2 t2 TRIM2 1k
@@ -22,11 +16,11 @@ Rt5 t5 TRIM5 1k
 Cload VREF VSS 5p
 
 * knitbandgap with the amplifier output cut from VG
-XCORE VDD VSS VG VA VB VREF LAD knit_core
+XCORE VDD VSS VG VA VB VQ2 VREF LAD knit_core
 XPAIR VB VA DP DN TAIL VSS knit_pair
 XAMP VDD VSS DP DN TAIL VGO NB knit_amp
 XBIAS VDD VSS NB SU knit_bias
-XSTART VDD VSS VG DP NB SU knit_startup
+XSTART VDD VSS VA VB VQ2 NB SU knit_startup
 XTRIM LAD VSS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 knit_trim
 
 * injection, v(vg) = v(vgo) + v(vinj)
@@ -34,6 +28,9 @@ Vinj VG VGO dc 0 ac 0
 Iinj 0 VG dc 0 ac 0
 
 .control
+* the operating point is the end of a start-up from a 10 us supply ramp, because
+* source stepping can land this circuit in a wrong or unconverged state
+optran 0 0 0 100n 100u 10u
 save vg vgo vinj#branch
 
 * voltage injection

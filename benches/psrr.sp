@@ -2,11 +2,15 @@ knitbandgap supply rejection and output resistance at code 32
 .param code=32
 Vsup vsup 0 dc {vdd} ac 1
 Iout 0 vref dc 0 ac 0
+.include pins.sp
 .include fixture.sp
 .include ../spice/knit_core.spice
 .include ../spice/knitbandgap.spice
 
 .control
+* the operating point is the end of a start-up from a 10 us supply ramp, because
+* source stepping can land this circuit in a wrong or unconverged state
+optran 0 0 0 100n 100u 10u
 save vdd vref
 
 * supply to vref

@@ -1,6 +1,7 @@
 knitbandgap settled supply current at code 32
 .param code=32
 Vsup vsup 0 {vdd}
+.include pins.sp
 .include fixture.sp
 .include ../spice/knit_core.spice
 .include ../spice/knitbandgap.spice
@@ -8,6 +9,9 @@ Vsup vsup 0 {vdd}
 .option method=gear reltol=1e-4
 
 .control
+* the operating point is the end of a start-up from a 10 us supply ramp, because
+* source stepping can land this circuit in a wrong or unconverged state
+optran 0 0 0 100n 100u 10u
 let window_start = 200u
 save vref i(vsup)
 tran 100n 300u

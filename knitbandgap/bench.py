@@ -13,6 +13,10 @@ MARKER = "knit_step"
 TRIM_VDD = 1.2
 ENVELOPE_VDDS = (1.08, 1.2, 1.32)
 SAME_DRAW = 2e-6
+OPTRAN = "optran 0 0 0 100n 100u 10u"
+STARTED = "Transient op finished successfully"
+TEMPCO_TEMPERATURES = (0.0, 10.0, 20.0, 27.0, 35.0, 45.0, 55.0, 65.0, 75.0, 85.0)
+ENVELOPE_TEMPERATURES = (0.0, 15.0, 27.0, 45.0, 65.0, 85.0)
 SUPPLY_TOLERANCE = 1e-9
 
 
@@ -35,7 +39,7 @@ def existing(name):
 
 
 def deck(title, code, control):
-    includes = [ROOT / "benches/fixture.sp", ROOT / "spice/knit_core.spice", ROOT / "spice/knitbandgap.spice"]
+    includes = [ROOT / "benches/pins.sp", ROOT / "benches/fixture.sp", ROOT / "spice/knit_core.spice", ROOT / "spice/knitbandgap.spice"]
     for path in includes:
         if not path.is_file():
             raise BenchError(f"missing {path}")
@@ -43,17 +47,14 @@ def deck(title, code, control):
         f"* knitbandgap {title}",
         f'.include "{existing("SIGNOFF_HEADER")}"',
         f".param vdd={TRIM_VDD}",
-        # the default gmin shunts each of the 432 npn junctions and the default reltol lets a sweep lag,
-        # so a swept point and a fresh operating point differ by up to 0.1 mV. gmin stepping stalls
-        # at this gmin and is skipped, and source stepping finds the operating point.
-        ".option gmin=1e-15 gminsteps=0 reltol=1e-5",
         f'.include "{existing("SIGNOFF_NETLIST")}"',
         f".param code={code}",
         "Vsup vsup 0 {vdd}",
         *(f'.include "{path}"' for path in includes),
         ".control",
-        # the header sets the corner temperature, and every step here must start at 27 C
-        f"option temp={measure.ROOM:g}",
+        # every operating point is the end of a start-up from a 10 us supply ramp, because
+        # source stepping lands on wrong or unconverged states of this circuit
+        OPTRAN,
         *control,
         f"echo {MARKER} end",
         ".endc",
@@ -64,6 +65,11 @@ def deck(title, code, control):
 
 def step(name, *commands):
     return [f"echo {MARKER} {name}", *commands]
+
+
+def point(name, temperature, vdd):
+    return [f"option temp={temperature:g}", f"alter vsup dc = {vdd:g}",
+            *step(name, "op", "print v(vref) v(vsup)")]
 
 
 def simulate(name, text):
@@ -89,44 +95,46 @@ def simulate(name, text):
     return found
 
 
-def operating_point(found, name, vdd):
+def operating_point(found, name, temperature, vdd):
     text = found.get(name)
     if text is None:
         raise BenchError(f"the log has no step {name}")
-    if measure.analysis_temperatures(text) != [measure.ROOM]:
-        raise BenchError(f"step {name} did not run at {measure.ROOM:g} C")
+    if measure.analysis_temperatures(text) != [temperature]:
+        raise BenchError(f"step {name} did not run at {temperature:g} C")
+    if STARTED not in text:
+        raise BenchError(f"step {name} has no operating point from a start-up")
     supply = measure.value(text, "v(vsup)")
     if abs(supply - vdd) > SUPPLY_TOLERANCE:
         raise BenchError(f"step {name} ran at {supply:g} V, not {vdd:g} V")
     return measure.value(text, "v(vref)")
 
 
-def sweep(found, name, scale, expected, vdd):
-    text = found.get(name)
-    if text is None:
-        raise BenchError(f"the log has no step {name}")
-    if measure.analysis_temperatures(text) != [measure.ROOM]:
-        raise BenchError(f"step {name} did not start at {measure.ROOM:g} C")
-    columns = measure.table(text)
-    points = measure.column(columns, scale)
-    if points.shape != expected.shape or np.any(np.abs(points - expected) > 1e-9):
-        raise BenchError(f"step {name} swept {scale} over other points than asked")
-    supply = measure.column(columns, "v(vsup)")
-    if np.any(np.abs(supply - vdd) > SUPPLY_TOLERANCE):
-        raise BenchError(f"step {name} did not run at {vdd:g} V")
-    return points, measure.column(columns, "v(vref)")
+def vref_at(code):
+    found = simulate(f"code_{code}", deck(f"trim search, code {code} at 27 C and 1.2 V", code,
+                                          point("check", measure.ROOM, TRIM_VDD)))
+    return operating_point(found, "check", measure.ROOM, TRIM_VDD)
 
 
 def search():
-    found = simulate("search", deck("trim search at 27 C and 1.2 V", 32, step(
-        "codes", "dc vcode 0 63 1", "print v(vref) v(vsup)")))
-    codes, vrefs = sweep(found, "codes", "v-sweep", np.arange(64.0), TRIM_VDD)
-    return measure.nearest_code(codes, vrefs), measure.by_code(codes, vrefs)
+    """Successive approximation from the MSB: Vref falls as the code rises, so a trial bit stays
+    set while Vref is still at or above 600 mV. The nearest of the last code and its upper
+    neighbour is the trimmed code."""
+    tried = {}
+    code = 0
+    for bit in reversed(range(6)):
+        trial = code | 1 << bit
+        tried[trial] = vref_at(trial)
+        if tried[trial] >= measure.TARGET:
+            code = trial
+    for neighbour in (code, code + 1):
+        if neighbour in measure.CODES and neighbour not in tried:
+            tried[neighbour] = vref_at(neighbour)
+    return measure.nearest_tried(tried), tried
 
 
 def check(found, code, searched):
     # a second run draws its own mismatch, which must be the same as the search's
-    vref = operating_point(found, "check", TRIM_VDD)
+    vref = operating_point(found, "check", measure.ROOM, TRIM_VDD)
     if abs(vref - searched[code]) > SAME_DRAW:
         raise BenchError(f"Vref at code {code} is {vref * 1e3:.6f} mV here and "
                          f"{searched[code] * 1e3:.6f} mV in the search, so the runs differ")
@@ -135,10 +143,8 @@ def check(found, code, searched):
 
 def trimmed():
     code, searched = search()
-    found = simulate("trimmed", deck(f"trimmed at code {code}", code, step(
-        "check", "op", "print v(vref) v(vsup)")))
-    vref = check(found, code, searched)
-    untrimmed = searched[32]
+    untrimmed = searched[32] if 32 in searched else vref_at(32)
+    vref = searched[code]
     return {
         "code": code,
         "vref_untrimmed_mv": untrimmed * 1e3,
@@ -151,16 +157,16 @@ def trimmed():
 def tempco():
     vdd = float(setting("SIGNOFF_VDD"))
     code, searched = search()
-    found = simulate("tempco", deck(f"tempco at code {code}", code, [
-        *step("check", "op", "print v(vref) v(vsup)"),
-        f"alter vsup dc = {vdd:g}",
-        *step("temps", "dc temp 0 85 1", "print v(vref) v(vsup)"),
-    ]))
+    control = point("check", measure.ROOM, TRIM_VDD)
+    for temperature in TEMPCO_TEMPERATURES:
+        control += point(f"temp_{temperature:g}", temperature, vdd)
+    found = simulate("tempco", deck(f"tempco at code {code}", code, control))
     check(found, code, searched)
-    temperatures, vrefs = sweep(found, "temps", "temp-sweep", np.arange(0.0, 86.0), vdd)
+    vrefs = np.array([operating_point(found, f"temp_{temperature:g}", temperature, vdd)
+                      for temperature in TEMPCO_TEMPERATURES])
     return {
         "code": code,
-        "box_ppm": measure.box_ppm(temperatures, vrefs),
+        "box_ppm": measure.box_ppm(np.array(TEMPCO_TEMPERATURES), vrefs),
         "vref_min_mv": vrefs.min() * 1e3,
         "vref_max_mv": vrefs.max() * 1e3,
     }
@@ -168,22 +174,19 @@ def tempco():
 
 def envelope():
     code, searched = search()
-    control = step("check", "op", "print v(vref) v(vsup)")
+    control = point("check", measure.ROOM, TRIM_VDD)
     for vdd in ENVELOPE_VDDS:
-        control.append(f"alter vsup dc = {vdd:g}")
-        if vdd != TRIM_VDD:
-            control += step(f"room_{vdd:g}", "op", "print v(vref) v(vsup)")
-        control += step(f"temps_{vdd:g}", "dc temp 0 85 5", "print v(vref) v(vsup)")
+        for temperature in ENVELOPE_TEMPERATURES:
+            control += point(f"at_{vdd:g}_{temperature:g}", temperature, vdd)
     found = simulate("envelope", deck(f"envelope at code {code}", code, control))
     check(found, code, searched)
 
     supplies, temperatures, vrefs = [], [], []
     for vdd in ENVELOPE_VDDS:
-        room = operating_point(found, "check" if vdd == TRIM_VDD else f"room_{vdd:g}", vdd)
-        swept, swept_vrefs = sweep(found, f"temps_{vdd:g}", "temp-sweep", np.arange(0.0, 86.0, 5.0), vdd)
-        supplies += [vdd] * (len(swept) + 1)
-        temperatures += [measure.ROOM, *swept]
-        vrefs += [room, *swept_vrefs]
+        for temperature in ENVELOPE_TEMPERATURES:
+            supplies.append(vdd)
+            temperatures.append(temperature)
+            vrefs.append(operating_point(found, f"at_{vdd:g}_{temperature:g}", temperature, vdd))
     error, worst_vdd, worst_temp = measure.envelope(supplies, temperatures, vrefs)
     return {"code": code, "error_max_mv": error, "worst_vdd": worst_vdd, "worst_temp": worst_temp}
 

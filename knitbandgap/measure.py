@@ -14,8 +14,7 @@ ERROR_LINE = re.compile(
     r"^\s*(?:error|fatal)\b|simulation\(s\) aborted|interrupted due to error|timestep too small|"
     r"no such command|is not a valid .* line|undefined parameter|unable to open|could not find include|"
     r"too (?:few|many) parameters|is not available or has zero length|no simulations run|"
-    # a transient fallback can leave the start-up loop unsettled
-    r"transient op",
+    r"transient op failed",
     re.IGNORECASE)
 ANALYSIS = re.compile(r"Doing analysis at TEMP = (\S+)")
 
@@ -139,6 +138,18 @@ def by_code(codes, vrefs):
 def nearest_code(codes, vrefs, target=TARGET):
     vref_of = by_code(codes, vrefs)
     return min(CODES, key=lambda code: (abs(vref_of[code] - target), code))
+
+
+def nearest_tried(tried, target=TARGET):
+    """The code nearest the target among the codes that a search tried, ties to the lower code."""
+    if not tried:
+        raise MeasureError("the search tried no code")
+    for code, vref in tried.items():
+        if code not in CODES:
+            raise MeasureError(f"{code} is not a 6-bit code")
+        if not np.isfinite(vref):
+            raise MeasureError(f"Vref at code {code} is not finite")
+    return min(tried, key=lambda code: (abs(tried[code] - target), code))
 
 
 def box_ppm(temperatures, vrefs):

@@ -1,12 +1,18 @@
-* knit_startup: holds the amplifier's first stage high while the core runs below a third of its current
-.subckt knit_startup VDD VSS VG DP NB SU
-* copy of the core at one eighth: 0.44 uA when the core runs
-XMC Y VG VDD VDD sg13_lv_pmos w=5u l=10u
-* against a quarter bias unit, 0.12 uA at slow_cold and 0.25 uA at fast_hot, so the copy
-* wins above 1 to 2 uA a branch and the state with both diodes off (under 0.6 uA) is kicked
-XMR Y NB VSS VSS sg13_lv_nmos w=2u l=2u
-* with the bias still dead both copies are zero, so SU pulls Y low instead
-XMD Y SU VSS VSS sg13_lv_nmos w=1u l=1u
+* knit_startup: lifts VA until Q2 carries its PTAT current
+.subckt knit_startup VDD VSS VA VB VQ2 NB SU
+* detector on R1: VB - VQ2 is vt ln8 (47 to 61 mV) in the running core and near zero with
+* both diodes off, where VA = VB at any current and the amplifier sees no input
+* MB is twice MA, so the detector flips at n vt ln2 (about 24 mV); both sides are ptat
+XMA XA VB S VSS sg13_lv_nmos w=4u l=4u
+XMB Y VQ2 S VSS sg13_lv_nmos w=8u l=4u
+XPA XA XA VDD VDD sg13_lv_pmos w=2u l=4u
+XPB Y XA VDD VDD sg13_lv_pmos w=2u l=4u
+* tail, a quarter bias unit: 0.12 uA at slow_cold
+XMT S NB VSS VSS sg13_lv_nmos w=2u l=2u
+* a weak sink keeps Y low when the core is at zero and the pair has no gate drive
+XMP Y NB VSS VSS sg13_lv_nmos w=0.5u l=8u
+* with the bias still dead the detector has no tail, so SU pulls Y low instead
+XMD Y SU VSS VSS sg13_lv_nmos w=0.5u l=2u
 
 * two inverters restore Y to full rails, so the kick is off to its leakage once the core runs
 XMIP1 Z Y VDD VDD sg13_lv_pmos w=0.5u l=2u
@@ -14,10 +20,9 @@ XMIN1 Z Y VSS VSS sg13_lv_nmos w=0.5u l=2u
 XMIP2 W Z VDD VDD sg13_lv_pmos w=0.5u l=2u
 XMIN2 W Z VSS VSS sg13_lv_nmos w=0.5u l=2u
 
-* kick: DP held at VDD turns the second stage off, and its sink pulls VG down
-* kicking DP instead of VG winds the miller capacitor towards more current, so the
-* release overshoots upwards and never back into the state with both diodes off
-XMK DP W VDD VDD sg13_lv_pmos w=1u l=1u
+* kick: about 2 uA into VA lifts it into the pair's input range above VB, so the amplifier
+* itself raises the core current at its own slew rate until the detector lets go
+XMK VA W VDD VDD sg13_lv_pmos w=0.5u l=4u
 
 * estimated wiring
 XCY Y VSS cparasitic c=5f

@@ -83,7 +83,7 @@ def test_loop_deck_matches_top():
 
 
 def moved_startup(text):
-    return re.sub(r"(?im)^(XSTART\s+\S+\s+\S+\s+)VG\b", r"\1VGO", text)
+    return re.sub(r"(?im)^(XSTART(\s+\S+){2}\s+)VA\b", r"\1VB", text)
 
 
 def uncut_amplifier(text):

@@ -1,0 +1,13 @@
+* bit i of the code parameter on pin TRIMi, following the supply
+.param bit0 = {floor(code/1) - 2*floor(code/2)}
+.param bit1 = {floor(code/2) - 2*floor(code/4)}
+.param bit2 = {floor(code/4) - 2*floor(code/8)}
+.param bit3 = {floor(code/8) - 2*floor(code/16)}
+.param bit4 = {floor(code/16) - 2*floor(code/32)}
+.param bit5 = {floor(code/32) - 2*floor(code/64)}
+Et0 t0 0 vsup 0 {bit0}
+Et1 t1 0 vsup 0 {bit1}
+Et2 t2 0 vsup 0 {bit2}
+Et3 t3 0 vsup 0 {bit3}
+Et4 t4 0 vsup 0 {bit4}
+Et5 t5 0 vsup 0 {bit5}
