@@ -55,8 +55,10 @@ Findings of the first review
      - slow_cold: with the bias dead, a start-up that compares a core copy
        with a bias copy is undecided.
      - risks start-up rows
-     - The bias starts itself from a weak leaker. Its start-up flag (SU) also
-       pulls the core start-up's compare node low while the bias is dead.
+     - The bias starts itself from a weak leaker. The core start-up senses the
+       voltage across R1, which is VT ln 8 only while Q2 carries its PTAT
+       current, and lifts VA until it exceeds n VT ln 2. The bias start-up
+       flag (SU) holds it on while the bias is dead.
      - startup bench at every corner, from the ramp and from NB = 0, VG = VDD
    * - R7
      - tt: about 11 pF on VG leaves a thin phase margin.

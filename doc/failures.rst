@@ -84,3 +84,42 @@ sat 0.23 V below VDD and the kick PMOS leaked 53 nA into DP, which moved Vref to
 623 mV. The sink was cut to a quarter unit, and two inverters now restore Y to
 full rails before the kick, whose leakage at fast_hot fell to 0.17 nA (Vref
 596.7 mV at code 32).
+
+Operating points by source stepping were not reliable
+-----------------------------------------------------
+
+Even with KLU, source stepping failed on some operating points or landed on
+wrong states. In one temperature sweep at tt the points bounced between 524 and
+627 mV, in another the operating point at 1.32 V failed outright, and in the
+command benches 19 of 33 tempco runs and every envelope run stopped on a failed
+operating point. Source stepping ramps every source, the code source with its
+bit decoders too, and follows the circuit through folds of its start-up loops.
+Every operating point of a bench is now the end of a start-up: ngspice's
+transient operating point (optran) with a 10 us supply ramp, run for 100 us. The
+trim pins of the fixed-code benches are driven from the code parameter, so no
+decoder edge is crossed. Only the trim bench still sweeps the code from zero,
+where source stepping passes no code edge.
+
+Start-up winding the amplifier past its input range
+---------------------------------------------------
+
+With the start-up holding DP at VDD, a start-up at tt, 0 C and 1.32 V never
+settled. The second stage's sink pulled VG to ground, the core current rose far
+above its final value and VB reached 1.1 V. The NMOS pair's tail then rose so far
+that DP could not fall below 0.95 V, the second stage could not turn on, and the
+core cycled with a period near 36 us between 0.9 and 1.26 V of Vref. The start-up
+now feeds about 2 uA into VA instead, which lifts VA into the pair's range above
+VB, so the amplifier raises the core current at its own slew rate.
+
+Start-up detector fooled by the bias start-up flag
+--------------------------------------------------
+
+The core start-up decides on the voltage across R1 (VB - VQ2), which is VT ln 8
+in a running core and near zero with both diodes off. At tt, 0 C and 1.32 V the
+core then settled with Vref at 759 mV and the kick half on. The bias start-up
+flag SU, which also pulls the detector output low while the bias is dead, sat at
+0.215 V with the bias running, because its leaker was too strong against its
+sink at 1.32 V and 0 C. The leaker was made twice as long and the sink twice as
+wide, and the detector's SU device was weakened. SU then sat at 5 to 8 mV, and
+the start-ups at tt, 0 C and 1.32 V, slow_cold at 1.32 V and tt settled at 600,
+603 and 600 mV.
