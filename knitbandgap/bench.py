@@ -117,8 +117,9 @@ def vref_at(code):
 
 def search():
     """Successive approximation from the MSB: Vref falls as the code rises, so a trial bit stays
-    set while Vref is still at or above 600 mV. The nearest of the last code and its upper
-    neighbour is the trimmed code."""
+    set while Vref is still at or above 600 mV. The upper neighbour of the last code is always
+    among the trials, and code 0 is run when no bit stayed set, so the nearest of the two is
+    the trimmed code."""
     tried = {}
     code = 0
     for bit in reversed(range(6)):
@@ -126,9 +127,8 @@ def search():
         tried[trial] = vref_at(trial)
         if tried[trial] >= measure.TARGET:
             code = trial
-    for neighbour in (code, code + 1):
-        if neighbour in measure.CODES and neighbour not in tried:
-            tried[neighbour] = vref_at(neighbour)
+    if code not in tried:
+        tried[code] = vref_at(code)
     return measure.nearest_tried(tried), tried
 
 
@@ -143,7 +143,8 @@ def check(found, code, searched):
 
 def trimmed():
     code, searched = search()
-    untrimmed = searched[32] if 32 in searched else vref_at(32)
+    # the first trial is code 32, the untrimmed setting
+    untrimmed = searched[32]
     vref = searched[code]
     return {
         "code": code,

@@ -1,73 +1,105 @@
+import json
 import os
 import re
 import subprocess
 import sys
 from pathlib import Path
 
-import numpy as np
 import pytest
 
 from knitbandgap import bench
 
 ROOT = Path(__file__).resolve().parent.parent
-ROOM = "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000"
+OPTRAN = "optran 0 0 0 100n 100u 10u"
 
-# stands in for ngspice and prints the log prepared for its deck
-FAKE = """#!/bin/sh
-echo "$(pwd -P) $*" >> "$FAKE_LOGS/calls"
-cat "$FAKE_LOGS/${2%.sp}.log" || exit 3
-exit "${FAKE_STATUS:-0}"
+# stands in for ngspice: it reads the trim code and the control section of the deck and
+# prints each operating point from the test's Vref(code, temp, vdd, deck), then applies the
+# test's edits to the log of one step ("*" is the whole log)
+FAKE = """#!{python} -S
+import json, math, os, re, sys
+from pathlib import Path
+
+config = json.loads(Path(os.environ["FAKE_CONFIG"]).read_text())
+with open(os.environ["FAKE_CALLS"], "a") as calls:
+    calls.write(os.getcwd() + " " + " ".join(sys.argv[1:]) + "\\n")
+path = Path(sys.argv[-1])
+deck = path.stem
+text = path.read_text()
+
+code = re.search(r"^\\.param code=(\\d+)$", text, re.M)
+vdd = re.search(r"^\\.param vdd=(\\S+)$", text, re.M)
+control = text.split("\\n.control\\n", 1)[1].split("\\n.endc\\n", 1)[0].splitlines()
+
+blocks = [["*", "", "Note: No compatibility mode selected!", "", "", "Circuit: " + text.splitlines()[0], ""]]
+lines = blocks[-1]
+temp, supply, optran, vref = 27.0, float(vdd[1]), False, None
+for command in control:
+    words = command.split()
+    if command == "{optran}":
+        optran = True
+    elif match := re.fullmatch(r"option temp=(\\S+)", command):
+        temp = float(match[1])
+    elif match := re.fullmatch(r"alter vsup dc = (\\S+)", command):
+        supply = float(match[1])
+    elif words[:2] == ["echo", "knit_step"] and len(words) == 3:
+        blocks.append([words[2], "knit_step " + words[2]])
+        lines = blocks[-1]
+    elif command == "op":
+        if code is None:
+            lines.append("Error: undefined parameter code")
+            continue
+        lines += ["Doing analysis at TEMP = %f and TNOM = 27.000000" % temp, "", "Using KLU as Direct Linear Solver"]
+        if optran:
+            lines += ["Note: Transient op started", "Note: Ramptime enabled", "Note: Transient op finished successfully"]
+        else:
+            lines += ["Note: Starting source stepping", "Note: Source stepping completed"]
+        lines += ["", "No. of Data Rows : 1"]
+        scope = dict(code=int(code[1]), temp=temp, vdd=supply, deck=deck, math=math, nan=float("nan"))
+        vref = float(eval(config["vref"], scope))
+    elif words[:1] == ["print"]:
+        for vector in words[1:]:
+            found = dict(zip(("v(vref)", "v(vsup)"), (vref, supply)))
+            if vref is None or vector not in found:
+                lines.append("Error: no such vector " + vector)
+            else:
+                lines.append("%s = %.10e" % (vector, found[vector]))
+    else:
+        lines.append(words[0] + ": no such command available in ngspice")
+lines.append("Note: Simulation executed from .control section ")
+
+log = {{block[0]: "\\n".join(block[1:]) + "\\n" for block in blocks}}
+for where, step, pattern, replacement in config["edits"]:
+    if where == deck:
+        if step == "*":
+            log = {{"*": "".join(log.values())}}
+        log[step] = re.sub(pattern, replacement, log[step], count=1)
+sys.stdout.write("".join(log.values()))
+sys.exit(config["status"].get(deck, 0))
 """
 
-
-def operating_point(vref, vsup):
-    return [ROOM, "", "No. of Data Rows : 1", f"v(vref) = {vref:.10e}", f"v(vsup) = {vsup:.10e}"]
-
-
-def table(scale, points, vrefs, vsup, analysis=ROOM):
-    header = f"Index   {scale:<16}v(vref)         v(vsup)         "
-    rule = "-" * 80
-    lines = [analysis, "", f"No. of Data Rows : {len(points)}", "                  * knitbandgap",
-             "                  DC transfer characteristic  Fri Dec 25 10:36:07  2026", rule, header, rule]
-    for index, (point, vref) in enumerate(zip(points, vrefs)):
-        if index and index % 55 == 0:
-            lines += ["\f", header, rule]
-        lines.append(f"{index}\t{point:.10e}\t{vref:.10e}\t{vsup:.10e}\t")
-    return lines
-
-
-def log(*steps, end=True):
-    lines = ["", "Note: No compatibility mode selected!", "", "Circuit: * knitbandgap", ""]
-    for name, body in steps:
-        lines += [f"knit_step {name}", *body]
-    if end:
-        lines += ["knit_step end", "Note: Simulation executed from .control section "]
-    return "\n".join(lines) + "\n"
-
-
-CODES = np.arange(64.0)
-
-
-def search_log(vrefs, **options):
-    return log(("codes", table("v-sweep", CODES, vrefs, 1.2, **options)))
+# Vref falls 0.8 mV a code from 625 mV, so code 31 (600.2 mV) is nearest
+FALLING = "0.625 - 0.0008 * code"
+SEARCHED = ["code_32", "code_16", "code_24", "code_28", "code_30", "code_31"]
 
 
 class Rig:
     def __init__(self, folder, monkeypatch):
-        self.logs = folder / "logs"
         self.run = folder / "run"
         binaries = folder / "bin"
-        for path in (self.logs, self.run, binaries):
+        for path in (self.run, binaries):
             path.mkdir()
         fake = binaries / "ngspice"
-        fake.write_text(FAKE)
+        fake.write_text(FAKE.format(python=sys.executable, optran=OPTRAN))
         fake.chmod(0o755)
-        (folder / "header.spice").write_text(".temp 27\n.param vdd=1.2\n")
+        (folder / "header.spice").write_text(".temp 27\n")
         (folder / "cells.spice").write_text("* cells\n")
+        self.config = folder / "fake.json"
+        self.calls_file = folder / "calls"
 
         self.environment = {
             "PATH": f"{binaries}{os.pathsep}{os.environ['PATH']}",
-            "FAKE_LOGS": str(self.logs),
+            "FAKE_CONFIG": str(self.config),
+            "FAKE_CALLS": str(self.calls_file),
             "SIGNOFF_DIR": str(self.run),
             "SIGNOFF_HEADER": str(folder / "header.spice"),
             "SIGNOFF_NETLIST": str(folder / "cells.spice"),
@@ -75,18 +107,19 @@ class Rig:
         }
         for name, value in self.environment.items():
             monkeypatch.setenv(name, value)
-        monkeypatch.delenv("FAKE_STATUS", raising=False)
+        self.model(FALLING)
 
-    def prepare(self, **logs):
-        for name, text in logs.items():
-            (self.logs / f"{name}.log").write_text(text)
+    def model(self, vref, edits=(), status=None):
+        self.config.write_text(json.dumps({"vref": vref, "edits": list(edits), "status": status or {}}))
 
     def calls(self):
-        path = self.logs / "calls"
-        return path.read_text().splitlines() if path.exists() else []
+        return self.calls_file.read_text().splitlines() if self.calls_file.exists() else []
+
+    def decks(self):
+        return [call.split()[-1].removesuffix(".sp") for call in self.calls()]
 
     def deck(self, name):
-        return (self.run / f"{name}.sp").read_text()
+        return (self.run / f"{name}.sp").read_text().splitlines()
 
 
 @pytest.fixture
@@ -109,74 +142,82 @@ def figures(text):
     return found
 
 
-# trimmed
-
-FALLING = 0.625 - 0.0008 * CODES
-RISING = 0.575 + 0.0008 * CODES
+def control(lines):
+    return lines[lines.index(".control") + 1:lines.index(".endc")]
 
 
-@pytest.mark.parametrize("vrefs, before", [(FALLING, -0.6), (RISING, 0.6)])
-def test_trimmed_known_answer(rig, capsys, vrefs, before):
-    rig.prepare(search=search_log(vrefs), trimmed=log(("check", operating_point(vrefs[31] + 1e-6, 1.2))))
+def steps(lines):
+    return [line.split()[2] for line in control(lines) if line.startswith("echo knit_step ")]
+
+
+# trim search
+
+def test_trimmed_known_answer(rig, capsys):
     status, out, err = run("trimmed", capsys)
     assert status == 0, err
     found = figures(out)
     assert list(found) == ["code", "vref_untrimmed_mv", "offset_before_mv", "vref_mv", "offset_after_mv"]
     assert found["code"] == 31
-    assert found["vref_untrimmed_mv"] == pytest.approx(600 + before, abs=1e-6)
-    assert found["offset_before_mv"] == pytest.approx(before, abs=1e-6)
-    assert found["vref_mv"] == pytest.approx(vrefs[31] * 1e3 + 1e-3, abs=1e-6)
-    assert found["offset_after_mv"] == pytest.approx((vrefs[31] - 0.6) * 1e3 + 1e-3, abs=1e-6)
+    assert found["vref_untrimmed_mv"] == pytest.approx(599.4, abs=1e-6)
+    assert found["offset_before_mv"] == pytest.approx(-0.6, abs=1e-6)
+    assert found["vref_mv"] == pytest.approx(600.2, abs=1e-6)
+    assert found["offset_after_mv"] == pytest.approx(0.2, abs=1e-6)
+    assert rig.decks() == SEARCHED
+
+
+@pytest.mark.parametrize("centre, code, decks", [
+    # 600 mV between codes 20 and 21, nearer one side, then the other
+    (20.3, 20, ["code_32", "code_16", "code_24", "code_20", "code_22", "code_21"]),
+    (20.7, 21, ["code_32", "code_16", "code_24", "code_20", "code_22", "code_21"]),
+    # exactly 600 mV at a trial code keeps its bit
+    (20.0, 20, ["code_32", "code_16", "code_24", "code_20", "code_22", "code_21"]),
+    # every code above 600 mV, and every code below it
+    (70.0, 63, ["code_32", "code_48", "code_56", "code_60", "code_62", "code_63"]),
+    (-5.0, 0, ["code_32", "code_16", "code_8", "code_4", "code_2", "code_1", "code_0"]),
+])
+def test_trimmed_search_order(rig, capsys, centre, code, decks):
+    rig.model(f"0.6 + 0.0008 * ({centre} - code)")
+    status, out, err = run("trimmed", capsys)
+    assert status == 0, err
+    found = figures(out)
+    assert found["code"] == code
+    assert found["vref_mv"] == pytest.approx(600 + 0.8 * (centre - code), abs=1e-6)
+    assert found["offset_after_mv"] == pytest.approx(0.8 * (centre - code), abs=1e-6)
+    assert found["vref_untrimmed_mv"] == pytest.approx(600 + 0.8 * (centre - 32), abs=1e-6)
+    assert rig.decks() == decks
+
+
+def test_trimmed_uneven_steps(rig, capsys):
+    # a bent trim curve, so the bit that stays set is not where a straight line would put it
+    rig.model("0.6205 - 0.0005 * code - 0.00002 * code ** 2")
+    status, out, err = run("trimmed", capsys)
+    assert status == 0, err
+    found = figures(out)
+    assert found["code"] == 22
+    assert found["vref_mv"] == pytest.approx(599.82, abs=1e-6)
+    assert found["vref_untrimmed_mv"] == pytest.approx(584.02, abs=1e-6)
+    assert rig.decks() == ["code_32", "code_16", "code_24", "code_20", "code_22", "code_21"]
 
 
 def test_trimmed_decks(rig, capsys):
-    rig.prepare(search=search_log(FALLING), trimmed=log(("check", operating_point(FALLING[31], 1.2))))
     status, _, err = run("trimmed", capsys)
     assert status == 0, err
-    assert rig.calls() == [f"{rig.run.resolve()} -b search.sp", f"{rig.run.resolve()} -b trimmed.sp"]
+    assert rig.calls() == [f"{rig.run.resolve()} -b {name}.sp" for name in SEARCHED]
 
-    search = rig.deck("search").splitlines()
-    header = search.index(f'.include "{rig.environment["SIGNOFF_HEADER"]}"')
-    assert search[header + 1] == ".param vdd=1.2"
-    assert f'.include "{rig.environment["SIGNOFF_NETLIST"]}"' in search
-    assert f'.include "{ROOT / "benches/fixture.sp"}"' in search
-    assert f'.include "{ROOT / "spice/knit_core.spice"}"' in search
-    assert f'.include "{ROOT / "spice/knitbandgap.spice"}"' in search
-    assert "Vsup vsup 0 {vdd}" in search
-    assert ".param code=32" in search
-    assert search.index("option temp=27") < search.index("dc vcode 0 63 1")
-    assert ".param code=31" in rig.deck("trimmed").splitlines()
-
-
-@pytest.mark.parametrize("shift", [3e-6, -3e-6])
-def test_trimmed_other_mismatch_draw_fails(rig, capsys, shift):
-    rig.prepare(search=search_log(FALLING), trimmed=log(("check", operating_point(FALLING[31] + shift, 1.2))))
-    status, out, err = run("trimmed", capsys)
-    assert status == 1
-    assert out == ""
-    assert "differ" in err
-
-
-def test_ngspice_exit_status_fails(rig, capsys, monkeypatch):
-    rig.prepare(search=search_log(FALLING), trimmed=log(("check", operating_point(FALLING[31], 1.2))))
-    monkeypatch.setenv("FAKE_STATUS", "1")
-    status, out, err = run("trimmed", capsys)
-    assert status == 1
-    assert out == ""
-    assert "exited with 1" in err
-
-
-def test_ngspice_exit_status_fails_from_the_command_line(rig):
-    rig.prepare(search=search_log(FALLING), trimmed=log(("check", operating_point(FALLING[31], 1.2))))
-    environment = os.environ | {"FAKE_STATUS": "1", "PYTHONPATH": str(ROOT)}
-    done = subprocess.run([sys.executable, "-m", "knitbandgap.bench", "trimmed"], cwd=ROOT, env=environment,
-                          capture_output=True, text=True)
-    assert done.returncode != 0
-    assert "=" not in done.stdout
+    for name in SEARCHED:
+        deck = rig.deck(name)
+        header = deck.index(f'.include "{rig.environment["SIGNOFF_HEADER"]}"')
+        assert deck[header + 1] == ".param vdd=1.2"
+        assert f'.include "{rig.environment["SIGNOFF_NETLIST"]}"' in deck
+        for path in ("benches/pins.sp", "benches/fixture.sp", "spice/knit_core.spice", "spice/knitbandgap.spice"):
+            assert f'.include "{ROOT / path}"' in deck
+        assert "Vsup vsup 0 {vdd}" in deck
+        assert f".param code={name.removeprefix('code_')}" in deck
+        assert control(deck) == [OPTRAN, "option temp=27", "alter vsup dc = 1.2", "echo knit_step check", "op",
+                                 "print v(vref) v(vsup)", "echo knit_step end"]
 
 
 def test_command_line_prints_figures(rig):
-    rig.prepare(search=search_log(FALLING), trimmed=log(("check", operating_point(FALLING[31], 1.2))))
     environment = os.environ | {"PYTHONPATH": str(ROOT)}
     done = subprocess.run([sys.executable, "-m", "knitbandgap.bench", "trimmed"], cwd=ROOT, env=environment,
                           capture_output=True, text=True)
@@ -184,144 +225,101 @@ def test_command_line_prints_figures(rig):
     assert figures(done.stdout)["code"] == 31
 
 
-def broken_search_logs():
-    good = search_log(FALLING)
-    nan = FALLING.copy()
-    nan[5] = np.nan
-    missing = log(("codes", [ROOM, "Warning from checkvalid: vector vref is not available or has zero length."]))
-    return {
-        "truncated": good[:good.index("\n40\t")] + "\n",
-        "short table": good.replace("No. of Data Rows : 64", "No. of Data Rows : 65"),
-        "nan": search_log(nan),
-        "missing vector": missing,
-        "wrong temperature": search_log(FALLING, analysis=ROOM.replace("27.000000 and", "85.000000 and")),
-        "error line": good.replace("knit_step end", "Error: no such vector v(vref)\nknit_step end"),
-        "garbled": good.replace("6.0020000000e-01", "6.00200000-01"),
-    }
-
-
-@pytest.mark.parametrize("broken", sorted(broken_search_logs()))
-def test_broken_search_fails(rig, capsys, broken):
-    rig.prepare(search=broken_search_logs()[broken], trimmed=log(("check", operating_point(FALLING[31], 1.2))))
-    status, out, _ = run("trimmed", capsys)
-    assert status == 1
-    assert out == ""
-
-
-def test_log_that_stops_early_fails(rig, capsys):
-    rig.prepare(search=search_log(FALLING), trimmed=log(("check", operating_point(FALLING[31], 1.2)), end=False))
-    status, out, err = run("trimmed", capsys)
-    assert status == 1
-    assert out == ""
-    assert "stops before" in err
-
-
-def test_search_with_codes_skipped_fails(rig, capsys):
-    rig.prepare(search=log(("codes", table("v-sweep", CODES[::2], FALLING[::2], 1.2))),
-                trimmed=log(("check", operating_point(FALLING[30], 1.2))))
-    status, out, err = run("trimmed", capsys)
-    assert status == 1
-    assert "other points" in err
-
-
-def test_check_at_the_wrong_supply_fails(rig, capsys):
-    rig.prepare(search=search_log(FALLING), trimmed=log(("check", operating_point(FALLING[31], 1.08))))
-    status, out, err = run("trimmed", capsys)
-    assert status == 1
-    assert "1.08 V" in err
-
-
-def test_missing_header_fails(rig, capsys, monkeypatch):
-    monkeypatch.setenv("SIGNOFF_HEADER", str(rig.run / "nothing.spice"))
-    status, out, err = run("trimmed", capsys)
-    assert status == 1
-    assert "SIGNOFF_HEADER" in err
-    assert rig.calls() == []
-
-
-def test_unset_folder_fails(rig, capsys, monkeypatch):
-    monkeypatch.delenv("SIGNOFF_DIR")
-    status, _, err = run("trimmed", capsys)
-    assert status == 1
-    assert "SIGNOFF_DIR" in err
+def test_ngspice_exit_status_fails_from_the_command_line(rig):
+    rig.model(FALLING, status={"code_24": 3})
+    environment = os.environ | {"PYTHONPATH": str(ROOT)}
+    done = subprocess.run([sys.executable, "-m", "knitbandgap.bench", "trimmed"], cwd=ROOT, env=environment,
+                          capture_output=True, text=True)
+    assert done.returncode == 1
+    assert done.stdout == ""
+    assert "exited with 3" in done.stderr
 
 
 # tempco
 
-TEMPS = np.arange(0.0, 86.0)
+TEMPCO = [0, 10, 20, 27, 35, 45, 55, 65, 75, 85]
 
 
-def test_tempco_known_answer(rig, capsys, monkeypatch):
+def parabola(top, curvature=1e-7):
+    # zero at 27 C so that the search and the check step see the trim line alone
+    return f"{curvature} * (({27 - top}) ** 2 - (temp - {top}) ** 2)"
+
+
+@pytest.mark.parametrize("top", [40, 45])
+def test_tempco_known_answer(rig, capsys, monkeypatch, top):
     monkeypatch.setenv("SIGNOFF_VDD", "1.08")
-    vrefs = FALLING[31] * (1 + 20e-6 * (TEMPS - 27))
-    rig.prepare(search=search_log(FALLING), tempco=log(
-        ("check", operating_point(FALLING[31], 1.2)),
-        ("temps", table("temp-sweep", TEMPS, vrefs, 1.08))))
+    rig.model(f"{FALLING} + 0.01 * (vdd - 1.2) + {parabola(top)}")
     status, out, err = run("tempco", capsys)
     assert status == 0, err
     found = figures(out)
     assert list(found) == ["code", "box_ppm", "vref_min_mv", "vref_max_mv"]
     assert found["code"] == 31
+
+    # 599.0 mV at 27 C and 1.08 V, top of the parabola at the listed point nearest it
+    room = 0.5990
+    vrefs = [room + 1e-7 * ((27 - top) ** 2 - (temp - top) ** 2) for temp in TEMPCO]
+    assert found["vref_min_mv"] == pytest.approx(min(vrefs) * 1e3, abs=1e-6)
+    assert found["vref_max_mv"] == pytest.approx(max(vrefs) * 1e3, abs=1e-6)
+    assert found["box_ppm"] == pytest.approx((max(vrefs) - min(vrefs)) / (room * 85) * 1e6, rel=1e-6)
+    expected = {40: (-185.6e-6, 14.4e-6), 45: (-170.1e-6, 32.4e-6)}[top]
+    assert found["vref_min_mv"] == pytest.approx((room + expected[0]) * 1e3, abs=1e-6)
+    assert found["vref_max_mv"] == pytest.approx((room + expected[1]) * 1e3, abs=1e-6)
+
+
+def test_tempco_linear_drift(rig, capsys):
+    rig.model(f"{FALLING} + 0.6002 * 20e-6 * (temp - 27)")
+    status, out, err = run("tempco", capsys)
+    assert status == 0, err
+    found = figures(out)
     assert found["box_ppm"] == pytest.approx(20.0, rel=1e-6)
     assert found["vref_min_mv"] == pytest.approx(600.2 * (1 - 20e-6 * 27), abs=1e-6)
     assert found["vref_max_mv"] == pytest.approx(600.2 * (1 + 20e-6 * 58), abs=1e-6)
 
-    control = rig.deck("tempco").splitlines()
-    assert control.index("alter vsup dc = 1.08") < control.index("dc temp 0 85 1")
 
-
-def test_tempco_supply_not_applied_fails(rig, capsys, monkeypatch):
+def test_tempco_deck(rig, capsys, monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", "1.32")
-    rig.prepare(search=search_log(FALLING), tempco=log(
-        ("check", operating_point(FALLING[31], 1.2)),
-        ("temps", table("temp-sweep", TEMPS, FALLING[31] + 0 * TEMPS, 1.2))))
+    status, _, err = run("tempco", capsys)
+    assert status == 0, err
+    assert rig.decks() == [*SEARCHED, "tempco"]
+    deck = rig.deck("tempco")
+    assert ".param code=31" in deck
+    expected = [OPTRAN, "option temp=27", "alter vsup dc = 1.2", "echo knit_step check", "op", "print v(vref) v(vsup)"]
+    for temp in TEMPCO:
+        expected += [f"option temp={temp}", "alter vsup dc = 1.32", f"echo knit_step temp_{temp}", "op",
+                     "print v(vref) v(vsup)"]
+    assert control(deck) == [*expected, "echo knit_step end"]
+
+
+def test_tempco_without_corner_supply_fails(rig, capsys, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_VDD")
     status, out, err = run("tempco", capsys)
     assert status == 1
     assert out == ""
-    assert "1.32 V" in err
-
-
-def test_tempco_sweep_missing_fails(rig, capsys):
-    rig.prepare(search=search_log(FALLING), tempco=log(("check", operating_point(FALLING[31], 1.2))))
-    status, out, err = run("tempco", capsys)
-    assert status == 1
-    assert "temps" in err
+    assert "SIGNOFF_VDD" in err
 
 
 # envelope
 
-COARSE = np.arange(0.0, 90.0, 5.0)
+SUPPLIES = [1.08, 1.2, 1.32]
+ENVELOPE = [0, 15, 27, 45, 65, 85]
 
 
-def envelope_log(room, sweeps):
-    steps = [("check", operating_point(room[1.2], 1.2))]
-    for vdd in (1.08, 1.2, 1.32):
-        if vdd != 1.2:
-            steps.append((f"room_{vdd:g}", operating_point(room[vdd], vdd)))
-        steps.append((f"temps_{vdd:g}", table("temp-sweep", COARSE, sweeps[vdd], vdd)))
-    return log(*steps)
-
-
-def flat(value):
-    return np.full(COARSE.shape, value)
-
-
-@pytest.mark.parametrize("worst, expected", [
-    ({1.32: (0, -1.3e-3)}, (1.3, 1.32, 0.0)),
-    ({1.08: (17, +1.7e-3), 1.32: (0, -1.3e-3)}, (1.7, 1.08, 85.0)),
-    ({1.08: (0, -1.7e-3), 1.32: (17, +1.3e-3)}, (1.7, 1.08, 0.0)),
-    ({1.08: ("room", -2.2e-3), 1.32: (0, 1.3e-3)}, (2.2, 1.08, 27.0)),
-    ({1.32: ("room", -2.2e-3), 1.08: (0, 1.3e-3)}, (2.2, 1.32, 27.0)),
+@pytest.mark.parametrize("extra, expected", [
+    # supply slope one way and the other, drift one way and the other
+    ("0.01 * (vdd - 1.2) + 1e-6 * (temp - 27)", (1.458, 1.32, 85.0)),
+    ("-0.01 * (vdd - 1.2) + 1e-6 * (temp - 27)", (1.458, 1.08, 85.0)),
+    ("0.01 * (vdd - 1.2) - 1e-6 * (temp - 27)", (1.427, 1.32, 0.0)),
+    ("-0.01 * (vdd - 1.2) - 1e-6 * (temp - 27)", (1.427, 1.08, 0.0)),
+    # a sag at both ends of the supply puts the worst point below the target
+    ("0.01 * (vdd - 1.2) - 0.2 * (vdd - 1.2) ** 2 - 2e-6 * (temp == 65)", (3.882, 1.08, 65.0)),
+    ("-0.01 * (vdd - 1.2) - 0.2 * (vdd - 1.2) ** 2 - 2e-6 * (temp == 65)", (3.882, 1.32, 65.0)),
+    # a single point off, away from the corners
+    ("(0.0025 if (vdd, temp) == (1.32, 45) else 0)", (2.7, 1.32, 45.0)),
+    ("(-0.0031 if (vdd, temp) == (1.08, 15) else 0)", (2.9, 1.08, 15.0)),
+    ("(0.0025 if (vdd, temp) == (1.2, 65) else 0)", (2.7, 1.2, 65.0)),
 ])
-def test_envelope_known_answer(rig, capsys, worst, expected):
-    room = {vdd: 0.6002 for vdd in (1.08, 1.2, 1.32)}
-    sweeps = {vdd: flat(0.6001) for vdd in (1.08, 1.2, 1.32)}
-    for vdd, (where, error) in worst.items():
-        if where == "room":
-            room[vdd] = 0.6 + error
-        else:
-            sweeps[vdd][where] = 0.6 + error
-    rig.prepare(search=search_log(FALLING), envelope=envelope_log(room, sweeps))
+def test_envelope_known_answer(rig, capsys, extra, expected):
+    rig.model(f"{FALLING} + {extra}")
     status, out, err = run("envelope", capsys)
     assert status == 0, err
     found = figures(out)
@@ -330,25 +328,155 @@ def test_envelope_known_answer(rig, capsys, worst, expected):
     assert (found["error_max_mv"], found["worst_vdd"], found["worst_temp"]) == pytest.approx(expected, abs=1e-6)
 
 
-def test_envelope_decks(rig, capsys):
-    room = {vdd: 0.6002 for vdd in (1.08, 1.2, 1.32)}
-    sweeps = {vdd: flat(0.6001) for vdd in (1.08, 1.2, 1.32)}
-    rig.prepare(search=search_log(FALLING), envelope=envelope_log(room, sweeps))
+def test_envelope_deck(rig, capsys):
     status, _, err = run("envelope", capsys)
     assert status == 0, err
-    control = rig.deck("envelope").splitlines()
-    for vdd in ("1.08", "1.2", "1.32"):
-        alter = control.index(f"alter vsup dc = {vdd}")
-        assert alter < control.index(f"echo knit_step temps_{vdd}")
-        assert control[control.index(f"echo knit_step temps_{vdd}") + 1] == "dc temp 0 85 5"
+    assert rig.decks() == [*SEARCHED, "envelope"]
+    deck = rig.deck("envelope")
+    assert ".param code=31" in deck
+    expected = [OPTRAN, "option temp=27", "alter vsup dc = 1.2", "echo knit_step check", "op", "print v(vref) v(vsup)"]
+    for vdd in SUPPLIES:
+        for temp in ENVELOPE:
+            expected += [f"option temp={temp}", f"alter vsup dc = {vdd}", f"echo knit_step at_{vdd}_{temp}", "op",
+                         "print v(vref) v(vsup)"]
+    assert control(deck) == [*expected, "echo knit_step end"]
 
 
-def test_envelope_room_point_missing_fails(rig, capsys):
-    sweeps = {vdd: flat(0.6001) for vdd in (1.08, 1.2, 1.32)}
-    text = envelope_log({vdd: 0.6002 for vdd in (1.08, 1.2, 1.32)}, sweeps)
-    text = text.replace("knit_step room_1.32", "knit_step room_1.3")
-    rig.prepare(search=search_log(FALLING), envelope=text)
-    status, out, err = run("envelope", capsys)
+# the check step against the search
+
+@pytest.mark.parametrize("name", ["tempco", "envelope"])
+@pytest.mark.parametrize("shift", [3e-6, -3e-6])
+def test_other_mismatch_draw_fails(rig, capsys, name, shift):
+    rig.model(f"{FALLING} + ({shift} if deck == '{name}' else 0)")
+    status, out, err = run(name, capsys)
     assert status == 1
     assert out == ""
-    assert "room_1.32" in err
+    assert "differ" in err
+
+
+@pytest.mark.parametrize("name", ["tempco", "envelope"])
+@pytest.mark.parametrize("shift", [1.5e-6, -1.5e-6])
+def test_same_draw_within_tolerance_passes(rig, capsys, name, shift):
+    rig.model(f"{FALLING} + ({shift} if deck == '{name}' else 0)")
+    status, out, err = run(name, capsys)
+    assert status == 0, err
+    assert figures(out)["code"] == 31
+
+
+# broken runs
+
+# the step and the temperature and supply it runs at, in one deck of each bench
+TARGETS = {
+    "trimmed": ("code_24", "check", "27", "1.2"),
+    "tempco": ("tempco", "temp_85", "85", "1.32"),
+    "envelope": ("envelope", "at_1.08_45", "45", "1.08"),
+}
+
+
+def faults(step, temp, vdd):
+    analysis = f"TEMP = {float(temp):f}"
+    return {
+        "error line": ("*", "knit_step end", "Error: no such vector v(vref)\nknit_step end", "ngspice reported"),
+        "transient op failed": ("*", "\nknit_step ", "\nWarning: Transient op failed, retrying\nknit_step ",
+                                "Transient op failed"),
+        "missing step": (step, f"knit_step {step}\n", f"knit_step {step}x\n", f"no step {step}"),
+        "wrong temperature": (step, analysis, f"TEMP = {float(temp) + 1:f}", f"did not run at {temp} C"),
+        "second analysis": (step, f"Doing analysis at {analysis}", f"Doing analysis at {analysis}\n" * 2,
+                            f"did not run at {temp} C"),
+        "wrong supply": (step, r"v\(vsup\) = \S+", "v(vsup) = 1.2500000000e+00", f"ran at 1.25 V, not {vdd} V"),
+        "supply slightly off": (step, r"v\(vsup\) = \S+", f"v(vsup) = {float(vdd) + 1e-6:.10e}", f"not {vdd} V"),
+        "no start-up": (step, "Note: Transient op finished successfully\n", "", "from a start-up"),
+        "stops early": ("*", r"knit_step end[\s\S]*", "", "stops before"),
+        "nan": (step, r"v\(vref\) = \S+", "v(vref) = nan", "not a number"),
+        "garbled": (step, r"v\(vref\) = (\S+)e-01", r"v(vref) = \g<1>-01", "not a number"),
+        "no vref": (step, r"v\(vref\) = \S+\n", "", "no line 'v(vref)"),
+        "step twice": (step, r"(knit_step \S+\n)", r"\g<1>knit_step end\n", "twice"),
+    }
+
+
+CASES = [(name, fault) for name in TARGETS for fault in faults(*TARGETS["trimmed"][1:])]
+
+
+@pytest.mark.parametrize("name, fault", CASES)
+def test_broken_run_fails(rig, capsys, monkeypatch, name, fault):
+    deck, step, temp, vdd = TARGETS[name]
+    monkeypatch.setenv("SIGNOFF_VDD", "1.32")
+    where, pattern, replacement, message = faults(step, temp, vdd)[fault]
+    rig.model(FALLING, edits=[(deck, where, pattern, replacement)])
+    status, out, err = run(name, capsys)
+    assert status == 1
+    assert out == ""
+    assert message in err
+    assert deck in rig.decks()
+
+
+@pytest.mark.parametrize("name", TARGETS)
+def test_ngspice_exit_status_fails(rig, capsys, name):
+    rig.model(FALLING, status={TARGETS[name][0]: 3})
+    status, out, err = run(name, capsys)
+    assert status == 1
+    assert out == ""
+    assert "exited with 3" in err
+
+
+@pytest.mark.parametrize("name", TARGETS)
+def test_nan_from_the_model_fails(rig, capsys, monkeypatch, name):
+    deck, _, temp, vdd = TARGETS[name]
+    monkeypatch.setenv("SIGNOFF_VDD", "1.32")
+    rig.model(f"nan if (deck, temp, vdd) == ('{deck}', {temp}, {vdd}) else {FALLING}")
+    status, out, err = run(name, capsys)
+    assert status == 1
+    assert out == ""
+    assert "not a number" in err
+
+
+def test_log_before_the_first_step_is_checked(rig, capsys):
+    rig.model(FALLING, edits=[("code_16", "*", "\n\nCircuit:", "\nError: unable to open include file\nCircuit:")])
+    status, out, err = run("trimmed", capsys)
+    assert status == 1
+    assert out == ""
+    assert "unable to open" in err
+
+
+def test_plain_transient_notes_pass(rig, capsys):
+    # the fake prints "Transient op started" before every operating point
+    status, out, err = run("trimmed", capsys)
+    assert status == 0, err
+    assert "Note: Transient op started" in (rig.run / "code_31.log").read_text()
+
+
+# settings
+
+@pytest.mark.parametrize("name", TARGETS)
+def test_missing_header_fails(rig, capsys, monkeypatch, name):
+    monkeypatch.setenv("SIGNOFF_HEADER", str(rig.run / "nothing.spice"))
+    status, out, err = run(name, capsys)
+    assert status == 1
+    assert out == ""
+    assert "SIGNOFF_HEADER" in err
+    assert rig.calls() == []
+
+
+def test_unset_header_fails(rig, capsys, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER")
+    status, out, err = run("trimmed", capsys)
+    assert status == 1
+    assert "SIGNOFF_HEADER is not set" in err
+    assert rig.calls() == []
+
+
+@pytest.mark.parametrize("name", TARGETS)
+def test_unset_folder_fails(rig, capsys, monkeypatch, name):
+    monkeypatch.delenv("SIGNOFF_DIR")
+    status, out, err = run(name, capsys)
+    assert status == 1
+    assert out == ""
+    assert "SIGNOFF_DIR" in err
+    assert rig.calls() == []
+
+
+def test_folder_that_is_a_file_fails(rig, capsys, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", rig.environment["SIGNOFF_HEADER"])
+    status, out, err = run("trimmed", capsys)
+    assert status == 1
+    assert "not a folder" in err

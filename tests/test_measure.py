@@ -99,8 +99,13 @@ def test_timestep_too_small_is_an_error():
     assert measure.log_errors("Error: Transient op failed, timestep too small\n")
 
 
-def test_transient_fallback_is_an_error():
-    assert measure.log_errors("Warning: source stepping failed\nNote: Transient op started\n")
+def test_failed_transient_op_is_an_error():
+    assert measure.log_errors("Note: Transient op started\nWarning: Transient op failed\n")
+
+
+def test_transient_op_notes_are_not_errors():
+    text = "Note: Transient op started\nNote: Ramptime enabled\nNote: Transient op finished successfully\n"
+    assert measure.log_errors(text) == []
 
 
 # trim code
@@ -155,6 +160,50 @@ def test_fractional_code_fails():
     codes[3] = 3.5
     with pytest.raises(MeasureError, match="whole"):
         measure.nearest_code(codes, 0.6 + 0 * codes)
+
+
+# nearest of the codes a search tried
+
+def test_nearest_tried_of_a_search():
+    tried = {32: 0.5994, 16: 0.6122, 24: 0.6058, 28: 0.6026, 30: 0.6010, 31: 0.6002}
+    assert measure.nearest_tried(tried) == 31
+    assert measure.nearest_tried(tried, target=0.6030) == 28
+    assert measure.nearest_tried({32: 0.5994}) == 32
+
+
+@pytest.mark.parametrize("low, high, expected", [(0.5 + 0.25, 0.5 - 0.125, 11), (0.5 + 0.125, 0.5 - 0.25, 10)])
+def test_nearest_tried_unequal_in_both_orders(low, high, expected):
+    assert measure.nearest_tried({10: low, 11: high, 40: 2.0}, target=0.5) == expected
+    assert measure.nearest_tried({11: low, 10: high, 40: 2.0}, target=0.5) == 21 - expected
+
+
+@pytest.mark.parametrize("first, second", [(0.75, 0.25), (0.25, 0.75)])
+def test_nearest_tried_tie_takes_the_lower_code(first, second):
+    assert measure.nearest_tried({41: second, 40: first}, target=0.5) == 40
+    assert measure.nearest_tried({40: first, 41: second}, target=0.5) == 40
+    assert measure.nearest_tried({63: first, 0: second}, target=0.5) == 0
+
+
+def test_nearest_tried_ignores_codes_it_was_not_given():
+    # code 20 would be exactly on target, but the search never ran it
+    assert measure.nearest_tried({16: 0.6122, 24: 0.5958}) == 24
+
+
+def test_nearest_tried_of_nothing_fails():
+    with pytest.raises(MeasureError, match="no code"):
+        measure.nearest_tried({})
+
+
+@pytest.mark.parametrize("code", [64, -1, 100])
+def test_nearest_tried_outside_the_codes_fails(code):
+    with pytest.raises(MeasureError, match="6-bit"):
+        measure.nearest_tried({31: 0.6002, code: 0.6})
+
+
+@pytest.mark.parametrize("vref", [np.nan, np.inf, -np.inf])
+def test_nearest_tried_with_nan_fails(vref):
+    with pytest.raises(MeasureError, match="not finite"):
+        measure.nearest_tried({31: 0.6002, 32: vref})
 
 
 # box temperature coefficient
