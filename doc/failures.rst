@@ -123,3 +123,14 @@ sink at 1.32 V and 0 C. The leaker was made twice as long and the sink twice as
 wide, and the detector's SU device was weakened. SU then sat at 5 to 8 mV, and
 the start-ups at tt, 0 C and 1.32 V, slow_cold at 1.32 V and tt settled at 600,
 603 and 600 mV.
+
+Untrimmed sigma close to its limit
+----------------------------------
+
+With M1 to M3 at 40/10 um the untrimmed sigma was 3.65 mV in 50 samples at tt
+(limit 4). The mirrors ran at a gm/ID near 10, so their threshold mismatch moved
+the branch currents more than the plan's budget assumed. Reshaped to 20/20 um at
+the same area, they run near gm/ID 6, and the same 50 samples gave 3.43 mV. The
+earlier attempt at this change had failed only because the old start-up used a
+copy of the mirror current (see above). The loop gain at 1 kHz fell to 38 to
+41 dB and the phase margin rose to 79 to 82 deg at slow_cold and fast_hot.

@@ -1,10 +1,10 @@
 * knit_mirror: the three core current sources
 .subckt knit_mirror VDD VG VA VB VREF
-* 3.5 uA each, 400 um2 so that M2 against M1 stays near 0.6 mV at vref
-* long l keeps gds low for supply rejection; w/l = 4 leaves 0.44 V of vds at 1.08 V
-XM1 VA VG VDD VDD sg13_lv_pmos w=40u l=10u ng=4
-XM2 VB VG VDD VDD sg13_lv_pmos w=40u l=10u ng=4
-XM3 VREF VG VDD VDD sg13_lv_pmos w=40u l=10u ng=4
+* 3.5 uA each, 400 um2; w/l = 1 keeps gm/id near 6, so a vth mismatch moves less current
+* long l keeps gds low for supply rejection, and VG still sits 0.4 V above VSS at slow_cold, 1.08 V
+XM1 VA VG VDD VDD sg13_lv_pmos w=20u l=20u ng=2
+XM2 VB VG VDD VDD sg13_lv_pmos w=20u l=20u ng=2
+XM3 VREF VG VDD VDD sg13_lv_pmos w=20u l=20u ng=2
 * estimated wiring
 XCG VG VDD cparasitic c=80f
 .ends knit_mirror
