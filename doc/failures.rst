@@ -128,9 +128,10 @@ Untrimmed sigma close to its limit
 ----------------------------------
 
 With M1 to M3 at 40/10 um the untrimmed sigma was 3.65 mV in 50 samples at tt
-(limit 4). The mirrors ran at a gm/ID near 10, so their threshold mismatch moved
-the branch currents more than the plan's budget assumed. Reshaped to 20/20 um at
-the same area, they run near gm/ID 6, and the same 50 samples gave 3.43 mV. The
+(limit 4). The mirrors ran at a gm/ID of 11.6 (operating point at tt), so their
+threshold mismatch moved the branch currents more than the plan's budget assumed.
+Reshaped to 20/20 um at the same area, they run at a gm/ID of 6.3, and the same
+50 samples gave 3.43 mV. The
 earlier attempt at this change had failed only because the old start-up used a
 copy of the mirror current (see above). The loop gain at 1 kHz fell to 38 to
 41 dB and the phase margin rose to 79 to 82 deg at slow_cold and fast_hot.
