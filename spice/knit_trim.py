@@ -2,7 +2,7 @@
 
 import pathlib
 
-UNIT = "rppd w=4u l=3.16u"
+UNIT = "rppd w=4u l=3.15u"
 BITS = 6
 FIXED_UNITS = 5
 SWITCH_LSB_UM = 96
