@@ -75,43 +75,6 @@ def value(text, name):
     return found[name.lower()]
 
 
-def table(text):
-    # ngspice repeats the column header after every form feed
-    header = None
-    rows = []
-    for line in text.splitlines():
-        words = line.split()
-        if not words:
-            continue
-        if words[0] == "Index":
-            if header is not None and words != header:
-                raise MeasureError(f"the table changes its columns: {line.strip()}")
-            header = words
-        elif header is not None and words[0][0].isdigit():
-            if len(words) != len(header):
-                raise MeasureError(f"a table row has {len(words)} fields, not {len(header)}: {line.strip()}")
-            if not words[0].isdigit() or int(words[0]) != len(rows):
-                raise MeasureError(f"table row {words[0]} follows {len(rows)} rows")
-            rows.append([number(word) for word in words[1:]])
-    if header is None:
-        raise MeasureError("no printed table in the log")
-
-    counts = re.findall(r"No\. of Data Rows : (\d+)", text)
-    if len(counts) != 1:
-        raise MeasureError(f"expected one 'No. of Data Rows' line, found {len(counts)}")
-    if int(counts[0]) != len(rows):
-        raise MeasureError(f"the table has {len(rows)} rows of {counts[0]}")
-
-    columns = np.array(rows, dtype=float).reshape(len(rows), len(header) - 1).T
-    return {name.lower(): column for name, column in zip(header[1:], columns)}
-
-
-def column(found, name):
-    if name.lower() not in found:
-        raise MeasureError(f"the table has no column {name} (only {', '.join(found)})")
-    return found[name.lower()]
-
-
 def finite(array, what):
     array = np.asarray(array, dtype=float)
     if array.ndim != 1 or array.size == 0:
@@ -119,25 +82,6 @@ def finite(array, what):
     if not np.all(np.isfinite(array)):
         raise MeasureError(f"{what} holds a NaN or infinity")
     return array
-
-
-def by_code(codes, vrefs):
-    codes = finite(codes, "the codes")
-    vrefs = finite(vrefs, "the trim sweep")
-    if codes.shape != vrefs.shape:
-        raise MeasureError("codes and Vref differ in length")
-    if np.any(codes != np.round(codes)):
-        raise MeasureError("a code is not a whole number")
-    ordered = sorted(int(code) for code in codes)
-    if ordered != list(CODES):
-        missing = sorted(set(CODES) - set(ordered))
-        raise MeasureError(f"the sweep must hold every code 0 to 63 once (missing {missing})")
-    return {int(code): float(vref) for code, vref in zip(codes, vrefs)}
-
-
-def nearest_code(codes, vrefs, target=TARGET):
-    vref_of = by_code(codes, vrefs)
-    return min(CODES, key=lambda code: (abs(vref_of[code] - target), code))
 
 
 def nearest_tried(tried, target=TARGET):

@@ -44,45 +44,6 @@ def test_step_repeated_fails():
         measure.sections("knit_step check\nknit_step check\n", "knit_step")
 
 
-# printed tables
-
-def test_table_across_a_page_break():
-    found = measure.table(case("dc_page_break.txt"))
-    assert list(found) == ["v-sweep", "v(vref)", "v(vsup)"]
-    assert found["v-sweep"].tolist() == [0.0, 1.0, 2.0, 3.0, 4.0]
-    assert found["v(vref)"][0] == pytest.approx(0.62284619176, abs=1e-14)
-    assert found["v(vref)"][4] == pytest.approx(0.61971255001, abs=1e-14)
-    assert np.all(found["v(vsup)"] == 1.2)
-
-
-@pytest.mark.parametrize("name, message", [
-    ("dc_truncated.txt", "4 rows of 5"),
-    ("dc_garbled.txt", "not a number"),
-    ("dc_short_row.txt", "3 fields"),
-    ("op_check.txt", "no printed table"),
-])
-def test_bad_table_fails(name, message):
-    with pytest.raises(MeasureError, match=message):
-        measure.table(case(name))
-
-
-def test_table_row_out_of_order_fails():
-    text = case("dc_page_break.txt").replace("3\t3.0000000000e+00", "5\t3.0000000000e+00")
-    with pytest.raises(MeasureError, match="follows"):
-        measure.table(text)
-
-
-def test_table_without_row_count_fails():
-    text = case("dc_page_break.txt").replace("No. of Data Rows : 5\n", "")
-    with pytest.raises(MeasureError, match="Data Rows"):
-        measure.table(text)
-
-
-def test_missing_column_fails():
-    with pytest.raises(MeasureError, match="no column"):
-        measure.column(measure.table(case("dc_page_break.txt")), "v(xdut.vg)")
-
-
 # log errors
 
 def test_clean_log_has_no_errors():
@@ -111,55 +72,6 @@ def test_transient_op_notes_are_not_errors():
 # trim code
 
 CODES = np.arange(64.0)
-
-
-def test_nearest_code_of_a_linear_trim():
-    vrefs = 0.625 - 0.0008 * CODES
-    assert measure.nearest_code(CODES, vrefs) == 31
-    assert measure.nearest_code(CODES, 0.625 - 0.0016 * CODES) == 16
-    assert measure.nearest_code(CODES, 0.575 + 0.0008 * CODES) == 31
-    assert measure.nearest_code(CODES, 0.575 + 0.0008 * CODES, target=0.59) == 19
-
-
-def test_nearest_code_in_shuffled_order():
-    order = np.random.default_rng(5).permutation(64)
-    assert measure.nearest_code(CODES[order], (0.625 - 0.0008 * CODES)[order]) == 31
-
-
-@pytest.mark.parametrize("low, high, expected", [(0.5 + 0.25, 0.5 - 0.125, 11), (0.5 + 0.125, 0.5 - 0.25, 10)])
-def test_nearest_code_unequal_in_both_orders(low, high, expected):
-    vrefs = np.full(64, 2.0)
-    vrefs[10], vrefs[11] = low, high
-    assert measure.nearest_code(CODES, vrefs, target=0.5) == expected
-    vrefs[10], vrefs[11] = high, low
-    assert measure.nearest_code(CODES, vrefs, target=0.5) == 21 - expected
-
-
-@pytest.mark.parametrize("first, second", [(0.75, 0.25), (0.25, 0.75)])
-def test_nearest_code_tie_takes_the_lower_code(first, second):
-    vrefs = np.full(64, 2.0)
-    vrefs[40], vrefs[41] = first, second
-    assert measure.nearest_code(CODES, vrefs, target=0.5) == 40
-
-
-def test_nearest_code_with_nan_fails():
-    vrefs = 0.625 - 0.0008 * CODES
-    vrefs[17] = np.nan
-    with pytest.raises(MeasureError, match="NaN"):
-        measure.nearest_code(CODES, vrefs)
-
-
-@pytest.mark.parametrize("codes", [np.arange(63.0), np.append(np.arange(63.0), 62.0), np.arange(1.0, 65.0)])
-def test_nearest_code_with_a_missing_code_fails(codes):
-    with pytest.raises(MeasureError, match="every code"):
-        measure.nearest_code(codes, 0.6 + 0 * codes)
-
-
-def test_fractional_code_fails():
-    codes = CODES.copy()
-    codes[3] = 3.5
-    with pytest.raises(MeasureError, match="whole"):
-        measure.nearest_code(codes, 0.6 + 0 * codes)
 
 
 # nearest of the codes a search tried
