@@ -42,22 +42,6 @@ R3, so a code scales Vref without touching the balance of R2 against R1.
 | knit_core | spice/knit_core.spice | mirrors, diodes and resistors, wiring only |
 | knitbandgap | spice/knitbandgap.spice | the macro, wiring only |
 
-## Pins
-
-| Pin | Direction | Description |
-|---|---|---|
-| VDD | supply | 1.08 to 1.32 V |
-| VSS | supply | ground |
-| VREF | output | 600 mV after trim; unbuffered top of R3 |
-| TRIM0 to TRIM5 | input | trim code, TRIM5 the MSB; a pin at VDD is a 1; code 32 is untrimmed |
-
-VREF has an output resistance of 162 kohm at tt, 176 kohm at slow_cold and 147 kohm at
-fast_hot (psrr bench, rout_kohm at 10 Hz, schematic, same run as the results below),
-and may drive up to 5 pF with no DC load. A DC load of 10 nA already moves it by
-1.6 mV, more than the trimmed accuracy, so the ADC reference input and the
-electrode bias must be fed through a buffer outside the macro. Each trim code
-step lowers Vref by about 0.79 mV.
-
 ## Results
 
 All figures below come from the schematic (every block simulated from its SPICE
@@ -94,6 +78,22 @@ Every operating point in these benches is the end of a simulated start-up from a
 10 us supply ramp (ngspice's transient operating point), so sign-off notes that
 the operating points came from a transient. The open items, with their reasons,
 are listed in signoff/pending.
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| VDD | supply | 1.08 to 1.32 V |
+| VSS | supply | ground |
+| VREF | output | 600 mV after trim; unbuffered top of R3 |
+| TRIM0 to TRIM5 | input | trim code, TRIM5 the MSB; a pin at VDD is a 1; code 32 is untrimmed |
+
+VREF has an output resistance of 162 kohm at tt, 176 kohm at slow_cold and 147 kohm at
+fast_hot (psrr bench, rout_kohm at 10 Hz, schematic, same run as the results below),
+and may drive up to 5 pF with no DC load. A DC load of 10 nA already moves it by
+1.6 mV, more than the trimmed accuracy, so the ADC reference input and the
+electrode bias must be fed through a buffer outside the macro. Each trim code
+step lowers Vref by about 0.79 mV.
 
 ## Use
 
