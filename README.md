@@ -79,6 +79,20 @@ Every operating point in these benches is the end of a simulated start-up from a
 the operating points came from a transient. The open items, with their reasons,
 are listed in signoff/pending.
 
+## Use
+
+The project needs the `signoff` command, the project's sign-off tool, on the
+PATH, with ngspice and the ihp-sg13g2 kit under PDK_ROOT. Only a run whose last
+line reads SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failed
+only on the open items listed in signoff/pending.
+
+    make signoff     # every configuration in signoff/, whole
+    make test        # the tests of the project's own tooling (pytest)
+
+While designing, `make sim BENCH=trim CORNER=slow_cold` runs one bench at one
+corner. `.ci/run` builds the Python environment, regenerates the typed-out
+netlists, runs the tests and the whole sign-off, and prints the open items.
+
 ## Pins
 
 | Pin | Direction | Description |
@@ -94,20 +108,6 @@ and may drive up to 5 pF with no DC load. A DC load of 10 nA already moves it by
 1.6 mV, more than the trimmed accuracy, so the ADC reference input and the
 electrode bias must be fed through a buffer outside the macro. Each trim code
 step lowers Vref by about 0.79 mV.
-
-## Use
-
-The project needs the `signoff` command, the project's sign-off tool, on the
-PATH, with ngspice and the ihp-sg13g2 kit under PDK_ROOT. Only a run whose last
-line reads SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failed
-only on the open items listed in signoff/pending.
-
-    make signoff     # every configuration in signoff/, whole
-    make test        # the tests of the project's own tooling (pytest)
-
-While designing, `make sim BENCH=trim CORNER=slow_cold` runs one bench at one
-corner. `.ci/run` builds the Python environment, regenerates the typed-out
-netlists, runs the tests and the whole sign-off, and prints the open items.
 
 ## Documents
 
