@@ -103,7 +103,7 @@ netlists, runs the tests and the whole sign-off, and prints the open items.
 | TRIM0 to TRIM5 | input | trim code, TRIM5 the MSB; a pin at VDD is a 1; code 32 is untrimmed |
 
 VREF has an output resistance of 162 kohm at tt, 176 kohm at slow_cold and 147 kohm at
-fast_hot (psrr bench, rout_kohm at 10 Hz, schematic, same run as the results below),
+fast_hot (psrr bench, rout_kohm at 10 Hz, schematic, same run as the results above),
 and may drive up to 5 pF with no DC load. A DC load of 10 nA already moves it by
 1.6 mV, more than the trimmed accuracy, so the ADC reference input and the
 electrode bias must be fed through a buffer outside the macro. Each trim code
