@@ -135,3 +135,15 @@ Reshaped to 20/20 um at the same area, they run at a gm/ID of 6.3, and the same
 earlier attempt at this change had failed only because the old start-up used a
 copy of the mirror current (see above). The loop gain at 1 kHz fell to 38 to
 41 dB and the phase margin rose to 79 to 82 deg at slow_cold and fast_hot.
+
+Supply rejection lost at fast_hot and 1.08 V
+--------------------------------------------
+
+The start-up, loop and psrr benches were run once at two crossings outside the
+three corners, fast_hot with the supply at 1.08 V and slow_cold at 1.32 V. With
+the mirrors at 20/20 um the supply rejection at 1 kHz fell to 42.8 dB at
+fast_hot and 1.08 V (limit 45), against 50.3 dB with the earlier 40/10 um. The
+mirrors are now 28/14 um, which gave 48.9 dB there and an untrimmed sigma of
+3.52 mV in 50 samples at tt. The crossing is kept as the configuration's own row
+psrr_fast_hot_low_supply. The start-up settled (13.2 and 14.1 us) and the phase
+margin stayed at 80 and 83 deg at both crossings.

@@ -31,7 +31,7 @@ R3, so a code scales Vref without touching the balance of R2 against R1.
 
 | Block | File | Contents |
 |---|---|---|
-| knit_mirror | spice/knit_mirror.spice | M1 to M3, 20/20 um PMOS at 3.5 uA each |
+| knit_mirror | spice/knit_mirror.spice | M1 to M3, 28/14 um PMOS at 3.5 uA each |
 | knit_npn | spice/knit_npn.spice | Q1 of 48 and Q2 of 384 npn13G2 units (typed out by spice/knit_npn.py) |
 | knit_res | spice/knit_res.spice | R1, R2a, R2b and R3 from one 4.17 kohm rppd unit (typed out by spice/knit_res.py) |
 | knit_pair | spice/knit_pair.spice | NMOS input pair, 60/15 um each |
