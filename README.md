@@ -46,33 +46,34 @@ R3, so a code scales Vref without touching the balance of R2 against R1.
 
 All figures below come from the schematic (every block simulated from its SPICE
 netlist, with estimated wire loads and no extracted layout), in the sign-off run
-`signoff run signoff/knitbandgap.toml` of commit 3d893b1, made by `.ci/run` on a
+`signoff run signoff/knitbandgap.toml` of commit e89e6e3, made by `.ci/run` on a
 clean clone. Corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, resistors,
 capacitors and bipolars wcs) and fast_hot (ff, 1.32 V, 85 C, all bcs). The run
 ends in SIGNOFF OPEN, because the model row has no model yet.
 
 | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
-| untrimmed Vref sigma, 50 seeds (mV) | at most 4 | 3.43 | | | met |
-| trim span below code 32 (mV) | at least 24 | 24.52 | 24.41 | 24.41 | met |
-| trim span above code 32 (mV) | at least 24 | 25.11 | 24.90 | 25.06 | met |
-| largest trim step (mV) | at most 0.8 | 0.793 | 0.790 | 0.795 | met |
-| smallest trim step (mV) | at least 0.01 | 0.715 | 0.666 | 0.734 | met |
-| lowest reachable Vref (mV) | at most 588 | 574.3 | 577.1 | 572.1 | met |
-| highest reachable Vref (mV) | at least 612 | 623.9 | 626.4 | 621.5 | met |
+| untrimmed Vref sigma, 50 seeds (mV) | at most 4 | 3.52 | | | met |
+| trim span below code 32 (mV) | at least 24 | 24.49 | 24.38 | 24.39 | met |
+| trim span above code 32 (mV) | at least 24 | 25.08 | 24.87 | 25.03 | met |
+| largest trim step (mV) | at most 0.8 | 0.792 | 0.789 | 0.794 | met |
+| smallest trim step (mV) | at least 0.01 | 0.714 | 0.665 | 0.733 | met |
+| lowest reachable Vref (mV) | at most 588 | 574.5 | 577.4 | 572.2 | met |
+| highest reachable Vref (mV) | at least 612 | 624.1 | 626.6 | 621.6 | met |
 | trimmed Vref, 30 seeds (mV) | 598.5 to 601.5 | 599.6 to 600.4 | | | met |
-| trimmed Vref, nominal (mV) | 598.5 to 601.5 | 600.3 | | | met |
-| box temperature coefficient (ppm/C) | at most 50 | 10.1 | 2.7 | 18.7 | met |
-| supply rejection at 1 kHz (dB) | at least 45 | 55.2 | 54.3 | 55.7 | met |
-| phase margin, 5 pF on VREF (deg) | at least 55 | 80.8 | 82.2 | 79.0 | met |
-| start-up settling, ramp and held start (us) | at most 50 | 12.97 | 16.80 | 11.07 | met |
-| bias start-up settling (us) | at most 50 | 10.09 | 10.12 | 10.12 | met |
-| supply current (uA) | at most 24 | 18.48 | | | met |
-| envelope, 1.08 to 1.32 V, 0 to 85 C (mV) | at most 4 | 0.72 | 0.52 | 1.26 | met |
-| Vref at the end of each start-up (mV) | 580 to 620 | 598.8 | 601.5 | 596.4 | met (own row) |
+| trimmed Vref, nominal (mV) | 598.5 to 601.5 | 599.7 | | | met |
+| box temperature coefficient (ppm/C) | at most 50 | 11.8 | 2.2 | 20.6 | met |
+| supply rejection at 1 kHz (dB) | at least 45 | 57.6 | 55.4 | 56.9 | met |
+| supply rejection at 1 kHz, fast_hot at 1.08 V (dB) | at least 45 | | | 48.9 | met (own row) |
+| phase margin, 5 pF on VREF (deg) | at least 55 | 78.9 | 80.5 | 78.8 | met |
+| start-up settling, worst of ramp and held start (us) | at most 50 | 10.93 | 14.30 | 11.41 | met |
+| bias start-up settling (us) | at most 50 | 10.14 | 10.12 | 10.12 | met |
+| supply current (uA) | at most 24 | 18.79 | | | met |
+| envelope, 1.08 to 1.32 V, 0 to 85 C (mV) | at most 4 | 1.19 | 0.62 | 0.92 | met |
+| Vref at the end of each start-up (mV) | 580 to 620 | 599.0 | 601.8 | 596.5 | met (own row) |
 | model against transistors (mV) | at most 1 | | | | open, no model yet |
-| worst-seed temperature coefficient, 30 seeds (ppm/C) | at most 80 (stretch) | 50.2 | | | met |
-| output noise, 10 Hz to 10 kHz (uVrms) | at most 50 (stretch) | 73.1 | 76.9 | 72.3 | missed |
+| worst-seed temperature coefficient, 30 seeds (ppm/C) | at most 80 (stretch) | 51.5 | | | met |
+| output noise, 10 Hz to 10 kHz (uVrms) | at most 50 (stretch) | 77.6 | 81.1 | 79.0 | missed |
 
 Every operating point in these benches is the end of a simulated start-up from a
 10 us supply ramp (ngspice's transient operating point), so sign-off notes that
@@ -102,7 +103,7 @@ netlists, runs the tests and the whole sign-off, and prints the open items.
 | VREF | output | 600 mV after trim; unbuffered top of R3 |
 | TRIM0 to TRIM5 | input | trim code, TRIM5 the MSB; a pin at VDD is a 1; code 32 is untrimmed |
 
-VREF has an output resistance of 162 kohm at tt, 176 kohm at slow_cold and 147 kohm at
+VREF has an output resistance of 161 kohm at tt, 176 kohm at slow_cold and 147 kohm at
 fast_hot (psrr bench, rout_kohm at 10 Hz, schematic, same run as the results above),
 and may drive up to 5 pF with no DC load. A DC load of 10 nA already moves it by
 1.6 mV, more than the trimmed accuracy, so the ADC reference input and the
