@@ -108,7 +108,7 @@ settled. The second stage's sink pulled VG to ground, the core current rose far
 above its final value and VB reached 1.1 V. The NMOS pair's tail then rose so far
 that DP could not fall below 0.95 V, the second stage could not turn on, and the
 core cycled with a period near 36 us between 0.9 and 1.26 V of Vref. The start-up
-now feeds about 2 uA into VA instead, which lifts VA into the pair's range above
+now feeds 3 to 5 uA into VA instead, which lifts VA into the pair's range above
 VB, so the amplifier raises the core current at its own slew rate.
 
 Start-up detector fooled by the bias start-up flag

@@ -1,6 +1,6 @@
 * knit_amp: tail, mirror load, second stage and compensation of the core amplifier
 .subckt knit_amp VDD VSS DP DN TAIL OUT NB
-* tail, one bias unit: 0.5 uA puts gm1 near 7 uS, so the loop crosses near 200 kHz
+* tail, one bias unit: 0.5 uA at tt keeps gm1 low, so the loop crosses at 112 to 148 kHz
 XMT TAIL NB VSS VSS sg13_lv_nmos w=8u l=2u
 
 * load mirror in weak inversion: vsg near 0.4 V keeps the pair saturated at 1.08 V, 0 C

@@ -17,13 +17,14 @@ XMPA PB PB VDD VDD sg13_lv_pmos w=8u l=4u
 XMPB NB PB VDD VDD sg13_lv_pmos w=8u l=4u
 
 * own start-up: a weak always-on leaker holds SU high while the bias is dead
-* four long pmos in series keep the leaker near 25 nA at every corner
+* four long pmos in series keep the leaker at 48 to 88 nA over the corners and supplies
 XML1 SU1 VSS VDD VDD sg13_lv_pmos w=0.15u l=20u
 XML2 SU2 VSS SU1 VDD sg13_lv_pmos w=0.15u l=20u
 XML3 SU3 VSS SU2 VDD sg13_lv_pmos w=0.15u l=20u
 XML4 SU VSS SU3 VDD sg13_lv_pmos w=0.15u l=20u
-* a running bias sinks about 0.5 uA from SU, twenty times the leaker, and holds SU near VSS
+* half a bias unit wide against the leaker: a running bias holds SU at 4 to 8 mV
 XMS SU NB VSS VSS sg13_lv_nmos w=8u l=2u
+* kick: short and strong, so a high SU drags PB down at once and the mirror starts
 XMK PB SU VSS VSS sg13_lv_nmos w=1u l=1u
 
 * estimated wiring

@@ -7,7 +7,7 @@ XMA XA VB S VSS sg13_lv_nmos w=4u l=4u
 XMB Y VQ2 S VSS sg13_lv_nmos w=8u l=4u
 XPA XA XA VDD VDD sg13_lv_pmos w=2u l=4u
 XPB Y XA VDD VDD sg13_lv_pmos w=2u l=4u
-* tail, a quarter bias unit: 0.12 uA at slow_cold
+* tail, a quarter bias unit: 51 nA at slow_cold to 150 nA at fast_hot
 XMT S NB VSS VSS sg13_lv_nmos w=2u l=2u
 * a weak sink keeps Y low when the core is at zero and the pair has no gate drive
 XMP Y NB VSS VSS sg13_lv_nmos w=0.5u l=8u
@@ -20,7 +20,7 @@ XMIN1 Z Y VSS VSS sg13_lv_nmos w=0.5u l=2u
 XMIP2 W Z VDD VDD sg13_lv_pmos w=0.5u l=2u
 XMIN2 W Z VSS VSS sg13_lv_nmos w=0.5u l=2u
 
-* kick: about 2 uA into VA lifts it into the pair's input range above VB, so the amplifier
+* kick: 3 to 5 uA into VA lifts it into the pair's input range above VB, so the amplifier
 * itself raises the core current at its own slew rate until the detector lets go
 XMK VA W VDD VDD sg13_lv_pmos w=0.5u l=4u
 
