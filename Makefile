@@ -1,7 +1,7 @@
 PYTHON ?= .venv/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists check-netlists venv test signoff sim clean
+.PHONY: all netlists check-netlists venv test layout rescheck signoff sim clean
 
 all: netlists
 
@@ -24,7 +24,17 @@ venv: .venv/bin/python
 test: venv
 	$(PYTHON) -m pytest -q tests
 
-signoff: venv netlists
+# the drawn core: knit_npn, knit_res and knit_pair under build/gds
+layout: venv
+	$(PYTHON) layout/knit_npn.py
+	$(PYTHON) layout/knit_res.py
+	$(PYTHON) layout/knit_pair.py
+
+# drawn resistor sizes against the schematic
+rescheck: venv
+	$(PYTHON) -m knitbandgap.rescheck build/gds/knit_res.gds spice/knit_res.spice
+
+signoff: venv netlists layout
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 # one bench at one corner while designing, e.g. make sim BENCH=trim CORNER=slow_cold
