@@ -1,7 +1,7 @@
 PYTHON ?= .venv/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists check-netlists venv test layout rescheck signoff sim clean
+.PHONY: all netlists check-netlists venv test layout extract rescheck signoff sim clean
 
 all: netlists
 
@@ -30,11 +30,17 @@ layout: venv
 	$(PYTHON) layout/knit_res.py
 	$(PYTHON) layout/knit_pair.py
 
+# the npn array is simulated from its own extraction, with self-heating off; an empty
+# npn_netlist lets signoff extract run before that netlist exists
+extract: layout
+	signoff extract signoff/knit_npn.toml knit_npn -D npn_netlist=
+	$(PYTHON) layout/knit_npn_extract.py
+
 # drawn resistor sizes against the schematic
 rescheck: venv
 	$(PYTHON) -m knitbandgap.rescheck build/gds/knit_res.gds spice/knit_res.spice
 
-signoff: venv netlists layout
+signoff: venv netlists extract
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 # one bench at one corner while designing, e.g. make sim BENCH=trim CORNER=slow_cold

@@ -30,7 +30,7 @@ Iinj 0 VG dc 0 ac 0
 .control
 * the operating point is the end of a start-up from a 10 us supply ramp, because
 * source stepping can land this circuit in a wrong or unconverged state
-optran 0 0 0 100n 100u 10u
+optran 0 0 0 100n 40u 10u
 save vg vgo vinj#branch
 
 * voltage injection
@@ -52,6 +52,7 @@ let loop_deg = cph(loop) * 180 / pi
 * a loop gain that is negative at 1 Hz would start cph at 180 and fake a margin
 if real(loop[0]) <= 0
   echo Error: loop gain is not positive at 1 Hz, the feedback at VG is not negative
+  quit 1
 end
 
 meas ac ugf_hz when loop_db=0 fall=1

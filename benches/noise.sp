@@ -12,7 +12,7 @@ Vsup vsup 0 dc {vdd} ac 1
 .control
 * the operating point is the end of a start-up from a 10 us supply ramp, because
 * source stepping can land this circuit in a wrong or unconverged state
-optran 0 0 0 100n 100u 10u
+optran 0 0 0 100n 40u 10u
 noise v(vref) vsup dec 20 10 10k
 setplot noise2
 let vn_uvrms = onoise_total * 1e6

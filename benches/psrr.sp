@@ -10,7 +10,7 @@ Iout 0 vref dc 0 ac 0
 .control
 * the operating point is the end of a start-up from a 10 us supply ramp, because
 * source stepping can land this circuit in a wrong or unconverged state
-optran 0 0 0 100n 100u 10u
+optran 0 0 0 100n 40u 10u
 save vdd vref
 
 * supply to vref

@@ -11,7 +11,7 @@ Vsup vsup 0 {vdd}
 .control
 * the operating point is the end of a start-up from a 10 us supply ramp, because
 * source stepping can land this circuit in a wrong or unconverged state
-optran 0 0 0 100n 100u 10u
+optran 0 0 0 100n 40u 10u
 let window_start = 200u
 save vref i(vsup)
 tran 100n 300u

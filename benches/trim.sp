@@ -1,37 +1,49 @@
 knitbandgap trim ladder over all 64 codes
-.param code=32
 Vsup vsup 0 {vdd}
 .include fixture.sp
-
-* code decoder: bit i of v(code) on pin TRIMi, following the supply
-* the sweep starts at code 0, so source stepping never passes through a code edge
-Vcode code 0 {code}
-Bt0 t0 0 v = v(vsup) * (floor(v(code) + 0.5) - 2*floor(v(code)/2 + 0.25))
-Bt1 t1 0 v = v(vsup) * (floor(v(code)/2 + 0.25) - 2*floor(v(code)/4 + 0.125))
-Bt2 t2 0 v = v(vsup) * (floor(v(code)/4 + 0.125) - 2*floor(v(code)/8 + 0.0625))
-Bt3 t3 0 v = v(vsup) * (floor(v(code)/8 + 0.0625) - 2*floor(v(code)/16 + 0.03125))
-Bt4 t4 0 v = v(vsup) * (floor(v(code)/16 + 0.03125) - 2*floor(v(code)/32 + 0.015625))
-Bt5 t5 0 v = v(vsup) * (floor(v(code)/32 + 0.015625) - 2*floor(v(code)/64 + 0.0078125))
 .include ../spice/knit_core.spice
 .include ../spice/knitbandgap.spice
 
-.control
-dc vcode 0 63 1
+* a binary counter on the trim pins: code k is held from k hold to (k + 1) hold
+.param hold=10u edge=100n
+Vt0 t0 0 PULSE(0 {vdd} {1*hold} {edge} {edge} {1*hold-edge} {2*hold})
+Vt1 t1 0 PULSE(0 {vdd} {2*hold} {edge} {edge} {2*hold-edge} {4*hold})
+Vt2 t2 0 PULSE(0 {vdd} {4*hold} {edge} {edge} {4*hold-edge} {8*hold})
+Vt3 t3 0 PULSE(0 {vdd} {8*hold} {edge} {edge} {8*hold-edge} {16*hold})
+Vt4 t4 0 PULSE(0 {vdd} {16*hold} {edge} {edge} {16*hold-edge} {32*hold})
+Vt5 t5 0 PULSE(0 {vdd} {32*hold} {edge} {edge} {32*hold-edge} {64*hold})
 
-* the sweep must hold exactly the codes 0 to 63
-let codes = v(code)
-if length(codes) ne 64
-  echo Error: the code sweep holds $&length(codes) points, not 64
-  quit 1
+.control
+* the sweep starts from a start-up at code 0 and steps the code in time: a dc sweep needs
+* source stepping for its first point, which failed on the extracted core and can land in
+* a wrong state that every later point inherits. at tt, 10 us a code gave the same steps,
+* to 1 uV, as 64 separate start-ups
+optran 0 0 0 100n 30u 10u
+save vref vsup t0 t1 t2 t3 t4 t5
+tran 100n 640u
+let word = (v(t0) + 2*v(t1) + 4*v(t2) + 8*v(t3) + 16*v(t4) + 32*v(t5)) / v(vsup)
+
+* vref at the end of each code's hold, with every pin settled at its bit
+let vmv = vector(64) * 0
+let pins = vector(64) * 0
+let k = 0
+while k lt 64
+  let at = (k + 1) * 10u - 50n
+  meas tran vend find v(vref) at=$&at
+  meas tran bits find word at=$&at
+  let vmv[k] = vend * 1000
+  let pins[k] = bits
+  let k = k + 1
 end
-let misplaced = vecmax(abs(codes - vector(64)))
-if misplaced gt 1e-9
-  echo Error: the code sweep does not step by one
+
+* the pins must have counted from 0 to 63
+let miscounted = vecmax(abs(pins - vector(64)))
+if miscounted gt 1e-6
+  echo Error: the trim pins did not hold the codes 0 to 63
   quit 1
 end
 
 * vref falls as the code rises, so steps are taken downwards
-let vmv = v(vref) * 1000
 let untrimmed = vmv[32]
 let steps = vmv[0,62] - vmv[1,63]
 let span_low_mv = untrimmed - vecmin(vmv)

@@ -21,12 +21,7 @@ def netlist():
     lines += [f"XQ1_{n:03d} VA VA VSS VSS npn13G2 Nx=1 selft=0" for n in range(Q1_UNITS)]
     lines.append("* q2, 384 units, eight times the area of q1")
     lines += [f"XQ2_{n:03d} VQ2 VQ2 VSS VSS npn13G2 Nx=1 selft=0" for n in range(Q2_UNITS)]
-    lines += [
-        "* estimated wiring of the array",
-        "XCA VA VSS cparasitic c=150f",
-        "XCQ VQ2 VSS cparasitic c=400f",
-        ".ends knit_npn",
-    ]
+    lines.append(".ends knit_npn")
     return "\n".join(lines) + "\n"
 
 

@@ -436,7 +436,4 @@ XQ2_380 VQ2 VQ2 VSS VSS npn13G2 Nx=1 selft=0
 XQ2_381 VQ2 VQ2 VSS VSS npn13G2 Nx=1 selft=0
 XQ2_382 VQ2 VQ2 VSS VSS npn13G2 Nx=1 selft=0
 XQ2_383 VQ2 VQ2 VSS VSS npn13G2 Nx=1 selft=0
-* estimated wiring of the array
-XCA VA VSS cparasitic c=150f
-XCQ VQ2 VSS cparasitic c=400f
 .ends knit_npn

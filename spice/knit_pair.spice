@@ -4,6 +4,4 @@
 * w/l = 4 keeps both in weak inversion at 0.24 to 0.48 uA each, so vgs stays low at 0 C
 XMP DP INP TAIL VSS sg13_lv_nmos w=60u l=15u ng=4
 XMN DN INN TAIL VSS sg13_lv_nmos w=60u l=15u ng=4
-* estimated wiring
-XCT TAIL VSS cparasitic c=20f
 .ends knit_pair

@@ -25,9 +25,6 @@ def netlist():
         *string("R2B", "VB", "VSS", R2_UNITS),
         f"* r3, {R3_UNITS} units above the trim ladder: 600 mV at code 32",
         *string("R3", "VREF", "LAD", R3_UNITS),
-        "* estimated wiring",
-        "XCB VB VSS cparasitic c=60f",
-        "XCR VREF VSS cparasitic c=40f",
         ".ends knit_res",
     ]
     return "\n".join(lines) + "\n"

@@ -185,7 +185,4 @@ XR3_33 r3_33 r3_34 VSS rppd w=2u l=32u
 XR3_34 r3_34 r3_35 VSS rppd w=2u l=32u
 XR3_35 r3_35 r3_36 VSS rppd w=2u l=32u
 XR3_36 r3_36 LAD VSS rppd w=2u l=32u
-* estimated wiring
-XCB VB VSS cparasitic c=60f
-XCR VREF VSS cparasitic c=40f
 .ends knit_res

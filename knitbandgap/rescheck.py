@@ -1,0 +1,262 @@
+import dataclasses
+import re
+import sys
+from decimal import ROUND_HALF_UP, Decimal, InvalidOperation
+from pathlib import Path
+
+import klayout.db as db
+
+# two steps of the kit's 5 nm grid
+TOLERANCE_NM = 10
+
+LAYERS = {
+    "activ": (1, 0), "gatpoly": (5, 0), "cont": (6, 0), "nsd": (7, 0), "metal1": (8, 0),
+    "metal2": (10, 0), "psd": (14, 0), "via1": (19, 0), "salblock": (28, 0), "via2": (29, 0),
+    "metal3": (30, 0), "nwell": (31, 0), "extblock": (111, 0), "polyres": (128, 0),
+}
+SCALE = {"f": -15, "p": -12, "n": -9, "u": -6, "m": -3, "k": 3, "meg": 6, "g": 9, "t": 12}
+VALUE = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[fpnumkgt])?", re.IGNORECASE)
+
+
+class RescheckError(ValueError):
+    pass
+
+
+@dataclasses.dataclass(frozen=True)
+class Resistor:
+    name: str
+    length: int
+    width: int
+    nets: tuple
+
+    @property
+    def shorted(self):
+        return len(set(self.nets)) == 1
+
+
+def nanometres(metres):
+    return int((metres * Decimal(10) ** 9).quantize(Decimal(1), rounding=ROUND_HALF_UP))
+
+
+def spice_value(text):
+    match = VALUE.fullmatch(text.strip())
+    if not match:
+        raise RescheckError(f"cannot read the value {text!r}")
+    try:
+        number = Decimal(match.group(1))
+    except InvalidOperation:
+        raise RescheckError(f"cannot read the value {text!r}") from None
+    suffix = (match.group(2) or "").lower()
+    return number.scaleb(SCALE.get(suffix, 0))
+
+
+# schematic
+
+def logical_lines(text):
+    lines = []
+    for number, line in enumerate(text.splitlines(), start=1):
+        if line.startswith("+"):
+            if not lines:
+                raise RescheckError(f"line {number} continues nothing")
+            lines[-1] = (lines[-1][0], lines[-1][1] + " " + line[1:])
+        else:
+            lines.append((number, line))
+    return lines
+
+
+def read_netlist(path, cell, what="schematic"):
+    path = Path(path)
+    if not path.is_file():
+        raise RescheckError(f"no {what} at {path}")
+    found, inside, closed = [], None, False
+    for number, line in logical_lines(path.read_text(errors="replace")):
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            if inside is not None or len(words) < 2:
+                raise RescheckError(f"line {number}: a .subckt inside {inside} or without a name")
+            inside = words[1]
+        elif keyword == ".ends":
+            if inside is None:
+                raise RescheckError(f"line {number}: .ends outside a subcircuit")
+            closed |= inside == cell
+            inside = None
+        elif keyword == ".end" and inside is None:
+            break
+        elif keyword == ".global":
+            continue
+        elif keyword.startswith("x") and inside is not None:
+            if inside == cell:
+                resistor = read_instance(words, number)
+                if resistor:
+                    found.append(resistor)
+        elif keyword[0] in "rcl" and inside is not None and len(words) == 4:
+            spice_value(words[3])
+        else:
+            raise RescheckError(f"line {number}: cannot read {line.strip()!r}")
+    if inside is not None:
+        raise RescheckError(f"{path} ends inside {inside}, with no .ends")
+    if not closed:
+        raise RescheckError(f"{path} holds no subcircuit {cell}")
+    if not found:
+        raise RescheckError(f"no rppd in the subcircuit {cell} of {path}")
+    return found
+
+
+def read_instance(words, number):
+    first = next((n for n, word in enumerate(words) if "=" in word), len(words))
+    positional, named = words[:first], words[first:]
+    if len(positional) < 2:
+        raise RescheckError(f"line {number}: an instance without a subcircuit")
+    if "rppd" not in (word.lower() for word in positional[1:]):
+        return None
+    if positional[-1].lower() != "rppd":
+        raise RescheckError(f"line {number}: cannot read the rppd line {' '.join(words)!r}")
+    parameters = {}
+    for word in named:
+        key, _, value = word.partition("=")
+        if "=" not in word or not key or not value or key.lower() in parameters:
+            raise RescheckError(f"line {number}: cannot read the parameter {word!r}")
+        parameters[key.lower()] = spice_value(value)
+    nodes = positional[1:-1]
+    if len(nodes) != 3 or set(parameters) != {"w", "l"}:
+        raise RescheckError(f"line {number}: an rppd needs three nodes and exactly w and l")
+    return Resistor(words[0], nanometres(parameters["l"]), nanometres(parameters["w"]), tuple(nodes))
+
+
+# layout
+
+def read_layout(path):
+    path = Path(path)
+    if not path.is_file():
+        raise RescheckError(f"no layout at {path}")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise RescheckError(f"cannot read {path}: {str(error).splitlines()[0]}") from None
+    tops = layout.top_cells()
+    if len(tops) != 1:
+        raise RescheckError(f"{path} has {len(tops)} top cells, not one")
+    top = tops[0]
+
+    def flat(name):
+        index = layout.find_layer(*LAYERS[name])
+        return db.Region() if index is None else db.Region(top.begin_shapes_rec(index))
+
+    bodies = (flat("polyres") & flat("extblock") & flat("psd") & flat("salblock")) - flat("nsd")
+    bodies.merge()
+    if bodies.is_empty():
+        raise RescheckError(f"no rppd in {path}")
+    nwell = flat("nwell")
+    for polygon in bodies.each():
+        where = polygon.bbox().center() * layout.dbu
+        if not polygon.is_box():
+            raise RescheckError(f"the rppd body at {where} is not a straight bar, and only straight units are read")
+        if not (nwell & db.Region(polygon)).is_empty():
+            raise RescheckError(f"the rppd body at {where} lies over an NWell, and only bodies over the substrate are read")
+
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
+    layers = {}
+    for name, (number, datatype) in LAYERS.items():
+        index = layout.find_layer(number, datatype)
+        if index is None:
+            index = layout.layer(number, datatype)
+        layers[name] = l2n.make_layer(index, name)
+    resistive = layers["polyres"] & layers["extblock"] & layers["psd"] & layers["salblock"] - layers["nsd"]
+    heads = layers["gatpoly"] - layers["polyres"]
+    bulk = resistive.dup()
+    ties = (layers["activ"] & layers["psd"]) - layers["nwell"] - layers["gatpoly"]
+    for name, region in (("resistive", resistive), ("heads", heads), ("bulk", bulk), ("ties", ties)):
+        l2n.register(region, name)
+    l2n.extract_devices(db.DeviceExtractorResistorWithBulk("rppd", 260.0), {"R": resistive, "C": heads, "W": bulk})
+
+    chain = [heads, layers["cont"], layers["metal1"], layers["via1"], layers["metal2"], layers["via2"], layers["metal3"]]
+    for region in chain + [bulk, ties]:
+        l2n.connect(region)
+    for lower, upper in zip(chain, chain[1:]):
+        l2n.connect(lower, upper)
+    l2n.connect(ties, layers["cont"])
+    l2n.connect_global(ties, "substrate")
+    l2n.connect_global(bulk, "substrate")
+    l2n.extract_netlist()
+
+    found = []
+    for circuit in l2n.netlist().each_circuit():
+        for device in circuit.each_device():
+            nets = []
+            for terminal in range(3):
+                net = device.net_for_terminal(terminal)
+                nets.append(net.expanded_name() if net else f"open{device.id()}.{terminal}")
+            name = f"{device.expanded_name()}@{device.trans.disp}"
+            found.append(Resistor(name, micrometres_to_nm(device.parameter("L")),
+                                  micrometres_to_nm(device.parameter("W")), tuple(nets)))
+    if len(found) != bodies.count():
+        raise RescheckError(f"{bodies.count()} rppd bodies but {len(found)} resistors with two heads in {path}")
+    return top.name, found
+
+
+def micrometres_to_nm(value):
+    return nanometres(Decimal(repr(value)).scaleb(-6))
+
+
+# pairing
+
+def compare(drawn, wanted, tolerance=TOLERANCE_NM):
+    """Pair both sides in the order of the exact (L, W) in nm, then hold each pair to the tolerance."""
+    order = lambda resistor: (resistor.length, resistor.width)
+    kept_drawn = sorted((one for one in drawn if not one.shorted), key=order)
+    kept_wanted = sorted((one for one in wanted if not one.shorted), key=order)
+    pairs = list(zip(kept_drawn, kept_wanted))
+    mismatched = [(a, b) for a, b in pairs
+                  if abs(a.length - b.length) > tolerance or abs(a.width - b.width) > tolerance]
+    unpaired = kept_drawn[len(pairs):] + kept_wanted[len(pairs):]
+    return {
+        "drawn": len(drawn),
+        "drawn_shorted": len(drawn) - len(kept_drawn),
+        "schematic": len(wanted),
+        "schematic_shorted": len(wanted) - len(kept_wanted),
+        "pairs": len(pairs),
+        "mismatched": mismatched,
+        "unpaired": unpaired,
+    }
+
+
+def report(result, side, prefix=""):
+    for a, b in result["mismatched"]:
+        print(f"mismatch: {side} {a.name} L {a.length} nm W {a.width} nm, "
+              f"schematic {b.name} L {b.length} nm W {b.width} nm", file=sys.stderr)
+    for one in result["unpaired"]:
+        print(f"unpaired: {one.name} L {one.length} nm W {one.width} nm", file=sys.stderr)
+    print(f"{side} = {result['drawn']}")
+    print(f"{side}_shorted = {result['drawn_shorted']}")
+    print(f"{prefix}pairs = {result['pairs']}")
+    print(f"{prefix}mismatched = {len(result['mismatched'])}")
+    print(f"{prefix}unpaired = {len(result['unpaired'])}")
+
+
+def main(arguments):
+    if len(arguments) not in (2, 3):
+        raise RescheckError("usage: python -m knitbandgap.rescheck LAYOUT.gds SCHEMATIC.spice [EXTRACTED.spice]")
+    cell, drawn = read_layout(arguments[0])
+    wanted = read_netlist(arguments[1], cell)
+    extracted = read_netlist(arguments[2], cell, "extracted netlist") if len(arguments) == 3 else None
+    result = compare(drawn, wanted)
+    print(f"schematic = {result['schematic']}")
+    print(f"schematic_shorted = {result['schematic_shorted']}")
+    print(f"tolerance_nm = {TOLERANCE_NM}")
+    report(result, "drawn")
+
+    # the extraction that is simulated, held to the same schematic
+    if extracted is not None:
+        report(compare(extracted, wanted), "extracted", "extracted_")
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv[1:])
+    except RescheckError as error:
+        print(f"rescheck: {error}", file=sys.stderr)
+        sys.exit(2)

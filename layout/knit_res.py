@@ -1,0 +1,276 @@
+import math
+import pathlib
+
+import gdstk
+
+ACTIV = (1, 0)
+GATPOLY = (5, 0)
+CONT = (6, 0)
+METAL1 = (8, 0)
+METAL1_PIN = (8, 2)
+METAL1_LABEL = (8, 25)
+METAL2 = (10, 0)
+PSD = (14, 0)
+VIA1 = (19, 0)
+SALBLOCK = (28, 0)
+HEATRES = (52, 0)
+EXTBLOCK = (111, 0)
+POLYRES = (128, 0)
+
+UNIT_WIDTH = 2.0
+UNIT_LENGTH = 32.0
+PITCH = 3.0
+ROW_PITCH = 44.0
+ROWS = (-2, -1, 0, 1, 2)
+COLUMNS = 19
+TRACK_PITCH = 1.0
+WIRE = 0.5
+TRACK_OFFSET = 1.5
+TAP_OFFSET = 6.0
+STRINGS = ("R1", "R2A", "R2B", "R3")
+ENDS = {"R1": ("VB", "VQ2"), "R2A": ("VA", "VSS"), "R2B": ("VB", "VSS"), "R3": ("VREF", "LAD")}
+
+# interleaving, right half of the upper rows and of the middle row
+# a and b are R2a and R2b, whose mirror site takes the other one. The lower rows are the
+# upper ones turned by 180 degrees. The middle row cannot be turned onto itself without
+# putting R2a on R2b, so its b sites (4 5 7 9 12 15) and a sites (1 3 8 11 13 16) are
+# chosen with equal sums, which keeps R2b's centroid on the axis.
+UPPER = {
+    1: "baR3bababR3abR1abR3aba",
+    2: "abR1abR3ababaR3bababR3",
+}
+MIDDLE = "aR3abbR3babR3abaR3ba"
+
+
+def pattern(text):
+    sites, position = [], 0
+    while position < len(text):
+        if text.startswith("R", position):
+            sites.append(text[position:position + 2])
+            position += 2
+        else:
+            sites.append(text[position])
+            position += 1
+    return sites
+
+
+def floorplan():
+    """{(row, column): string}, the centre unit of R3 at (0, 0)."""
+    mirror = {"a": "R2B", "b": "R2A"}
+    own = {"a": "R2A", "b": "R2B"}
+    sites = {(row, 0): "R3" for row in ROWS}
+    for row, text in UPPER.items():
+        for column, kind in enumerate(pattern(text), start=1):
+            near, far = (own[kind], mirror[kind]) if kind in own else (kind, kind)
+            sites[row, column] = sites[-row, -column] = near
+            sites[row, -column] = sites[-row, column] = far
+    for column, kind in enumerate(pattern(MIDDLE), start=1):
+        near, far = (own[kind], mirror[kind]) if kind in own else (kind, kind)
+        sites[0, column], sites[0, -column] = near, far
+    return sites
+
+
+def rect(cell, layer, x1, y1, x2, y2):
+    cell.add(gdstk.rectangle((x1, y1), (x2, y2), layer=layer[0], datatype=layer[1]))
+
+
+def via(cell, x, y):
+    rect(cell, VIA1, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+
+
+def unit(cell, x, y, length=UNIT_LENGTH, width=UNIT_WIDTH):
+    """An rppd unit with bar 0, body from (x, y); layers and sizes as the kit's rppd cell draws them."""
+    head = 0.43
+    rect(cell, POLYRES, x, y, x + width, y + length)
+    rect(cell, HEATRES, x, y, x + width, y + length)
+    rect(cell, GATPOLY, x, y - head, x + width, y)
+    rect(cell, GATPOLY, x, y + length, x + width, y + length + head)
+    rect(cell, PSD, x - 0.18, y - 0.61, x + width + 0.18, y + length + 0.61)
+    rect(cell, EXTBLOCK, x - 0.18, y - 0.61, x + width + 0.18, y)
+    rect(cell, EXTBLOCK, x - 0.2, y, x + width + 0.2, y + length)
+    rect(cell, EXTBLOCK, x - 0.18, y + length, x + width + 0.18, y + length + 0.61)
+    rect(cell, SALBLOCK, x - 0.2, y, x + width + 0.2, y + length)
+    count = max(1, math.floor((width - 0.14 + 0.18) / 0.34 + 1e-6))
+    inset = round((width - 0.14 - count * 0.34 + 0.18) / 2 / 0.005) * 0.005
+    for n in range(count):
+        left = x + 0.07 + inset + n * 0.34
+        rect(cell, CONT, left, y - 0.36, left + 0.16, y - 0.2)
+        rect(cell, CONT, left, y + length + 0.2, left + 0.16, y + length + 0.36)
+    rect(cell, METAL1, x + 0.02, y - 0.43, x + width - 0.02, y - 0.13)
+    rect(cell, METAL1, x + 0.02, y + length + 0.13, x + width - 0.02, y + length + 0.43)
+    return {"B": y - 0.28, "T": y + length + 0.28}
+
+
+def tap_strip(cell, x1, x2, y):
+    rect(cell, ACTIV, x1, y - 0.3, x2, y + 0.3)
+    rect(cell, PSD, x1 - 0.1, y - 0.4, x2 + 0.1, y + 0.4)
+    rect(cell, METAL1, x1, y - WIRE / 2, x2, y + WIRE / 2)
+    for n in range(int((x2 - x1 - 0.56) // 1.0) + 1):
+        left = x1 + 0.2 + n * 1.0
+        rect(cell, CONT, left, y - 0.08, left + 0.16, y + 0.08)
+
+
+def bottom(row):
+    return row * ROW_PITCH - UNIT_LENGTH / 2
+
+
+def track(row, side, string):
+    k = STRINGS.index(string)
+    if side == "B":
+        return bottom(row) - TRACK_OFFSET - k * TRACK_PITCH
+    return bottom(row) + UNIT_LENGTH + TRACK_OFFSET + k * TRACK_PITCH
+
+
+def stub(cell, x, y_from, y_to):
+    low, high = sorted((y_from, y_to))
+    rect(cell, METAL1, x - WIRE / 2, low - WIRE / 2, x + WIRE / 2, high + WIRE / 2)
+
+
+def hwire(cell, x1, x2, y):
+    low, high = sorted((x1, x2))
+    rect(cell, METAL2, low - WIRE / 2, y - WIRE / 2, high + WIRE / 2, y + WIRE / 2)
+
+
+def draw():
+    sites = floorplan()
+    cell = gdstk.Cell("knit_res")
+    edge = COLUMNS * PITCH + UNIT_WIDTH / 2
+    tie_rows = [bottom(row) - TAP_OFFSET for row in ROWS] + [bottom(ROWS[-1]) + UNIT_LENGTH + TAP_OFFSET]
+    low_y = tie_rows[0] - 1.5
+    high_y = tie_rows[-1] + 1.5
+
+    # units and their terminals
+    terminals, dummies = {}, 0
+    for row in ROWS:
+        for column in range(-COLUMNS, COLUMNS + 1):
+            x = column * PITCH
+            pads = unit(cell, x - UNIT_WIDTH / 2, bottom(row))
+            if (row, column) in sites:
+                terminals[row, column] = pads
+                continue
+            dummies += 1
+            stub(cell, x, pads["B"], bottom(row) - TAP_OFFSET)
+            stub(cell, x, pads["T"], bottom(row) + UNIT_LENGTH + TAP_OFFSET)
+
+    # series links, one track a string on each side of a row
+    lines = []
+    for string in STRINGS:
+        rows = sorted({row for (row, _), name in sites.items() if name == string})
+        previous = None
+        for index, row in enumerate(rows):
+            columns = sorted(column for (r, column), name in sites.items() if r == row and name == string)
+            entry_side = -1 if index % 2 == 0 else 1
+            if entry_side == 1:
+                columns.reverse()
+            side = "B"
+            for n, column in enumerate(columns):
+                x = column * PITCH
+                if n == 0:
+                    entry = (x, track(row, "B", string))
+                    stub(cell, x, terminals[row, column]["B"], entry[1])
+                    via(cell, *entry)
+                    hwire(cell, x, entry_side * edge, entry[1])
+                    side = "T"
+                    continue
+                y = track(row, side, string)
+                for neighbour in (columns[n - 1], column):
+                    stub(cell, neighbour * PITCH, terminals[row, neighbour][side], y)
+                    via(cell, neighbour * PITCH, y)
+                hwire(cell, columns[n - 1] * PITCH, x, y)
+                side = "B" if side == "T" else "T"
+            exit_y = track(row, side, string)
+            last = columns[-1]
+            stub(cell, last * PITCH, terminals[row, last][side], exit_y)
+            via(cell, last * PITCH, exit_y)
+            hwire(cell, last * PITCH, -entry_side * edge, exit_y)
+            if previous is None:
+                lines.append({"side": entry_side, "net": ENDS[string][0], "ys": [entry[1]], "pin": "bottom"})
+            else:
+                lines.append({"side": entry_side, "net": None, "ys": [previous, entry[1]], "pin": None})
+            previous = exit_y
+        exit_side = -entry_side
+        end = ENDS[string][1]
+        lines.append({"side": exit_side, "net": end, "ys": [previous], "pin": None if end == "VSS" else "top"})
+
+    # side columns: ground innermost, the rest packed by span
+    vss_x = {side: side * (edge + TRACK_OFFSET) for side in (-1, 1)}
+    for side, x in vss_x.items():
+        stub(cell, x, low_y, high_y)
+    for y in tie_rows:
+        tap_strip(cell, vss_x[-1], vss_x[1], y)
+    merged = {}
+    for line in lines:
+        if line["net"] == "VSS":
+            for y in line["ys"]:
+                via(cell, vss_x[line["side"]], y)
+                hwire(cell, line["side"] * edge, vss_x[line["side"]], y)
+            continue
+        key = (line["side"], line["net"]) if line["net"] else id(line)
+        if key in merged:
+            merged[key]["ys"] += line["ys"]
+        else:
+            merged[key] = dict(line)
+    columns_used = {-1: [], 1: []}
+    pins = []
+    for line in merged.values():
+        line["low"] = low_y if line["pin"] == "bottom" else min(line["ys"])
+        line["high"] = high_y if line["pin"] == "top" else max(line["ys"])
+    for line in sorted(merged.values(), key=lambda line: line["low"]):
+        low, high = line["low"], line["high"]
+        used = columns_used[line["side"]]
+        index = next((n for n, last in enumerate(used) if last + 1.0 < low), len(used))
+        if index == len(used):
+            used.append(high)
+        used[index] = high
+        x = vss_x[line["side"]] + line["side"] * (index + 1) * TRACK_PITCH
+        stub(cell, x, low, high)
+        for y in line["ys"]:
+            via(cell, x, y)
+            hwire(cell, line["side"] * edge, x, y)
+        if line["pin"]:
+            pins.append((line["net"], x, low if line["pin"] == "bottom" else high - 1.0))
+    pins.append(("VSS", vss_x[-1], low_y))
+
+    # port pins and labels
+    for name, x, y in pins:
+        rect(cell, METAL1_PIN, x - WIRE / 2, y, x + WIRE / 2, y + 1.0)
+        cell.add(gdstk.Label(name, (x, y + 0.5), layer=METAL1_LABEL[0], texttype=METAL1_LABEL[1]))
+    return cell, sites, dummies, tie_rows
+
+
+def figures(cell, sites, dummies, tie_rows):
+    (x1, y1), (x2, y2) = cell.bounding_box()
+    print(f"area_um2 = {(x2 - x1) * (y2 - y1):.1f}")
+    print(f"width_um = {x2 - x1:.2f}")
+    print(f"height_um = {y2 - y1:.2f}")
+    centroids = {}
+    for string in STRINGS:
+        places = [(column * PITCH, bottom(row) + UNIT_LENGTH / 2) for (row, column), name in sites.items() if name == string]
+        centroids[string] = (sum(x for x, _ in places) / len(places), sum(y for _, y in places) / len(places))
+        print(f"{string.lower()}_units = {len(places)}")
+        print(f"{string.lower()}_centroid_x_um = {centroids[string][0]:.4f}")
+        print(f"{string.lower()}_centroid_y_um = {centroids[string][1]:.4f}")
+    offset = max(math.dist(a, b) for a in centroids.values() for b in centroids.values())
+    print(f"centroid_offset_um = {offset:.4f}")
+    r2a = {place for place, name in sites.items() if name == "R2A"}
+    r2b = {(row, -column) for (row, column), name in sites.items() if name == "R2B"}
+    print(f"r2a_r2b_mirror_misses = {len(r2a ^ r2b)}")
+    print(f"dummies = {dummies}")
+
+    # resistor bodies against the tap rows; rppd has no n+ area of its own
+    farthest = 0.0
+    for row in ROWS:
+        middle = bottom(row) + UNIT_LENGTH / 2
+        farthest = max(farthest, min(abs(middle - y) for y in tie_rows))
+    print("nplus_areas = 0")
+    print(f"body_to_tie_um = {farthest:.2f}")
+
+
+if __name__ == "__main__":
+    cell, sites, dummies, tie_rows = draw()
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    library.add(cell)
+    path = pathlib.Path("build/gds/knit_res.gds")
+    path.parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(path)
+    figures(cell, sites, dummies, tie_rows)

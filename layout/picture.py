@@ -1,0 +1,85 @@
+import os
+import sys
+from pathlib import Path
+
+import klayout.db as db
+import klayout.lay as lay
+
+ROOT = Path(__file__).resolve().parent.parent
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+LAYER_PROPERTIES = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "klayout" / "tech" / "sg13g2.lyp"
+
+WIDTH = 800
+MAX_BYTES = 200_000
+
+# kit markers that only crowd the picture: TEXT and HeatTrans
+HIDDEN = {(63, 0), (51, 0)}
+
+
+def render(cell_name, width=WIDTH):
+    gds = ROOT / "build" / "gds" / f"{cell_name}.gds"
+    if not gds.is_file():
+        raise SystemExit(f"picture: {gds} not found; run layout/{cell_name}.py first")
+    if not LAYER_PROPERTIES.is_file():
+        raise SystemExit(f"picture: {LAYER_PROPERTIES} not found")
+
+    view = lay.LayoutView()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.set_config("text-font", "0")
+    view.set_config("text-color", "#000000")
+    view.set_config("apply-text-trans", "false")
+    view.set_config("text-lazy-rendering", "false")
+    view.load_layout(str(gds), False)
+    view.load_layer_props(str(LAYER_PROPERTIES))
+
+    layout = view.cellview(0).layout()
+    top = layout.cell(cell_name)
+    if top is None:
+        raise SystemExit(f"picture: {gds} has no cell {cell_name}")
+    view.select_cell(top.cell_index(), 0)
+    view.max_hier()
+
+    # layers in use only
+    used = {(info.layer, info.datatype) for info in (layout.get_info(i) for i in layout.layer_indexes())
+            if not top.bbox_per_layer(layout.layer(info)).empty()}
+    iterator = view.begin_layers()
+    while not iterator.at_end():
+        node = iterator.current().dup()
+        key = (node.source_layer, node.source_datatype)
+        node.visible = key in used and key not in HIDDEN
+        view.set_layer_properties(iterator, node)
+        iterator.next()
+
+    box = top.dbbox()
+    margin = 0.03 * max(box.width(), box.height())
+    box = box.enlarged(margin, margin)
+    height = max(1, round(width * box.height() / box.width()))
+    view.zoom_box(box)
+
+    out = ROOT / "doc" / f"layout_{cell_name}.png"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    view.save_image_with_options(str(out), width, height, 0, 0, 0, box, False)
+    return out
+
+
+def main(arguments):
+    if len(arguments) != 1:
+        print("usage: picture.py CELL", file=sys.stderr)
+        return 2
+    width = WIDTH
+    while True:
+        out = render(arguments[0], width)
+        size = out.stat().st_size
+        if size < MAX_BYTES:
+            break
+        if width <= 200:
+            print(f"picture: {out} is {size} bytes even at {width} px", file=sys.stderr)
+            return 1
+        width = int(width * 0.8)
+    print(f"{out.relative_to(ROOT)}: {width} px wide, {size} bytes")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,5 @@
+* knit_npn, extracted by Magic
+.subckt knit_npn VA VQ2 VSS
+X0 VQ2 VQ2 VSS VSS npn13g2 nx=1 selft
+Cw0 VA VQ2 4.51963e-14
+.ends knit_npn

@@ -1,0 +1,5 @@
+* a line cut in the middle of a parameter
+.subckt units A B VSS
+XR0 A n1 VSS rppd w=2u l=32u
+XR1 n1 B VSS rppd w=2u l=
+.ends units

@@ -1,0 +1,5 @@
+* a width that is no number
+.subckt units A B VSS
+XR0 A n1 VSS rppd w=2u l=32u
+XR1 n1 B VSS rppd w=2.u.0 l=32u
+.ends units

@@ -1,0 +1,4 @@
+* the file stops before .ends
+.subckt units A B VSS
+XR0 A n1 VSS rppd w=2u l=32u
+XR1 n1 B VSS rppd w=2u l=32u
