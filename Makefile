@@ -1,7 +1,7 @@
 PYTHON ?= .venv/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists check-netlists venv test layout extract rescheck signoff sim clean
+.PHONY: all netlists check-netlists venv test layout extract rescheck signoff sim crossings mismatch clean
 
 all: netlists
 
@@ -48,6 +48,16 @@ BENCH ?= untrimmed
 CORNER ?= tt
 sim: venv
 	signoff sim signoff/knitbandgap.toml $(BENCH) --corner $(CORNER) --samples 0
+
+# recorded runs outside CI: the crossings of the ranges, and mismatch on seeds outside the CI's set
+crossings: venv extract
+	signoff sim benches/crossings.toml untrimmed trim startup --corner fast_hot --at vdd=1.08 --samples 0 --out build/crossings/fast_hot_low
+	signoff sim benches/crossings.toml untrimmed trim startup --corner slow_cold --at vdd=1.32 --samples 0 --out build/crossings/slow_cold_high
+	signoff sim benches/crossings.toml untrimmed trim startup loop psrr --corner ss_passives_bcs,ff_passives_wcs --at vdd=1.08,1.32 --samples 0 --out build/crossings/passives
+
+mismatch: venv extract
+	signoff sim signoff/knitbandgap.toml untrimmed --corner tt --samples 100 --seed 7 --out build/mismatch/untrimmed
+	signoff sim signoff/knitbandgap.toml envelope --corner tt --samples 30 --seed 7 --out build/mismatch/envelope
 
 clean:
 	rm -rf build

@@ -1,8 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before any design work, and a second set of cases was
-worked through it later. Each finding below is a case in which the plan, as
+The plan was reviewed before any design work, a second set of cases was worked
+through it later, and a third came from the first cut's netlists, benches and
+runs before the core was drawn. Each finding below is a case in which the plan, as
 first written, would have failed or come close. The table keeps the failing
 case, its severity, the fix, and the bench or run that covers it now.
 
@@ -72,7 +73,8 @@ Findings of the first review
        on a bin edge.
      - blocks the rescheck
      - Integer nanometres, exact (L, W) ordering, per-pair tolerance.
-     - not built yet, listed in signoff/pending
+     - tests/test_rescheck.py (bin-edge pair, both orders, a triple under a
+       tolerance-inside-less)
    * - R9
      - slow_cold, code 32: a closed switch's gate is a trim pin at VDD, so its
        Ron moves with the supply.
@@ -108,7 +110,8 @@ Cases of the second review
      - lets a drawn fault land
      - A rescheck bench in the configuration of knit_res, with a binding row of
        zero mismatched or unpaired resistors, and the layout fault aimed at it.
-     - not built yet, listed in signoff/pending
+     - rescheck bench in signoff/knit_res.toml; the narrow unit is a case of
+       tests/test_rescheck.py
    * - S3
      - VREF is the unbuffered top of R3, with about 160 kohm of output
        resistance. A DC load of 10 nA moves it by 1.6 mV, more than the
@@ -117,3 +120,75 @@ Cases of the second review
      - The output resistance and the load limit (5 pF, no DC load, a buffer
        outside the macro) are stated with the pins.
      - psrr bench prints rout_kohm at every corner
+
+Cases of the review of the first cut
+------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - tt, a mismatch seed outside the CI's set: a start-up operating point
+       stops with "timestep too small" after singular matrices in the ladder.
+     - voids runs
+     - Gear integration and reltol=1e-4 for every simulation. Under gear alone
+       3 of 100 seeds still failed; with reltol=1e-4 none did.
+     - untrimmed bench on 300 seeds and envelope bench on 30 seeds outside the
+       CI's set (make mismatch, doc/failures.rst)
+   * - C2
+     - The loop bench prints a phase margin after finding a loop gain that is
+       not positive at 1 Hz.
+     - hides a reversed loop
+     - The bench quits with an error and prints no figure.
+     - loop bench at every corner
+   * - C3
+     - The trim sweep's first point comes from source stepping, and a wrong
+       state carries through all 64 codes.
+     - hides a wrong state
+     - The sweep starts from a start-up at code 0 and steps the code in time,
+       10 us a code. Source stepping is no longer used by any bench.
+     - trim bench at every corner
+   * - C4
+     - signoff rebuilds each extracted npn13G2 with nx alone, so self-heating
+       returns on the 432 units and on the dummies, which carry no current.
+     - stalls operating points
+     - knit_npn is simulated from the project's own extraction, written by
+       layout/knit_npn_extract.py from signoff's with selft=0 on every unit.
+     - tests/test_knit_npn_extract.py; the runs' cells.spice holds 520
+       npn13g2 lines, each with selft=0
+   * - C5
+     - A fault planted in a drawn leaf moves no simulated figure, or breaks
+       lvs, once the leaf is simulated from its layout.
+     - an uncatchable fault
+     - The model's fault goes into a leaf that stays a schematic, in a quantity
+       that the model takes as design data.
+     - not built yet, with the model (signoff/pending)
+   * - C6
+     - CI time: about 890 start-ups of 100 us each, with more to come from the
+       mismatch envelope and the model.
+     - CI limit
+     - Start-ups of 40 us, the trim sweep in one transient, the mismatch
+       envelope on 10 seeds.
+     - the CI time printed by .ci/run
+   * - C7
+     - The planted narrow resistor fails signoff's lvs as well, so it does not
+       show that rescheck is needed, and counting dummies would fail a correct
+       layout.
+     - a fault that proves nothing
+     - The planted fault is two units of one string drawn 2 x 31 and 2 x 33 um,
+       which the series merge hides. Rescheck drops shorted dummies.
+     - fault res_unit_lengths in signoff/knit_res.toml; the narrow unit and the
+       dummies are cases of tests/test_rescheck.py
+   * - C8
+     - The untrimmed sigma (3.52 mV on 50 seeds) is within the sampling error
+       of its 4 mV limit, and the drawn core reorders every draw.
+     - risks untrimmed_sigma
+     - Measured on 300 seeds outside the CI's set: 3.11 mV pooled, no 100-seed
+       run above 3.38 mV. No device was resized.
+     - make mismatch (doc/failures.rst)

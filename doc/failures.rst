@@ -95,10 +95,9 @@ command benches 19 of 33 tempco runs and every envelope run stopped on a failed
 operating point. Source stepping ramps every source, the code source with its
 bit decoders too, and follows the circuit through folds of its start-up loops.
 Every operating point of a bench is now the end of a start-up: ngspice's
-transient operating point (optran) with a 10 us supply ramp, run for 100 us. The
-trim pins of the fixed-code benches are driven from the code parameter, so no
-decoder edge is crossed. Only the trim bench still sweeps the code from zero,
-where source stepping passes no code edge.
+transient operating point (optran) with a 10 us supply ramp. The trim pins of
+the fixed-code benches are driven from the code parameter, so no decoder edge is
+crossed.
 
 Start-up winding the amplifier past its input range
 ---------------------------------------------------
@@ -147,3 +146,81 @@ mirrors are now 28/14 um, which gave 48.9 dB there and an untrimmed sigma of
 3.52 mV in 50 samples at tt. The crossing is kept as the configuration's own row
 psrr_fast_hot_low_supply. The start-up settled (13.2 and 14.1 us) and the phase
 margin stayed at 80 and 83 deg at both crossings.
+
+Trapezoidal start-ups ended off their operating point
+-----------------------------------------------------
+
+The operating point that ended a start-up under trapezoidal integration was not
+a DC solution. At tt, VDD sat at 1.200027 V, above its 1.2 V source, and the
+TRIM5 pin at 1.200328 V, so current flowed out of a gate and back into the
+supply. Trapezoidal integration rings on the currents of the supply and pin
+capacitances, and the start-up's last step kept that ringing. Under the gear
+method VDD sat at 1.199812 V (10 ohm times 18.8 uA below the source) and the pin
+at 1.2 V. The supply rejection at tt moved from 57.6 to 56.9 dB and the noise
+from 77.6 to 80.0 uVrms (schematic), and Vref at code 32 did not move. Every
+simulation now runs with method=gear, and the length of the start-up (40, 100,
+300 us or 1 ms) changed no figure by more than 0.1 uV, so it was cut to 40 us.
+
+Start-ups lost on mismatch samples under gear
+---------------------------------------------
+
+With the gear method alone, 3 of 100 untrimmed samples at tt (seeds 70029, 70053
+and 70055, outside the CI's set) stopped with "timestep too small" at a Q1 unit,
+after the resistors' voltages ran past their model limits and the solution
+diverged. With reltol=1e-4 all three started up (599.07, 600.32 and 598.89 mV),
+as they did with a 20 ns step. The configuration now sets reltol=1e-4, and the
+three 100-sample runs below had no failed sample.
+
+Trim sweep lost its first point on the extracted core
+-----------------------------------------------------
+
+The trim bench swept the code with a dc sweep, whose first point comes from
+source stepping. With the drawn core extracted, source stepping met a singular
+matrix at an inner node of the extracted R1 string at tt, and ngspice's fallback
+start-up (no supply ramp) failed with "timestep too small". A check of the
+sweep's code 32 against a start-up had passed on the schematic (0.1 uV apart)
+but could not help once the first point failed. The trim pins are now driven by
+six pulse sources that count from 0 to 63, 10 us a code, in one transient that
+begins with a start-up at code 0. Each code's Vref is read at the end of its
+hold. At tt this gave the same span and steps, to 1 uV, as 64 separate start-ups,
+in 46 s against 186 s.
+
+Mismatch runs outside the CI's seeds
+------------------------------------
+
+The CI draws seeds 1 to 50 for the untrimmed sigma. Three runs of 100 other
+seeds each, at tt on the schematic with the gear options, gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Seeds
+     - Sigma (mV)
+     - Mean (mV)
+     - Failed samples
+   * - 1 to 50 (the CI's set)
+     - 3.52
+     - 599.04
+     - 0
+   * - 70001 to 70100
+     - 2.73
+     - 598.79
+     - 0
+   * - 80001 to 80100
+     - 3.38
+     - 599.50
+     - 0
+   * - 90001 to 90100
+     - 3.17
+     - 599.13
+     - 0
+   * - 70001 to 90100, pooled (300)
+     - 3.11
+     - 599.14
+     - 0
+
+The pooled 300 seeds put the design's sigma near 3.1 mV, under the 3.4 mV that
+leaves the 50-seed row room for its own sampling error. No device was resized.
+A larger load mirror would lower its pole (7.7 pF of gates at about 7 uS already
+sits near the loop's crossing), and larger mirrors M1 to M3 would add to the
+12 pF on VG, so both would cost phase margin for a few tenths of a millivolt.

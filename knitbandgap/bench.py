@@ -18,6 +18,8 @@ STARTED = "Transient op finished successfully"
 TEMPCO_TEMPERATURES = (0.0, 10.0, 20.0, 27.0, 35.0, 45.0, 55.0, 65.0, 75.0, 85.0)
 ENVELOPE_TEMPERATURES = (0.0, 15.0, 27.0, 45.0, 65.0, 85.0)
 SUPPLY_TOLERANCE = 1e-9
+# nominal ladder step at tt, only to start the search near its end
+STEP_NOMINAL = 0.787e-3
 
 
 class BenchError(RuntimeError):
@@ -116,19 +118,25 @@ def vref_at(code):
 
 
 def search():
-    """Successive approximation from the MSB: Vref falls as the code rises, so a trial bit stays
-    set while Vref is still at or above 600 mV. The upper neighbour of the last code is always
-    among the trials, and code 0 is run when no bit stayed set, so the nearest of the two is
-    the trimmed code."""
-    tried = {}
-    code = 0
-    for bit in reversed(range(6)):
-        trial = code | 1 << bit
-        tried[trial] = vref_at(trial)
-        if tried[trial] >= measure.TARGET:
-            code = trial
-    if code not in tried:
-        tried[code] = vref_at(code)
+    """Code 32 first, then a walk from the code that the nominal step predicts: Vref falls as
+    the code rises, so the walk goes up while Vref is at or above 600 mV and down while it is
+    below, and stops once two neighbouring codes bracket 600 mV or an end is reached. The
+    nearest of the tried codes is the trimmed code."""
+    tried = {32: vref_at(32)}
+    predicted = 32 + (tried[32] - measure.TARGET) / STEP_NOMINAL
+    code = min(max(round(predicted), 0), 63)
+    while True:
+        if code not in tried:
+            tried[code] = vref_at(code)
+        high = tried[code] >= measure.TARGET
+        neighbour = code + 1 if high else code - 1
+        if neighbour not in measure.CODES:
+            break
+        if neighbour not in tried:
+            tried[neighbour] = vref_at(neighbour)
+        if (tried[neighbour] >= measure.TARGET) != high:
+            break
+        code = neighbour
     return measure.nearest_tried(tried), tried
 
 

@@ -54,14 +54,17 @@ def rewrite(text, cell="knit_npn"):
     if len(opened) != 1 or len(closed) != 1 or closed[0] < opened[0]:
         raise ExtractError(f"no single .subckt {cell} ... .ends in the netlist")
 
-    instances = {}
+    instances, dummies = {}, set()
     for index, (number, physical) in enumerate(groups):
         tokens = without_selft(number, physical)
         if tokens is None:
             continue
         if not opened[0] < index < closed[0]:
             raise ExtractError(f"line {number}: {MODEL} instance outside .subckt {cell}")
-        instances[index] = " ".join(tokens + ["selft=0"])
+        if len({node.lower() for node in tokens[1:5]}) == 1:
+            dummies.add(index)
+        else:
+            instances[index] = " ".join(tokens + ["selft=0"])
     if not instances:
         raise ExtractError(f"no {MODEL} instance in the netlist")
 
@@ -69,8 +72,13 @@ def rewrite(text, cell="knit_npn"):
     for index, (_, physical) in enumerate(groups):
         if index == opened[0]:
             # self-heating is off as in the schematic, because a unit at 20 nW heats by under
-            # 1 mK and the thermal node of a unit with no current (a dummy) stalls the operating point
-            out.append(f"* selft=0 on all {len(instances)} {MODEL} units, written by layout/knit_npn_extract.py")
+            # 1 mK and the thermal node of a unit with no current stalls the operating point.
+            # dummies with every terminal on one net are dropped, as an lvs match drops them:
+            # they carry no current, and at zero bias they took most of the solver's time
+            out.append(f"* selft=0 on all {len(instances)} {MODEL} units, {len(dummies)} shorted dummies "
+                       "dropped, written by layout/knit_npn_extract.py")
+        if index in dummies:
+            continue
         if index in instances:
             out.append(instances[index])
         else:

@@ -79,7 +79,7 @@ sys.exit(config["status"].get(deck, 0))
 
 # Vref falls 0.8 mV a code from 625 mV, so code 31 (600.2 mV) is nearest
 FALLING = "0.625 - 0.0008 * code"
-SEARCHED = ["code_32", "code_16", "code_24", "code_28", "code_30", "code_31"]
+SEARCHED = ["code_32", "code_31"]
 
 
 class Rig:
@@ -167,13 +167,16 @@ def test_trimmed_known_answer(rig, capsys):
 
 @pytest.mark.parametrize("centre, code, decks", [
     # 600 mV between codes 20 and 21, nearer one side, then the other
-    (20.3, 20, ["code_32", "code_16", "code_24", "code_20", "code_22", "code_21"]),
-    (20.7, 21, ["code_32", "code_16", "code_24", "code_20", "code_22", "code_21"]),
-    # exactly 600 mV at a trial code keeps its bit
-    (20.0, 20, ["code_32", "code_16", "code_24", "code_20", "code_22", "code_21"]),
+    (20.3, 20, ["code_32", "code_20", "code_21"]),
+    (20.7, 21, ["code_32", "code_21", "code_20"]),
+    # exactly 600 mV at a tried code counts as at or above
+    (20.0, 20, ["code_32", "code_20", "code_21"]),
     # every code above 600 mV, and every code below it
-    (70.0, 63, ["code_32", "code_48", "code_56", "code_60", "code_62", "code_63"]),
-    (-5.0, 0, ["code_32", "code_16", "code_8", "code_4", "code_2", "code_1", "code_0"]),
+    (70.0, 63, ["code_32", "code_63"]),
+    (-5.0, 0, ["code_32", "code_0"]),
+    # untrimmed part already nearest at code 32
+    (32.2, 32, ["code_32", "code_33"]),
+    (31.8, 32, ["code_32", "code_31"]),
 ])
 def test_trimmed_search_order(rig, capsys, centre, code, decks):
     rig.model(f"0.6 + 0.0008 * ({centre} - code)")
@@ -196,7 +199,8 @@ def test_trimmed_uneven_steps(rig, capsys):
     assert found["code"] == 22
     assert found["vref_mv"] == pytest.approx(599.82, abs=1e-6)
     assert found["vref_untrimmed_mv"] == pytest.approx(584.02, abs=1e-6)
-    assert rig.decks() == ["code_32", "code_16", "code_24", "code_20", "code_22", "code_21"]
+    # the nominal step predicts code 12, and the walk climbs from there
+    assert rig.decks() == ["code_32"] + [f"code_{code}" for code in range(12, 23)]
 
 
 def test_trimmed_decks(rig, capsys):
@@ -226,7 +230,7 @@ def test_command_line_prints_figures(rig):
 
 
 def test_ngspice_exit_status_fails_from_the_command_line(rig):
-    rig.model(FALLING, status={"code_24": 3})
+    rig.model(FALLING, status={"code_31": 3})
     environment = os.environ | {"PYTHONPATH": str(ROOT)}
     done = subprocess.run([sys.executable, "-m", "knitbandgap.bench", "trimmed"], cwd=ROOT, env=environment,
                           capture_output=True, text=True)
@@ -367,7 +371,7 @@ def test_same_draw_within_tolerance_passes(rig, capsys, name, shift):
 
 # the step and the temperature and supply it runs at, in one deck of each bench
 TARGETS = {
-    "trimmed": ("code_24", "check", "27", "1.2"),
+    "trimmed": ("code_31", "check", "27", "1.2"),
     "tempco": ("tempco", "temp_85", "85", "1.32"),
     "envelope": ("envelope", "at_1.08_45", "45", "1.08"),
 }
@@ -431,7 +435,7 @@ def test_nan_from_the_model_fails(rig, capsys, monkeypatch, name):
 
 
 def test_log_before_the_first_step_is_checked(rig, capsys):
-    rig.model(FALLING, edits=[("code_16", "*", "\n\nCircuit:", "\nError: unable to open include file\nCircuit:")])
+    rig.model(FALLING, edits=[("code_31", "*", "\n\nCircuit:", "\nError: unable to open include file\nCircuit:")])
     status, out, err = run("trimmed", capsys)
     assert status == 1
     assert out == ""

@@ -24,7 +24,7 @@ def is_unit(line):
 def test_every_unit_has_self_heating_off():
     out = extract.rewrite(case("extracted.spice")).splitlines()
     units = [line for line in out if is_unit(line)]
-    assert len(units) == 5
+    assert len(units) == 4
     for line in units:
         parameters = line.split()[6:]
         assert [p for p in parameters if p.lower().startswith("selft=")] == ["selft=0"]
@@ -37,10 +37,22 @@ def test_unit_nodes_and_order_kept():
     assert units == [
         ["X0", "VQ2", "VQ2", "VSS", "VSS", "npn13g2"],
         ["X1", "VA", "VA", "VSS", "VSS", "npn13g2"],
-        ["X2", "VSS", "VSS", "VSS", "VSS", "npn13g2"],
         ["X3", "VQ2", "VQ2", "VSS", "VSS", "npn13g2"],
         ["X4", "VA", "VA", "VSS", "VSS", "npn13g2"],
     ]
+
+
+def test_shorted_dummy_dropped():
+    out = extract.rewrite(case("extracted.spice")).splitlines()
+    assert not [line for line in out if line.startswith("X2 ")]
+    assert [line for line in out if line.startswith("* selft=0")] == [
+        "* selft=0 on all 4 npn13g2 units, 1 shorted dummies dropped, written by layout/knit_npn_extract.py"]
+
+
+def test_unit_with_one_open_terminal_kept():
+    text = case("extracted.spice").replace("X2 VSS VSS VSS VSS", "X2 VSS VSS VSS VA")
+    out = extract.rewrite(text).splitlines()
+    assert "X2 VSS VSS VSS VA npn13g2 nx=1 selft=0" in out
 
 
 def test_other_lines_pass_unchanged():
