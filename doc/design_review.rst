@@ -189,6 +189,7 @@ Cases of the review of the first cut
      - The untrimmed sigma (3.52 mV on 50 seeds) is within the sampling error
        of its 4 mV limit, and the drawn core reorders every draw.
      - risks untrimmed_sigma
-     - Measured on 300 seeds outside the CI's set: 3.11 mV pooled, no 100-seed
-       run above 3.38 mV. No device was resized.
+     - Measured on 300 seeds outside the CI's set: 3.11 mV pooled on the
+       schematic, no 100-seed run above 3.38 mV, and 2.93 mV on 100 seeds on
+       the extracted core. No device was resized.
      - make mismatch (doc/failures.rst)

@@ -219,6 +219,14 @@ seeds each, at tt on the schematic with the gear options, gave:
      - 599.14
      - 0
 
+With the core drawn and extracted, the same runs were repeated by ``make
+mismatch`` on commit 2e90094. The CI's 50 seeds gave 3.41 mV (sign-off run), and
+seeds 70001 to 70100 gave 2.93 mV (mean 598.67 mV, range 592.84 to 606.08 mV),
+with no failed sample. The extracted netlists draw in another device order, so
+these seeds are new draws of the same parts. The envelope bench on seeds 70001
+to 70030, each trimmed at 27 C and 1.2 V, gave a worst envelope of 1.80 mV (limit
+4), 0.39 mV at best, with trimmed codes from 24 to 40 and no failed sample.
+
 The pooled 300 seeds put the design's sigma near 3.1 mV, under the 3.4 mV that
 leaves the 50-seed row room for its own sampling error. No device was resized.
 A larger load mirror would lower its pole (7.7 pF of gates at about 7 uS already

@@ -44,41 +44,92 @@ R3, so a code scales Vref without touching the balance of R2 against R1.
 
 ## Results
 
-All figures below come from the schematic (every block simulated from its SPICE
-netlist, with estimated wire loads and no extracted layout), in the sign-off run
-`signoff run signoff/knitbandgap.toml` of commit e89e6e3, made by `.ci/run` on a
-clean clone. Corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, resistors,
-capacitors and bipolars wcs) and fast_hot (ff, 1.32 V, 85 C, all bcs). The run
-ends in SIGNOFF OPEN, because the model row has no model yet.
+The figures below come from the sign-off run `signoff run signoff/knitbandgap.toml`
+of commit 2e90094. Every row simulates the extracted core: knit_npn from the project's own
+extraction (signoff's, with self-heating off and the shorted dummies dropped),
+knit_res and knit_pair from signoff's Magic extraction, and the other five blocks
+from their schematics with estimated wire loads. Sign-off prints "on the
+schematic" for such rows, because part of the netlist is schematic. Corners are
+tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, resistors, capacitors and bipolars
+wcs) and fast_hot (ff, 1.32 V, 85 C, all bcs). The run ends in SIGNOFF OPEN,
+because the model row has no model yet.
 
-| Row | Limit | tt | slow_cold | fast_hot | Status |
-|---|---|---|---|---|---|
-| untrimmed Vref sigma, 50 seeds (mV) | at most 4 | 3.52 | | | met |
-| trim span below code 32 (mV) | at least 24 | 24.49 | 24.38 | 24.39 | met |
-| trim span above code 32 (mV) | at least 24 | 25.08 | 24.87 | 25.03 | met |
-| largest trim step (mV) | at most 0.8 | 0.792 | 0.789 | 0.794 | met |
-| smallest trim step (mV) | at least 0.01 | 0.714 | 0.665 | 0.733 | met |
-| lowest reachable Vref (mV) | at most 588 | 574.5 | 577.4 | 572.2 | met |
-| highest reachable Vref (mV) | at least 612 | 624.1 | 626.6 | 621.6 | met |
-| trimmed Vref, 30 seeds (mV) | 598.5 to 601.5 | 599.6 to 600.4 | | | met |
-| trimmed Vref, nominal (mV) | 598.5 to 601.5 | 599.7 | | | met |
-| box temperature coefficient (ppm/C) | at most 50 | 11.8 | 2.2 | 20.6 | met |
-| supply rejection at 1 kHz (dB) | at least 45 | 57.6 | 55.4 | 56.9 | met |
-| supply rejection at 1 kHz, fast_hot at 1.08 V (dB) | at least 45 | | | 48.9 | met (own row) |
-| phase margin, 5 pF on VREF (deg) | at least 55 | 78.9 | 80.5 | 78.8 | met |
-| start-up settling, worst of ramp and held start (us) | at most 50 | 10.93 | 14.30 | 11.41 | met |
-| bias start-up settling (us) | at most 50 | 10.14 | 10.12 | 10.12 | met |
-| supply current (uA) | at most 24 | 18.79 | | | met |
-| envelope, 1.08 to 1.32 V, 0 to 85 C (mV) | at most 4 | 1.19 | 0.62 | 0.92 | met |
-| Vref at the end of each start-up (mV) | 580 to 620 | 599.0 | 601.8 | 596.5 | met (own row) |
-| model against transistors (mV) | at most 1 | | | | open, no model yet |
-| worst-seed temperature coefficient, 30 seeds (ppm/C) | at most 80 (stretch) | 51.5 | | | met |
-| output noise, 10 Hz to 10 kHz (uVrms) | at most 50 (stretch) | 77.6 | 81.1 | 79.0 | missed |
+| Row | Limit | tt | slow_cold | fast_hot | Netlist | Status |
+|---|---|---|---|---|---|---|
+| untrimmed Vref sigma, 50 seeds (mV) | at most 4 | 3.41 | | | extracted core | met |
+| trim span below code 32 (mV) | at least 24 | 24.48 | 24.38 | 24.39 | extracted core | met |
+| trim span above code 32 (mV) | at least 24 | 25.15 | 24.96 | 25.08 | extracted core | met |
+| largest trim step (mV) | at most 0.8 | 0.792 | 0.789 | 0.794 | extracted core | met |
+| smallest trim step (mV) | at least 0.01 | 0.716 | 0.665 | 0.734 | extracted core | met |
+| lowest reachable Vref (mV) | at most 588 | 574.5 | 577.3 | 572.1 | extracted core | met |
+| highest reachable Vref (mV) | at least 612 | 624.1 | 626.6 | 621.6 | extracted core | met |
+| trimmed Vref, 30 seeds (mV) | 598.5 to 601.5 | 599.60 to 600.39 | | | extracted core | met |
+| trimmed Vref, nominal (mV) | 598.5 to 601.5 | 599.66 | | | extracted core | met |
+| box temperature coefficient (ppm/C) | at most 50 | 11.8 | 2.2 | 20.6 | extracted core | met |
+| supply rejection at 1 kHz (dB) | at least 45 | 58.0 | 55.7 | 57.5 | extracted core | met |
+| supply rejection at 1 kHz, fast_hot at 1.08 V (dB) | at least 45 | | | 48.4 | extracted core | met (own row) |
+| phase margin, 5 pF on VREF (deg) | at least 55 | 77.8 | 80.7 | 76.0 | extracted core | met |
+| start-up settling, worst of ramp and held start (us) | at most 50 | 12.41 | 15.89 | 11.55 | extracted core | met |
+| bias start-up settling (us) | at most 50 | 10.14 | 10.11 | 10.12 | extracted core | met |
+| Vref at the end of each start-up (mV) | 580 to 620 | 599.0 to 599.1 | 601.8 | 596.4 to 596.5 | extracted core | met (own row) |
+| supply current (uA) | at most 24 | 18.79 | | | extracted core | met |
+| envelope, 1.08 to 1.32 V, 0 to 85 C (mV) | at most 4 | 1.19 | 0.62 | 0.92 | extracted core | met |
+| envelope, 10 seeds, each at its own trimmed code (mV) | at most 4 | 0.38 to 1.77 | | | extracted core | met (own row) |
+| model against transistors (mV) | at most 1 | | | | | open, no model yet |
+| worst-seed temperature coefficient, 30 seeds (ppm/C) | at most 80 (stretch) | 33.7 | | | extracted core | met |
+| output noise, 10 Hz to 10 kHz (uVrms) | at most 50 (stretch) | 75.6 | 79.1 | 76.0 | extracted | missed |
 
-Every operating point in these benches is the end of a simulated start-up from a
-10 us supply ramp (ngspice's transient operating point), so sign-off notes that
-the operating points came from a transient. The open items, with their reasons,
-are listed in signoff/pending.
+Every operating point is the end of a simulated start-up from a 10 us supply
+ramp (ngspice's transient operating point, gear integration, reltol 1e-4), so
+sign-off notes that the operating points came from a transient. The trim bench
+steps the code in one transient that begins with such a start-up. The open items,
+with their reasons, are listed in signoff/pending.
+
+Runs outside CI, on the extracted core, are recorded in doc/failures.rst
+(mismatch on seeds outside the CI's set, `make mismatch`) and doc/crossings.rst
+(the crossings of the ranges, `make crossings`).
+
+## Layout
+
+The drawn core is knit_npn, knit_res and knit_pair, each drawn by its own gdstk
+script under layout/ (`make layout` writes build/gds/CELL.gds) and signed off in
+its own configuration of kind analog (signoff/CELL.toml), with the kit's DRC,
+signoff's LVS and extraction, one mismatch or size row on the block alone, and
+the project's own rule checks (layout/rules.py): the farthest point of an N+
+area from a substrate tie (LU.b, at most 20 um) and the spacing beside wide
+metal. The PNGs are made from the GDS by layout/picture.py.
+
+| Leaf | Area (um2) | Wiring capacitance (fF) | Own rows | LU.b distance (um) |
+|---|---|---|---|---|
+| knit_npn | 27,478 (178.2 x 154.2 um) | 1,012 | VBE(Q1) - VBE(Q2) sigma, 30 seeds: 0.40 mV (at most 0.5) | 2.1 |
+| knit_res | 28,496 (127.5 x 223.5 um) | 2,080 | rescheck: 0 mismatched, 0 unpaired of 181 units | no N+ area |
+| knit_pair | 4,137 (97.6 x 42.4 um) | 271 | input offset sigma, 30 seeds: 0.215 mV (at most 0.25) | 9.95 |
+
+Each leaf passes DRC, LVS and extraction with no wide-metal spacing violation
+(`signoff run signoff/CELL.toml` on commit 2e90094, SIGNOFF PASS for all three).
+The configuration of knit_res also carries the layout fault res_unit_lengths (two
+units of one R3 string drawn 31 and 33 um long, which signoff's LVS merges into
+an equal series pair), caught by the rescheck row.
+
+![knit_npn](doc/layout_knit_npn.png)
+
+knit_npn places the kit's npn13G2 cell 520 times in a 26 by 20 array at 6.7 by
+7.11 um: 48 Q1 units on every third row and column, each surrounded by eight Q2
+units, 384 Q2 units, and a ring of 88 dummies with every terminal on VSS. The
+centroids of Q1 and Q2 coincide in both axes.
+
+![knit_res](doc/layout_knit_res.png)
+
+knit_res holds 181 rppd units of 2 by 32 um in five rows of one orientation, with
+a dummy at each row end. R3 holds the centre column and the lower rows are the
+upper rows turned by 180 degrees, so R2a mirrors R2b and the centroids of R1, R2a,
+R2b and R3 coincide. Series links run in Metal1 and Metal2.
+
+![knit_pair](doc/layout_knit_pair.png)
+
+knit_pair draws the two 60/15 um input devices as four 15 um fingers each, in two
+rows cross-coupled (A B B A over B A A B) with a shared TAIL source and a dummy
+finger at each row end.
 
 ## Use
 
@@ -87,12 +138,24 @@ PATH, with ngspice and the ihp-sg13g2 kit under PDK_ROOT. Only a run whose last
 line reads SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failed
 only on the open items listed in signoff/pending.
 
+    make layout      # the drawn core, build/gds/knit_npn.gds, knit_res.gds, knit_pair.gds
+    make extract     # the project's own extraction of knit_npn, from signoff's
+    make rescheck    # W and L of every drawn resistor against the schematic
     make signoff     # every configuration in signoff/, whole
     make test        # the tests of the project's own tooling (pytest)
 
 While designing, `make sim BENCH=trim CORNER=slow_cold` runs one bench at one
-corner. `.ci/run` builds the Python environment, regenerates the typed-out
-netlists, runs the tests and the whole sign-off, and prints the open items.
+corner. `make crossings` and `make mismatch` repeat the recorded runs outside CI.
+`.ci/run` builds the Python environment (numpy, scipy, pytest, gdstk and klayout,
+pinned in requirements.txt), regenerates the typed-out netlists, draws and
+extracts the core, runs the tests and the whole sign-off of every configuration,
+and prints the open items.
+
+make rescheck reads the drawn rppd units through KLayout's device extraction,
+drops shorted dummies, rounds every W and L once to integer nanometres, pairs
+drawn and schematic units in the exact order of (L, W), and holds each pair to
+10 nm. It prints the mismatched and unpaired counts and fails on anything it
+cannot read.
 
 ## Pins
 
@@ -104,7 +167,7 @@ netlists, runs the tests and the whole sign-off, and prints the open items.
 | TRIM0 to TRIM5 | input | trim code, TRIM5 the MSB; a pin at VDD is a 1; code 32 is untrimmed |
 
 VREF has an output resistance of 161 kohm at tt, 176 kohm at slow_cold and 147 kohm at
-fast_hot (psrr bench, rout_kohm at 10 Hz, schematic, same run as the results above),
+fast_hot (psrr bench, rout_kohm at 10 Hz, extracted core, same run as the results above),
 and may drive up to 5 pF with no DC load. A DC load of 10 nA already moves it by
 1.6 mV, more than the trimmed accuracy, so the ADC reference input and the
 electrode bias must be fed through a buffer outside the macro. Each trim code
@@ -113,4 +176,5 @@ step lowers Vref by about 0.79 mV.
 ## Documents
 
 - doc/design_review.rst: findings of the plan's review, with the bench that covers each.
-- doc/failures.rst: design failures met, with cause and fix.
+- doc/failures.rst: design failures met, with cause and fix, and the mismatch runs outside CI.
+- doc/crossings.rst: each block's shortest bench at the crossings of the ranges.
