@@ -32,9 +32,9 @@ R3, so a code scales Vref without touching the balance of R2 against R1.
 | Block | File | Contents |
 |---|---|---|
 | knit_mirror | spice/knit_mirror.spice | M1 to M3, 28/14 um PMOS at 3.5 uA each |
-| knit_npn | spice/knit_npn.spice | Q1 of 48 and Q2 of 384 npn13G2 units (typed out by spice/knit_npn.py) |
-| knit_res | spice/knit_res.spice | R1, R2a, R2b and R3 from one 4.17 kohm rppd unit (typed out by spice/knit_res.py) |
-| knit_pair | spice/knit_pair.spice | NMOS input pair, 60/15 um each |
+| knit_npn | spice/knit_npn.spice, layout/knit_npn.py | Q1 of 48 and Q2 of 384 npn13G2 units (typed out by spice/knit_npn.py), drawn in common centroid with a dummy ring |
+| knit_res | spice/knit_res.spice, layout/knit_res.py | R1, R2a, R2b and R3 from one 4.17 kohm rppd unit (typed out by spice/knit_res.py), drawn interleaved with end dummies |
+| knit_pair | spice/knit_pair.spice, layout/knit_pair.py | NMOS input pair, 60/15 um each, drawn cross-coupled with end dummies |
 | knit_amp | spice/knit_amp.spice | tail, load mirror, second stage, 8 pF MIM and nulling rppd |
 | knit_bias | spice/knit_bias.spice | PTAT bias of 0.5 uA with its own start-up |
 | knit_startup | spice/knit_startup.spice | lifts VA while the voltage across R1 is below n VT ln 2 |
