@@ -9,6 +9,11 @@ Vsup vsup 0 dc {vdd} ac 1
 * klu breaks .noise, so the sparse solver is forced over any klu option in the header
 .options sparse
 
+* the small-signal result rests on the mirrors cancelling the supply through VG, so it is
+* only as good as the last newton step of the operating point: at tt it moved by 2 dB with
+* reltol from 1e-3 to 1e-5 and settled to 0.03 dB from 1e-5 to 1e-6
+.options reltol=1e-6
+
 .control
 * the operating point is the end of a start-up from a 10 us supply ramp, because
 * source stepping can land this circuit in a wrong or unconverged state

@@ -171,6 +171,20 @@ diverged. With reltol=1e-4 all three started up (599.07, 600.32 and 598.89 mV),
 as they did with a 20 ns step. The configuration now sets reltol=1e-4, and the
 three 100-sample runs below had no failed sample.
 
+Small-signal figures moved with the solver's tolerance
+------------------------------------------------------
+
+The supply rejection at tt on the schematic read 56.9, 58.9 and 57.7 dB with
+reltol at 1e-3, 1e-4 and 1e-5, and the output noise 80.0, 65.2 and 76.8 uVrms,
+while a plain operating point gave every node voltage equal to 0.1 uV at all three.
+The supply reaches VA and VB only through the difference of the mirrors' gm times
+(VG - VDD), which cancels to about 1e-4 of the supply, so the result rests on
+the device conductances of the last Newton step, and those move within the
+tolerance. From 1e-5 to 1e-6 the rejection settled to 0.03 dB (57.72 and 57.75 dB)
+and the noise to 0.4 uVrms (76.8 and 76.4 uVrms). At 1e-7 the start-up stopped
+with "timestep too small". The psrr, loop and noise benches now set reltol=1e-6
+themselves, and the other benches keep the configuration's 1e-4.
+
 Trim sweep lost its first point on the extracted core
 -----------------------------------------------------
 
