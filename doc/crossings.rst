@@ -7,7 +7,7 @@ the other way, and cross the passives and bipolars against the MOS corner. Each
 block's shortest bench was run once at each crossing, on the extracted core
 (knit_npn, knit_res and knit_pair from their layouts, the other blocks from their
 schematics), with no mismatch. The runs were made by ``make crossings`` on
-commit 2e90094, and are not part of CI.
+commit ddc8917, and are not part of CI.
 
 .. list-table:: Corners of the crossings
    :header-rows: 1
@@ -122,7 +122,7 @@ and the loop and psrr benches at the passives crossings.
      - 10.08
      - 10.11
      - not run here
-     - 48.35 (sign-off run, own row psrr_fast_hot_low_supply)
+     - 48.91 (sign-off run of ddc8917, own row psrr_fast_hot_low_supply)
    * - slow_cold, 1.32 V
      - 601.64
      - 14.94
@@ -133,20 +133,20 @@ and the loop and psrr benches at the passives crossings.
      - 597.62
      - 14.46
      - 10.08
-     - 74.8
-     - 58.6
+     - 75.9
+     - 58.2
    * - ss_passives_bcs, 1.32 V
      - 597.57
      - 13.23
      - 10.10
-     - 75.4
+     - 75.2
      - 61.7
    * - ff_passives_wcs, 1.08 V
      - 601.63
      - 12.41
      - 10.16
-     - 80.8
-     - 48.6
+     - 82.1
+     - 48.3
    * - ff_passives_wcs, 1.32 V
      - 602.07
      - 10.49

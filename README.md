@@ -45,7 +45,7 @@ R3, so a code scales Vref without touching the balance of R2 against R1.
 ## Results
 
 The figures below come from the sign-off run `signoff run signoff/knitbandgap.toml`
-of commit 2e90094. Every row simulates the extracted core: knit_npn from the project's own
+of commit ddc8917. Every row simulates the extracted core: knit_npn from the project's own
 extraction (signoff's, with self-heating off and the shorted dummies dropped),
 knit_res and knit_pair from signoff's Magic extraction, and the other five blocks
 from their schematics with estimated wire loads. Sign-off prints "on the
@@ -66,9 +66,9 @@ because the model row has no model yet.
 | trimmed Vref, 30 seeds (mV) | 598.5 to 601.5 | 599.60 to 600.39 | | | extracted core | met |
 | trimmed Vref, nominal (mV) | 598.5 to 601.5 | 599.66 | | | extracted core | met |
 | box temperature coefficient (ppm/C) | at most 50 | 11.8 | 2.2 | 20.6 | extracted core | met |
-| supply rejection at 1 kHz (dB) | at least 45 | 58.0 | 55.7 | 57.5 | extracted core | met |
-| supply rejection at 1 kHz, fast_hot at 1.08 V (dB) | at least 45 | | | 48.4 | extracted core | met (own row) |
-| phase margin, 5 pF on VREF (deg) | at least 55 | 77.8 | 80.7 | 76.0 | extracted core | met |
+| supply rejection at 1 kHz (dB) | at least 45 | 58.0 | 55.7 | 57.6 | extracted core | met |
+| supply rejection at 1 kHz, fast_hot at 1.08 V (dB) | at least 45 | | | 48.9 | extracted core | met (own row) |
+| phase margin, 5 pF on VREF (deg) | at least 55 | 77.8 | 79.5 | 75.8 | extracted core | met |
 | start-up settling, worst of ramp and held start (us) | at most 50 | 12.41 | 15.89 | 11.55 | extracted core | met |
 | bias start-up settling (us) | at most 50 | 10.14 | 10.11 | 10.12 | extracted core | met |
 | Vref at the end of each start-up (mV) | 580 to 620 | 599.0 to 599.1 | 601.8 | 596.4 to 596.5 | extracted core | met (own row) |
@@ -77,10 +77,11 @@ because the model row has no model yet.
 | envelope, 10 seeds, each at its own trimmed code (mV) | at most 4 | 0.38 to 1.77 | | | extracted core | met (own row) |
 | model against transistors (mV) | at most 1 | | | | | open, no model yet |
 | worst-seed temperature coefficient, 30 seeds (ppm/C) | at most 80 (stretch) | 33.7 | | | extracted core | met |
-| output noise, 10 Hz to 10 kHz (uVrms) | at most 50 (stretch) | 75.6 | 79.1 | 76.0 | extracted | missed |
+| output noise, 10 Hz to 10 kHz (uVrms) | at most 50 (stretch) | 75.7 | 79.0 | 75.4 | extracted | missed |
 
 Every operating point is the end of a simulated start-up from a 10 us supply
-ramp (ngspice's transient operating point, gear integration, reltol 1e-4), so
+ramp (ngspice's transient operating point, gear integration, reltol 1e-4, and
+1e-6 in the psrr, loop and noise benches), so
 sign-off notes that the operating points came from a transient. The trim bench
 steps the code in one transient that begins with such a start-up. The open items,
 with their reasons, are listed in signoff/pending.
