@@ -29,6 +29,9 @@ let pins = vector(64) * 0
 let k = 0
 while k lt 64
   let at = (k + 1) * 10u - 50n
+  * a failed meas keeps the old value, so both are cleared first and checked below
+  let vend = -1
+  let bits = -1
   meas tran vend find v(vref) at=$&at
   meas tran bits find word at=$&at
   let vmv[k] = vend * 1000
@@ -36,7 +39,11 @@ while k lt 64
   let k = k + 1
 end
 
-* the pins must have counted from 0 to 63
+* every code must have been read, and the pins must have counted from 0 to 63
+if vecmin(vmv) le 0
+  echo Error: a code of the sweep was not measured
+  quit 1
+end
 let miscounted = vecmax(abs(pins - vector(64)))
 if miscounted gt 1e-6
   echo Error: the trim pins did not hold the codes 0 to 63

@@ -185,6 +185,21 @@ and the noise to 0.4 uVrms (76.8 and 76.4 uVrms). At 1e-7 the start-up stopped
 with "timestep too small". The psrr, loop and noise benches now set reltol=1e-6
 themselves, and the other benches keep the configuration's 1e-4.
 
+Mismatch start-ups lost at 85 C with the npn dummies simulated
+--------------------------------------------------------------
+
+The first whole sign-off on the extracted core lost 6 mismatch runs of the tempco
+and envelope benches with "timestep too small" (tt samples 4, 8, 25 and 29 of
+tempco and 4 and 8 of envelope). The two logs that were read stopped at 85 C,
+after singular matrices at the inner base node of npn units and in an R2 unit.
+The extraction carried the 88 dummy units of the ring, every terminal on VSS,
+which carry no current and are the hardest units for the solver at zero bias. A
+start-up of one sample took 20 s with them and 7.5 s without. The project's own
+extraction of knit_npn now drops every npn13G2 whose four terminals share one
+net, as an LVS match drops them, and tempco sample 4 then ran at every
+temperature. The next whole sign-off lost no run, and took 67 CPU-minutes
+against 104.
+
 Trim sweep lost its first point on the extracted core
 -----------------------------------------------------
 

@@ -176,7 +176,7 @@ def test_missing_file_fails(tmp_path):
 
 
 def test_garbled_file_fails():
-    result = run(CASES / "garbled.gds")
+    result = run(CASES / "garbled_layout.txt")
     assert result.returncode != 0
     assert "unreadable" in result.stderr
 
