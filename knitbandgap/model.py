@@ -1,0 +1,601 @@
+import argparse
+import math
+import sys
+import tomllib
+from pathlib import Path
+
+import numpy as np
+
+from knitbandgap import bench, measure
+from knitbandgap.bench import BenchError, existing, setting, simulate
+
+ROOT = Path(__file__).resolve().parent.parent
+OSDI = ROOT / "build/model/knitbandgap.osdi"
+BOLTZMANN = 1.380649e-23
+CHARGE = 1.602176634e-19
+KELVIN = 273.15
+TNOM = 300.15
+VNOM = 1.2
+IREF = 1.6e-6
+VSD0 = 0.6
+
+# design data: the model takes these from the design, never from a simulation
+MIRROR_RATIO = 1.0
+LADDER_FIXED = 5
+LADDER_BITS = 6
+
+FIT_TEMPERATURES = (0.0, 15.0, 27.0, 45.0, 65.0, 85.0)
+SUPPLIES = (1.08, 1.2, 1.32)
+NPN_CURRENTS = (1.0e-6, 1.6e-6, 2.4e-6)
+LADDER_CODES = (0, 1, 2, 4, 8, 16, 32)
+MIRROR_VSD = tuple(round(0.4 + 0.05 * step, 2) for step in range(12))
+GRID_TEMPERATURES = (0.0, 27.0, 55.0, 85.0)
+GRID_CODES = (0, 16, 31, 32, 33, 48, 63)
+
+# a block whose fit misses its own simulation by more than this is not described by the model's form
+FIT_TOLERANCE = {"npn": 50e-6, "resistor": 2e-4, "ladder": 0.05, "mirror": 0.05, "offset": 5e-6}
+# the python equations and the compiled model must be the same equations
+SAME_MODEL = 2e-6
+
+VBE_PARAMETERS = ("vg0", "vbe0", "eta", "n0", "n1")
+# every parameter of the verilog-a module that a run sets
+PARAMETERS = (
+    "tnom", "vnom", "iref",
+    *(f"{name}_{key}" for name in ("q1", "q2") for key in VBE_PARAMETERS),
+    "r1", "r2a", "r2b", "r3", "r_tc1", "r_tc2",
+    "ladder_fixed", "ru", "ru_tc1", "ru_tc2", *(f"rho{bit}" for bit in range(6)), "rho_tc1", "rho_v1", "rho_v2",
+    "mirror_ratio", "g0", "g_exp", "g_exp2", "g_tc1", "g_tcx", "vsd0",
+    "vos0", "vos_t1", "vos_t2", "vos_v1", "vos_v2", "vos_tv", "iamp0", "iamp_t1", "iamp_v1",
+)
+
+
+def thermal_voltage(kelvin):
+    return BOLTZMANN * kelvin / CHARGE
+
+
+def vbe_basis(kelvin, current):
+    kelvin = np.asarray(kelvin, dtype=float)
+    current = np.asarray(current, dtype=float)
+    tau = kelvin / TNOM
+    vt = thermal_voltage(kelvin)
+    logarithm = np.log(current / IREF)
+    return np.column_stack([1 - tau, tau, -vt * np.log(tau), vt * logarithm, vt * logarithm * (tau - 1)])
+
+
+def vbe(diode, current, kelvin):
+    """vg0 (1 - T/T0) + vbe0 T/T0 - eta vT ln(T/T0) + (n0 + n1 (T/T0 - 1)) vT ln(I/Iref)"""
+    coefficients = np.array([diode[name] for name in VBE_PARAMETERS])
+    return float((vbe_basis([kelvin], [current]) @ coefficients)[0])
+
+
+def least_squares(basis, data, what):
+    basis = np.asarray(basis, dtype=float)
+    data = measure.finite(data, what)
+    if basis.ndim != 2 or basis.shape[0] != data.size:
+        raise measure.MeasureError(f"{what}: {data.size} points for a basis of {basis.shape[0]} rows")
+    if basis.shape[0] < basis.shape[1] or np.linalg.matrix_rank(basis) < basis.shape[1]:
+        raise measure.MeasureError(f"{what}: the points do not determine {basis.shape[1]} coefficients")
+    coefficients = np.linalg.lstsq(basis, data, rcond=None)[0]
+    return coefficients, float(np.max(np.abs(basis @ coefficients - data)))
+
+
+def fit_vbe(kelvin, current, voltage):
+    coefficients, residual = least_squares(vbe_basis(kelvin, current), voltage, "vbe")
+    return dict(zip(VBE_PARAMETERS, map(float, coefficients))), residual
+
+
+def fit_quadratic_tc(kelvin, resistance, what):
+    """R(T) = r (1 + tc1 dT + tc2 dT^2) about TNOM"""
+    delta = np.asarray(kelvin, dtype=float) - TNOM
+    coefficients, residual = least_squares(np.column_stack([np.ones_like(delta), delta, delta**2]), resistance, what)
+    if coefficients[0] <= 0:
+        raise measure.MeasureError(f"{what}: resistance at {TNOM - KELVIN:g} C is not positive")
+    r, a, b = coefficients
+    return float(r), float(a / r), float(b / r), residual / r
+
+
+def surface_basis(kelvin, vdd):
+    delta = np.asarray(kelvin, dtype=float) - TNOM
+    supply = np.asarray(vdd, dtype=float) - VNOM
+    return np.column_stack([np.ones_like(delta), delta, delta**2, supply, supply**2, delta * supply])
+
+
+def fit_offset(kelvin, vdd, offset):
+    coefficients, residual = least_squares(surface_basis(kelvin, vdd), offset, "amplifier offset")
+    return dict(zip(("vos0", "vos_t1", "vos_t2", "vos_v1", "vos_v2", "vos_tv"), map(float, coefficients))), residual
+
+
+def fit_supply_current(kelvin, vdd, current):
+    delta = np.asarray(kelvin, dtype=float) - TNOM
+    supply = np.asarray(vdd, dtype=float) - VNOM
+    coefficients, residual = least_squares(np.column_stack([np.ones_like(delta), delta, supply]), current,
+                                           "amplifier current")
+    return dict(zip(("iamp0", "iamp_t1", "iamp_v1"), map(float, coefficients))), residual
+
+
+def fit_conductance(vsd, kelvin, conductance):
+    """ln(gds/ID) = ln g0 - g_exp x + g_exp2 x^2 + (g_tc1 + g_tcx x) dT with x = ln(vsd/vsd0)"""
+    conductance = measure.finite(conductance, "mirror conductance")
+    if np.any(conductance <= 0):
+        raise measure.MeasureError("the mirror's current falls as its source-drain voltage rises")
+    logarithm = np.log(np.asarray(vsd, dtype=float) / VSD0)
+    delta = np.asarray(kelvin, dtype=float) - TNOM
+    basis = np.column_stack([np.ones(conductance.size), -logarithm, logarithm**2, delta, logarithm * delta])
+    coefficients, residual = least_squares(basis, np.log(conductance), "mirror conductance")
+    return {"g0": float(np.exp(coefficients[0])), "g_exp": float(coefficients[1]),
+            "g_exp2": float(coefficients[2]), "g_tc1": float(coefficients[3]),
+            "g_tcx": float(coefficients[4])}, residual
+
+
+def ladder_shares(resistance, fixed=LADDER_FIXED, bits=LADDER_BITS):
+    """Unit resistance from code 0 and each switch's share from code 2^i, with the design's unit
+    counts: R(0) = ru (fixed + 2^bits - 1), R(2^i) = R(0) - ru 2^i (1 - rho_i)."""
+    top = 2**bits - 1
+    if 0 not in resistance or any(2**bit not in resistance for bit in range(bits)):
+        raise measure.MeasureError("the ladder needs code 0 and every single-bit code")
+    unit = resistance[0] / (fixed + top)
+    shares = [(resistance[2**bit] - unit * (fixed + top - 2**bit)) / (unit * 2**bit) for bit in range(bits)]
+    return unit, shares
+
+
+def fit_shares(kelvin, vdd, shares):
+    """rho_i(T, VDD) = rho_i exp(rho_tc1 dT + rho_v1 dV + rho_v2 dV^2), one intercept a bit"""
+    shares = np.asarray(shares, dtype=float)
+    if shares.ndim != 2 or np.any(~np.isfinite(shares)) or np.any(shares <= 0) or np.any(shares >= 1):
+        raise measure.MeasureError("a closed switch's share lies outside 0 to 1")
+    points, bits = shares.shape
+    delta = np.repeat(np.asarray(kelvin, dtype=float) - TNOM, bits)
+    supply = np.repeat(np.asarray(vdd, dtype=float) - VNOM, bits)
+    intercepts = np.tile(np.eye(bits), (points, 1))
+    basis = np.column_stack([intercepts, delta, supply, supply**2])
+    coefficients, residual = least_squares(basis, np.log(shares.ravel()), "switch shares")
+    found = {f"rho{bit}": float(np.exp(coefficients[bit])) for bit in range(bits)}
+    found.update(rho_tc1=float(coefficients[bits]), rho_v1=float(coefficients[bits + 1]),
+                 rho_v2=float(coefficients[bits + 2]))
+    return found, residual
+
+
+def diode(parameters, name):
+    return {key: parameters[f"{name}_{key}"] for key in VBE_PARAMETERS}
+
+
+def core(parameters, kelvin, vdd):
+    """The banba core's equations at one temperature and supply: VA, VB and the current of one
+    branch, with VB held at VA + Vos by the amplifier."""
+    delta = kelvin - TNOM
+    supply = vdd - VNOM
+    scale = 1 + parameters["r_tc1"] * delta + parameters["r_tc2"] * delta**2
+    r1, r2a, r2b = (parameters[name] * scale for name in ("r1", "r2a", "r2b"))
+    vos = float((surface_basis([kelvin], [vdd]) @ np.array(
+        [parameters[name] for name in ("vos0", "vos_t1", "vos_t2", "vos_v1", "vos_v2", "vos_tv")]))[0])
+    q1, q2 = diode(parameters, "q1"), diode(parameters, "q2")
+
+    iq1 = iq2 = IREF
+    for _ in range(4):
+        va = vbe(q1, iq1, kelvin)
+        vb = va + vos
+        iq2 = (va - vbe(q2, iq2, kelvin) + vos) / r1
+        iq1 = iq2 + vb / r2b - va / r2a
+    va = vbe(q1, iq1, kelvin)
+    return {"va": va, "vb": va + vos, "vos": vos, "icore": iq1 + va / r2a, "iq1": iq1, "iq2": iq2,
+            "supply": supply}
+
+
+def ladder(parameters, code, kelvin, vdd):
+    delta = kelvin - TNOM
+    supply = vdd - VNOM
+    unit = parameters["ru"] * (1 + parameters["ru_tc1"] * delta + parameters["ru_tc2"] * delta**2)
+    share = math.exp(parameters["rho_tc1"] * delta + parameters["rho_v1"] * supply + parameters["rho_v2"] * supply**2)
+    units = parameters["ladder_fixed"]
+    for bit in range(LADDER_BITS):
+        closed = (code >> bit) & 1
+        units += 2**bit * (1 - closed + closed * parameters[f"rho{bit}"] * share)
+    return unit * units
+
+
+def vref(parameters, code, temperature, vdd):
+    """Vref with no load: M3's current, moved by its own source-drain voltage, into R3 and the ladder."""
+    if code not in measure.CODES:
+        raise ValueError(f"{code} is not a 6-bit code")
+    kelvin = temperature + KELVIN
+    state = core(parameters, kelvin, vdd)
+    delta = kelvin - TNOM
+    resistance = parameters["r3"] * (1 + parameters["r_tc1"] * delta + parameters["r_tc2"] * delta**2)
+    resistance += ladder(parameters, code, kelvin, vdd)
+
+    output = TARGET_GUESS
+    for _ in range(6):
+        middle = max(vdd - 0.5 * (state["va"] + output), 0.1)
+        logarithm = math.log(middle / parameters["vsd0"])
+        conductance = parameters["g0"] * math.exp(-parameters["g_exp"] * logarithm
+                                                  + parameters["g_exp2"] * logarithm**2
+                                                  + (parameters["g_tc1"] + parameters["g_tcx"] * logarithm) * delta)
+        # v = r i (1 + g (va - v)), solved for v at this g
+        current = parameters["mirror_ratio"] * state["icore"]
+        output = resistance * current * (1 + conductance * state["va"]) / (1 + resistance * current * conductance)
+    return output
+
+
+TARGET_GUESS = measure.TARGET
+
+
+# block decks
+
+def block_deck(title, elements, control):
+    lines = [
+        f"* knitbandgap model block, {title}",
+        f'.include "{existing("SIGNOFF_HEADER")}"',
+        f".param vdd={VNOM}",
+        f'.include "{existing("SIGNOFF_NETLIST")}"',
+        *elements,
+        ".control",
+        *control,
+        f"echo {bench.MARKER} end",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def step_values(found, name, temperature, names):
+    text = found.get(name)
+    if text is None:
+        raise BenchError(f"the log has no step {name}")
+    if set(measure.analysis_temperatures(text)) != {temperature}:
+        raise BenchError(f"step {name} did not run at {temperature:g} C")
+    return [measure.value(text, vector) for vector in names]
+
+
+def npn_block():
+    """Q1 and Q2 alone, each fed a forced current, over temperature and current."""
+    control = []
+    for temperature in FIT_TEMPERATURES:
+        for current in NPN_CURRENTS:
+            control += [f"option temp={temperature:g}", f"alter iq1 dc={current:g}", f"alter iq2 dc={current:g}",
+                        *bench.step(f"npn_{temperature:g}_{current:g}", "op", "print v(va) v(vq2)")]
+    found = simulate("block_npn", block_deck("npn array", [
+        "Iq1 0 va 1.6u", "Iq2 0 vq2 1.6u", "Xnpn va vq2 0 knit_npn"], control))
+    rows = []
+    for temperature in FIT_TEMPERATURES:
+        for current in NPN_CURRENTS:
+            va, vq2 = step_values(found, f"npn_{temperature:g}_{current:g}", temperature, ["v(va)", "v(vq2)"])
+            rows.append((temperature + KELVIN, current, va, vq2))
+    kelvin, current, va, vq2 = np.array(rows).T
+    parameters, residuals = {}, []
+    for name, voltage in (("q1", va), ("q2", vq2)):
+        found_diode, residual = fit_vbe(kelvin, current, voltage)
+        parameters.update({f"{name}_{key}": value for key, value in found_diode.items()})
+        residuals.append(residual)
+    return parameters, max(residuals)
+
+
+def estimate(parameters, kelvin):
+    """VA and the branch current from the fits so far, with no offset and an ideal mirror: only
+    to bias the later blocks where the core holds them."""
+    trial = dict(parameters)
+    trial.update(vos0=0.0, vos_t1=0.0, vos_t2=0.0, vos_v1=0.0, vos_v2=0.0, vos_tv=0.0)
+    trial.setdefault("r1", 8 * 4170.0)
+    trial.setdefault("r2a", 68 * 4170.0)
+    trial.setdefault("r2b", 68 * 4170.0)
+    trial.setdefault("r_tc1", 0.0)
+    trial.setdefault("r_tc2", 0.0)
+    return core(trial, kelvin, VNOM)
+
+
+def resistor_block(parameters):
+    """R1, R2a, R2b and R3 alone, their pins held at the core's voltages."""
+    control, biases = [], {}
+    for temperature in FIT_TEMPERATURES:
+        state = estimate(parameters, temperature + KELVIN)
+        va, vq2 = state["va"], vbe(diode(parameters, "q2"), state["iq2"], temperature + KELVIN)
+        lad = 0.1 * measure.TARGET
+        biases[temperature] = (va, vq2, lad)
+        control += [f"option temp={temperature:g}", f"alter vva dc={va:.9g}", f"alter vvb dc={va:.9g}",
+                    f"alter vvq dc={vq2:.9g}", f"alter vlad dc={lad:.9g}",
+                    *bench.step(f"res_{temperature:g}", "op", "print i(vva) i(vvb) i(vvq) i(vref) i(vlad)")]
+    found = simulate("block_resistors", block_deck("resistors", [
+        "Vva va 0 0.576", "Vvb vb 0 0.576", "Vvq vq2 0 0.52", f"Vref vref 0 {measure.TARGET}",
+        "Vlad lad 0 0.06", "Xres va vb vq2 vref lad 0 knit_res"], control))
+    kelvin, values = [], {"r1": [], "r2a": [], "r2b": [], "r3": []}
+    for temperature in FIT_TEMPERATURES:
+        va, vq2, lad = biases[temperature]
+        ia, ib, iq, ir, _ = step_values(found, f"res_{temperature:g}", temperature,
+                                        ["i(vva)", "i(vvb)", "i(vvq)", "i(vref)", "i(vlad)"])
+        # a source's current flows into its positive pin, so a source driving the block reads negative
+        values["r1"].append((va - vq2) / iq)
+        values["r2a"].append(va / -ia)
+        values["r2b"].append(va / (-ib - iq))
+        values["r3"].append((measure.TARGET - lad) / -ir)
+        kelvin.append(temperature + KELVIN)
+    found_parameters, first, second, residuals = {}, [], [], []
+    for name, resistance in values.items():
+        r, tc1, tc2, residual = fit_quadratic_tc(kelvin, resistance, name)
+        found_parameters[name] = r
+        first.append(tc1)
+        second.append(tc2)
+        residuals.append(residual)
+    # one unit throughout, so one temperature coefficient; the spread is part of the residual
+    found_parameters["r_tc1"] = float(np.mean(first))
+    found_parameters["r_tc2"] = float(np.mean(second))
+    spread = float(max(np.ptp(first) * 85, np.ptp(second) * 85**2))
+    return found_parameters, max(residuals) + spread
+
+
+def mirror_block(parameters):
+    """M1 alone: the gate that gives it the core's current, then its current against its own
+    source-drain voltage at that gate. M3 is drawn as M1, so its current is M1's at M3's voltage."""
+    control = []
+    for temperature in FIT_TEMPERATURES:
+        state = estimate(parameters, temperature + KELVIN)
+        name = f"mirror_{temperature:g}"
+        control += [f"option temp={temperature:g}", f"alter vda dc={state['va']:.9g}",
+                    f"echo {bench.MARKER} {name}",
+                    f"dc vvg {VNOM - 0.9:g} {VNOM - 0.3:g} 1m",
+                    f"meas dc vg_at find v(vg) when i(vda)={state['icore']:.9g}",
+                    "alter vvg dc = $&vg_at",
+                    f"dc vda {VNOM - MIRROR_VSD[-1]:g} {VNOM - MIRROR_VSD[0]:g} 5m"]
+        for vsd in MIRROR_VSD:
+            control.append(f"meas dc i_{round(vsd * 100)} find i(vda) at={VNOM - vsd:g}")
+    found = simulate("block_mirror", block_deck("core mirror", [
+        f"Vvdd vdd 0 {VNOM}", "Vvg vg 0 0.6", "Vda da 0 0.576", "Vdb db 0 0.576", f"Vdr dr 0 {measure.TARGET}",
+        "Xmir vdd vg da db dr knit_mirror"], control))
+    vsd, kelvin, conductance, vsg = [], [], [], {}
+    for temperature in FIT_TEMPERATURES:
+        names = [f"i_{round(value * 100)}" for value in MIRROR_VSD]
+        values = step_values(found, f"mirror_{temperature:g}", temperature, names + ["vg_at"])
+        currents = np.array(values[:-1])
+        vsg[temperature] = VNOM - values[-1]
+        if np.any(currents <= 0):
+            raise BenchError(f"M1 carries no current at {temperature:g} C")
+        logarithm = np.log(currents)
+        for index in range(len(MIRROR_VSD) - 1):
+            low, high = MIRROR_VSD[index], MIRROR_VSD[index + 1]
+            vsd.append(0.5 * (low + high))
+            kelvin.append(temperature + KELVIN)
+            conductance.append((logarithm[index + 1] - logarithm[index]) / (high - low))
+    found_parameters, residual = fit_conductance(vsd, kelvin, conductance)
+    found_parameters["vsd0"] = VSD0
+    return found_parameters, residual, vsg
+
+
+def offset_block(parameters, vsg):
+    """Bias, pair and amplifier alone: a servo on the positive input holds the output at the
+    mirror's gate voltage, so the input difference is the offset that the core sees."""
+    control = [bench.OPTRAN]
+    for temperature in FIT_TEMPERATURES:
+        state = estimate(parameters, temperature + KELVIN)
+        for vdd in SUPPLIES:
+            control += [f"option temp={temperature:g}", f"alter vsup dc={vdd:g}",
+                        f"alter vcm dc={state['va']:.9g}", f"alter vgt dc={vdd - vsg[temperature]:.9g}",
+                        *bench.step(f"amp_{temperature:g}_{vdd:g}", "op", "print v(inp) v(vcm) i(vsup) v(vdd)")]
+    found = simulate("block_amplifier", block_deck("amplifier offset", [
+        f"Vsup vdd 0 {VNOM}", "Vcm vcm 0 0.576", "Vgt vgt 0 0.65",
+        "Eservo inp vcm out vgt -1",
+        "Xpair inp vcm dp dn tail 0 knit_pair",
+        "Xamp vdd 0 dp dn tail out nb knit_amp",
+        "Xbias vdd 0 nb su knit_bias",
+        "* the three mirror gates",
+        "Cvg out vdd 12p"], control))
+    kelvin, supplies, offsets, currents = [], [], [], []
+    for temperature in FIT_TEMPERATURES:
+        for vdd in SUPPLIES:
+            name = f"amp_{temperature:g}_{vdd:g}"
+            inp, vcm, current, supply = step_values(found, name, temperature, ["v(inp)", "v(vcm)", "i(vsup)", "v(vdd)"])
+            if abs(supply - vdd) > bench.SUPPLY_TOLERANCE:
+                raise BenchError(f"step {name} ran at {supply:g} V")
+            if bench.STARTED not in found[name]:
+                raise BenchError(f"step {name} has no operating point from a start-up")
+            kelvin.append(temperature + KELVIN)
+            supplies.append(vdd)
+            offsets.append(inp - vcm)
+            currents.append(-current)
+    found_parameters, residual = fit_offset(kelvin, supplies, offsets)
+    found_current, _ = fit_supply_current(kelvin, supplies, currents)
+    found_parameters.update(found_current)
+    return found_parameters, residual
+
+
+def ladder_block(parameters):
+    """The ladder alone, fed the core's current, with the trim pins at the supply or at VSS."""
+    control = []
+    for temperature in FIT_TEMPERATURES:
+        state = estimate(parameters, temperature + KELVIN)
+        for vdd in SUPPLIES:
+            for code in LADDER_CODES:
+                control += [f"option temp={temperature:g}", f"alter ilad dc={state['icore']:.9g}",
+                            *(f"alter vt{bit} dc={vdd if (code >> bit) & 1 else 0:g}" for bit in range(LADDER_BITS)),
+                            *bench.step(f"ladder_{temperature:g}_{vdd:g}_{code}", "op", "print v(lad) i(vt0)")]
+    found = simulate("block_ladder", block_deck("trim ladder", [
+        "Ilad 0 lad 3.5u", *(f"Vt{bit} trim{bit} 0 0" for bit in range(LADDER_BITS)),
+        "Xtrim lad 0 " + " ".join(f"trim{bit}" for bit in range(LADDER_BITS)) + " knit_trim"], control))
+    kelvin_units, units, kelvin_shares, supply_shares, shares = [], [], [], [], []
+    for temperature in FIT_TEMPERATURES:
+        current = estimate(parameters, temperature + KELVIN)["icore"]
+        for vdd in SUPPLIES:
+            resistance = {}
+            for code in LADDER_CODES:
+                lad, _ = step_values(found, f"ladder_{temperature:g}_{vdd:g}_{code}", temperature, ["v(lad)", "i(vt0)"])
+                resistance[code] = lad / current
+            unit, found_shares = ladder_shares(resistance)
+            kelvin_units.append(temperature + KELVIN)
+            units.append(unit)
+            kelvin_shares.append(temperature + KELVIN)
+            supply_shares.append(vdd)
+            shares.append(found_shares)
+    ru, ru_tc1, ru_tc2, unit_residual = fit_quadratic_tc(kelvin_units, units, "ladder unit")
+    found_parameters, residual = fit_shares(kelvin_shares, supply_shares, shares)
+    found_parameters.update(ru=ru, ru_tc1=ru_tc1, ru_tc2=ru_tc2, ladder_fixed=float(LADDER_FIXED))
+    return found_parameters, max(residual, unit_residual)
+
+
+def derive():
+    """Every parameter of the model from the block simulations at this corner."""
+    parameters = {"tnom": TNOM, "vnom": VNOM, "iref": IREF, "mirror_ratio": MIRROR_RATIO}
+    residuals = {}
+    found, residuals["npn"] = npn_block()
+    parameters.update(found)
+    found, residuals["resistor"] = resistor_block(parameters)
+    parameters.update(found)
+    found, residuals["mirror"], vsg = mirror_block(parameters)
+    parameters.update(found)
+    found, residuals["offset"] = offset_block(parameters, vsg)
+    parameters.update(found)
+    found, residuals["ladder"] = ladder_block(parameters)
+    parameters.update(found)
+    complete(parameters, "the derived parameters")
+    for block, residual in residuals.items():
+        if not residual <= FIT_TOLERANCE[block]:
+            raise BenchError(f"the {block} fit misses its block simulation by {residual:.3g}, "
+                             f"more than {FIT_TOLERANCE[block]:g}")
+    return parameters, residuals
+
+
+# the whole macro on transistors and as the compiled model
+
+def grid_points():
+    return [(vdd, temperature) for vdd in SUPPLIES for temperature in GRID_TEMPERATURES]
+
+
+def point_name(vdd, temperature):
+    return f"at_{vdd:g}_{temperature:g}"
+
+
+def transistor_grid():
+    vrefs = {}
+    for code in GRID_CODES:
+        control = []
+        for vdd, temperature in grid_points():
+            control += bench.point(point_name(vdd, temperature), temperature, vdd)
+        found = simulate(f"macro_code_{code}", bench.deck(f"model grid on transistors, code {code}", code, control))
+        for vdd, temperature in grid_points():
+            vrefs[code, vdd, temperature] = bench.operating_point(found, point_name(vdd, temperature), temperature, vdd)
+    return vrefs
+
+
+def model_card(parameters):
+    return [".model knit_model knitbandgap"] + [f"+ {name}={value:.15g}" for name, value in sorted(parameters.items())]
+
+
+def model_deck(code, parameters, control):
+    if not OSDI.is_file():
+        raise BenchError(f"the compiled model {OSDI} is missing: run make model")
+    includes = [ROOT / "benches/pins.sp", ROOT / "benches/fixture.sp"]
+    lines = [
+        f"* knitbandgap verilog-a model, code {code}",
+        f".param vdd={VNOM}",
+        f".param code={code}",
+        "Vsup vsup 0 {vdd}",
+        ".subckt knitbandgap VDD VSS VREF TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5",
+        "N1 VDD VSS VREF TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 knit_model",
+        ".ends knitbandgap",
+        *model_card(parameters),
+        *(f'.include "{path}"' for path in includes),
+        ".control",
+        f"pre_osdi {OSDI}",
+        *control,
+        f"echo {bench.MARKER} end",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def model_grid(parameters):
+    vrefs = {}
+    for code in GRID_CODES:
+        control = []
+        for vdd, temperature in grid_points():
+            control += [f"option temp={temperature:g}", f"alter vsup dc = {vdd:g}",
+                        *bench.step(point_name(vdd, temperature), "op", "print v(vref) v(vsup)")]
+        found = simulate(f"model_code_{code}", model_deck(code, parameters, control))
+        for vdd, temperature in grid_points():
+            name = point_name(vdd, temperature)
+            vref_value, supply = step_values(found, name, temperature, ["v(vref)", "v(vsup)"])
+            if abs(supply - vdd) > bench.SUPPLY_TOLERANCE:
+                raise BenchError(f"step {name} ran at {supply:g} V, not {vdd:g} V")
+            vrefs[code, vdd, temperature] = vref_value
+    return vrefs
+
+
+def compare(transistors, model):
+    """Largest |model - transistors| in mV, with the point where it falls."""
+    if not transistors or set(transistors) != set(model):
+        raise measure.MeasureError("the model and the transistors were not run at the same points")
+    keys = sorted(transistors)
+    errors = measure.finite([model[key] - transistors[key] for key in keys], "the model error") * 1e3
+    worst = int(np.argmax(np.abs(errors)))
+    return {"error_max_mv": float(abs(errors[worst])), "error_rms_mv": float(np.sqrt(np.mean(errors**2))),
+            "error_mean_mv": float(np.mean(errors)), "worst_code": keys[worst][0],
+            "worst_vdd": keys[worst][1], "worst_temp": keys[worst][2]}
+
+
+def write_parameters(path, parameters, corner, source="python -m knitbandgap.model"):
+    lines = [f"# model parameters at {corner}, derived from block simulations by the model bench",
+             f"# written by {source}; do not edit", "[parameters]"]
+    lines += [f"{name} = {value!r}" for name, value in sorted(parameters.items())]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def read_parameters(path):
+    path = Path(path)
+    if not path.is_file():
+        raise measure.MeasureError(f"no model parameters at {path}")
+    try:
+        table = tomllib.loads(path.read_text())["parameters"]
+    except (tomllib.TOMLDecodeError, KeyError) as error:
+        raise measure.MeasureError(f"{path} holds no [parameters] table: {error}") from None
+    for name, value in table.items():
+        if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value):
+            raise measure.MeasureError(f"{path}: {name} is not a finite number")
+    complete(table, str(path))
+    return {name: float(value) for name, value in table.items()}
+
+
+def complete(parameters, what):
+    missing = [name for name in PARAMETERS if name not in parameters]
+    unknown = [name for name in parameters if name not in PARAMETERS]
+    if missing or unknown:
+        raise measure.MeasureError(f"{what}: missing {missing}, unknown {unknown}")
+
+
+def run():
+    parameters, residuals = derive()
+    folder = Path(setting("SIGNOFF_DIR"))
+    write_parameters(folder / "model.toml", parameters, setting("SIGNOFF_CORNER"))
+    transistors = transistor_grid()
+    compiled = model_grid(parameters)
+    equations = {key: vref(parameters, *key[:1], key[2], key[1]) for key in compiled}
+    same = max(abs(compiled[key] - equations[key]) for key in compiled)
+    if same > SAME_MODEL:
+        raise BenchError(f"the compiled model and its python equations differ by {same * 1e6:.3g} uV")
+    figures = compare(transistors, compiled)
+    figures.update({f"fit_{block}": residual for block, residual in residuals.items()})
+    figures["python_vs_model_uv"] = same * 1e6
+    return figures
+
+
+def publish(source, destination):
+    """The nominal parameters that the trim tool reads, from a run of the model bench at tt."""
+    write_parameters(destination, read_parameters(source), "tt", "make nominal from the model bench at tt")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m knitbandgap.model")
+    parser.add_argument("--publish", nargs=2, metavar=("RUN", "DESTINATION"),
+                        help="copy the parameters of a run at tt for the trim tool")
+    arguments = parser.parse_args(argv)
+    try:
+        if arguments.publish:
+            publish(*arguments.publish)
+            return 0
+        figures = run()
+    except (BenchError, ValueError, OSError) as error:
+        print(f"model failed: {error}", file=sys.stderr)
+        return 1
+    for name, figure in figures.items():
+        print(f"{name} = {figure}" if isinstance(figure, int) else f"{name} = {figure:.9g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,3 @@
+[parameters]
+r1 = 33361.6
+r2a = = 283567
