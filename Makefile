@@ -1,7 +1,7 @@
 PYTHON ?= .venv/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists check-netlists venv test layout extract rescheck signoff sim crossings mismatch clean
+.PHONY: all netlists check-netlists venv test model nominal tables size plots layout extract rescheck signoff sim crossings mismatch clean
 
 all: netlists
 
@@ -24,6 +24,26 @@ venv: .venv/bin/python
 test: venv
 	$(PYTHON) -m pytest -q tests
 
+# the verilog-a model of the macro
+model: build/model/knitbandgap.osdi
+
+build/model/knitbandgap.osdi: model/knitbandgap.va
+	mkdir -p build/model
+	openvaf model/knitbandgap.va -o $@
+
+# the nominal parameters that the trim tool reads: the model bench at tt, then its parameters
+nominal: venv model extract
+	signoff sim signoff/knitbandgap.toml model --corner tt --samples 0 --out build/nominal
+	$(PYTHON) -m knitbandgap.model --publish build/nominal/spec/model/tt/model.toml knitbandgap/nominal.toml
+
+# gm/ID, gm/gds and fT of sg13_lv nmos and pmos at every corner, under build/tables
+tables: venv
+	$(PYTHON) -m knitbandgap.tables
+
+# branch currents, gm1 and widths from the tables, with the gain, phase-margin and headroom demands
+size: tables
+	$(PYTHON) -m knitbandgap.size
+
 # the drawn core: knit_npn, knit_res and knit_pair under build/gds
 layout: venv
 	$(PYTHON) layout/knit_npn.py
@@ -40,13 +60,13 @@ extract: layout
 rescheck: venv
 	$(PYTHON) -m knitbandgap.rescheck build/gds/knit_res.gds spice/knit_res.spice
 
-signoff: venv netlists extract
+signoff: venv netlists extract model
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 # one bench at one corner while designing, e.g. make sim BENCH=trim CORNER=slow_cold
 BENCH ?= untrimmed
 CORNER ?= tt
-sim: venv
+sim: venv model
 	signoff sim signoff/knitbandgap.toml $(BENCH) --corner $(CORNER) --samples 0
 
 # recorded runs outside CI: the crossings of the ranges, and mismatch on seeds outside the CI's set
@@ -55,9 +75,10 @@ crossings: venv extract
 	signoff sim benches/crossings.toml untrimmed trim startup --corner slow_cold --at vdd=1.32 --samples 0 --out build/crossings/slow_cold_high
 	signoff sim benches/crossings.toml untrimmed trim startup loop psrr --corner ss_passives_bcs,ff_passives_wcs --at vdd=1.08,1.32 --samples 0 --out build/crossings/passives
 
-mismatch: venv extract
+mismatch: venv extract model
 	signoff sim signoff/knitbandgap.toml untrimmed --corner tt --samples 100 --seed 7 --out build/mismatch/untrimmed
 	signoff sim signoff/knitbandgap.toml envelope --corner tt --samples 30 --seed 7 --out build/mismatch/envelope
+	signoff sim signoff/knitbandgap.toml trimmed --corner tt --samples 100 --seed 7 --out build/mismatch/trimmed
 
 clean:
 	rm -rf build

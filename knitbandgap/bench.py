@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from knitbandgap import measure
+from knitbandgap import measure, model, trim
 
 ROOT = Path(__file__).resolve().parent.parent
 MARKER = "knit_step"
@@ -154,12 +154,22 @@ def trimmed():
     # the first trial is code 32, the untrimmed setting
     untrimmed = searched[32]
     vref = searched[code]
+
+    # the production trim tool from the same untrimmed reading, simulated at its own code; its
+    # nearest code is taken even where the tool would refuse the part, so the figures stay measured
+    tool_code, predicted = trim.nearest(model.read_parameters(trim.NOMINAL), untrimmed, measure.ROOM)
+    if tool_code not in searched:
+        searched[tool_code] = vref_at(tool_code)
     return {
         "code": code,
         "vref_untrimmed_mv": untrimmed * 1e3,
         "offset_before_mv": (untrimmed - measure.TARGET) * 1e3,
         "vref_mv": vref * 1e3,
         "offset_after_mv": (vref - measure.TARGET) * 1e3,
+        "tool_code": tool_code,
+        "tool_code_distance": abs(tool_code - code),
+        "tool_predicted_mv": (measure.TARGET + predicted) * 1e3,
+        "tool_residual_mv": abs(searched[tool_code] - measure.TARGET) * 1e3,
     }
 
 

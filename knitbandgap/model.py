@@ -7,7 +7,6 @@ from pathlib import Path
 import numpy as np
 
 from knitbandgap import bench, measure
-from knitbandgap.bench import BenchError, existing, setting, simulate
 
 ROOT = Path(__file__).resolve().parent.parent
 OSDI = ROOT / "build/model/knitbandgap.osdi"
@@ -224,9 +223,9 @@ TARGET_GUESS = measure.TARGET
 def block_deck(title, elements, control):
     lines = [
         f"* knitbandgap model block, {title}",
-        f'.include "{existing("SIGNOFF_HEADER")}"',
+        f'.include "{bench.existing("SIGNOFF_HEADER")}"',
         f".param vdd={VNOM}",
-        f'.include "{existing("SIGNOFF_NETLIST")}"',
+        f'.include "{bench.existing("SIGNOFF_NETLIST")}"',
         *elements,
         ".control",
         *control,
@@ -240,9 +239,9 @@ def block_deck(title, elements, control):
 def step_values(found, name, temperature, names):
     text = found.get(name)
     if text is None:
-        raise BenchError(f"the log has no step {name}")
+        raise bench.BenchError(f"the log has no step {name}")
     if set(measure.analysis_temperatures(text)) != {temperature}:
-        raise BenchError(f"step {name} did not run at {temperature:g} C")
+        raise bench.BenchError(f"step {name} did not run at {temperature:g} C")
     return [measure.value(text, vector) for vector in names]
 
 
@@ -253,7 +252,7 @@ def npn_block():
         for current in NPN_CURRENTS:
             control += [f"option temp={temperature:g}", f"alter iq1 dc={current:g}", f"alter iq2 dc={current:g}",
                         *bench.step(f"npn_{temperature:g}_{current:g}", "op", "print v(va) v(vq2)")]
-    found = simulate("block_npn", block_deck("npn array", [
+    found = bench.simulate("block_npn", block_deck("npn array", [
         "Iq1 0 va 1.6u", "Iq2 0 vq2 1.6u", "Xnpn va vq2 0 knit_npn"], control))
     rows = []
     for temperature in FIT_TEMPERATURES:
@@ -293,7 +292,7 @@ def resistor_block(parameters):
         control += [f"option temp={temperature:g}", f"alter vva dc={va:.9g}", f"alter vvb dc={va:.9g}",
                     f"alter vvq dc={vq2:.9g}", f"alter vlad dc={lad:.9g}",
                     *bench.step(f"res_{temperature:g}", "op", "print i(vva) i(vvb) i(vvq) i(vref) i(vlad)")]
-    found = simulate("block_resistors", block_deck("resistors", [
+    found = bench.simulate("block_resistors", block_deck("resistors", [
         "Vva va 0 0.576", "Vvb vb 0 0.576", "Vvq vq2 0 0.52", f"Vref vref 0 {measure.TARGET}",
         "Vlad lad 0 0.06", "Xres va vb vq2 vref lad 0 knit_res"], control))
     kelvin, values = [], {"r1": [], "r2a": [], "r2b": [], "r3": []}
@@ -336,7 +335,7 @@ def mirror_block(parameters):
                     f"dc vda {VNOM - MIRROR_VSD[-1]:g} {VNOM - MIRROR_VSD[0]:g} 5m"]
         for vsd in MIRROR_VSD:
             control.append(f"meas dc i_{round(vsd * 100)} find i(vda) at={VNOM - vsd:g}")
-    found = simulate("block_mirror", block_deck("core mirror", [
+    found = bench.simulate("block_mirror", block_deck("core mirror", [
         f"Vvdd vdd 0 {VNOM}", "Vvg vg 0 0.6", "Vda da 0 0.576", "Vdb db 0 0.576", f"Vdr dr 0 {measure.TARGET}",
         "Xmir vdd vg da db dr knit_mirror"], control))
     vsd, kelvin, conductance, vsg = [], [], [], {}
@@ -346,7 +345,7 @@ def mirror_block(parameters):
         currents = np.array(values[:-1])
         vsg[temperature] = VNOM - values[-1]
         if np.any(currents <= 0):
-            raise BenchError(f"M1 carries no current at {temperature:g} C")
+            raise bench.BenchError(f"M1 carries no current at {temperature:g} C")
         logarithm = np.log(currents)
         for index in range(len(MIRROR_VSD) - 1):
             low, high = MIRROR_VSD[index], MIRROR_VSD[index + 1]
@@ -368,7 +367,7 @@ def offset_block(parameters, vsg):
             control += [f"option temp={temperature:g}", f"alter vsup dc={vdd:g}",
                         f"alter vcm dc={state['va']:.9g}", f"alter vgt dc={vdd - vsg[temperature]:.9g}",
                         *bench.step(f"amp_{temperature:g}_{vdd:g}", "op", "print v(inp) v(vcm) i(vsup) v(vdd)")]
-    found = simulate("block_amplifier", block_deck("amplifier offset", [
+    found = bench.simulate("block_amplifier", block_deck("amplifier offset", [
         f"Vsup vdd 0 {VNOM}", "Vcm vcm 0 0.576", "Vgt vgt 0 0.65",
         "Eservo inp vcm out vgt -1",
         "Xpair inp vcm dp dn tail 0 knit_pair",
@@ -382,9 +381,9 @@ def offset_block(parameters, vsg):
             name = f"amp_{temperature:g}_{vdd:g}"
             inp, vcm, current, supply = step_values(found, name, temperature, ["v(inp)", "v(vcm)", "i(vsup)", "v(vdd)"])
             if abs(supply - vdd) > bench.SUPPLY_TOLERANCE:
-                raise BenchError(f"step {name} ran at {supply:g} V")
+                raise bench.BenchError(f"step {name} ran at {supply:g} V")
             if bench.STARTED not in found[name]:
-                raise BenchError(f"step {name} has no operating point from a start-up")
+                raise bench.BenchError(f"step {name} has no operating point from a start-up")
             kelvin.append(temperature + KELVIN)
             supplies.append(vdd)
             offsets.append(inp - vcm)
@@ -405,7 +404,7 @@ def ladder_block(parameters):
                 control += [f"option temp={temperature:g}", f"alter ilad dc={state['icore']:.9g}",
                             *(f"alter vt{bit} dc={vdd if (code >> bit) & 1 else 0:g}" for bit in range(LADDER_BITS)),
                             *bench.step(f"ladder_{temperature:g}_{vdd:g}_{code}", "op", "print v(lad) i(vt0)")]
-    found = simulate("block_ladder", block_deck("trim ladder", [
+    found = bench.simulate("block_ladder", block_deck("trim ladder", [
         "Ilad 0 lad 3.5u", *(f"Vt{bit} trim{bit} 0 0" for bit in range(LADDER_BITS)),
         "Xtrim lad 0 " + " ".join(f"trim{bit}" for bit in range(LADDER_BITS)) + " knit_trim"], control))
     kelvin_units, units, kelvin_shares, supply_shares, shares = [], [], [], [], []
@@ -445,7 +444,7 @@ def derive():
     complete(parameters, "the derived parameters")
     for block, residual in residuals.items():
         if not residual <= FIT_TOLERANCE[block]:
-            raise BenchError(f"the {block} fit misses its block simulation by {residual:.3g}, "
+            raise bench.BenchError(f"the {block} fit misses its block simulation by {residual:.3g}, "
                              f"more than {FIT_TOLERANCE[block]:g}")
     return parameters, residuals
 
@@ -466,7 +465,7 @@ def transistor_grid():
         control = []
         for vdd, temperature in grid_points():
             control += bench.point(point_name(vdd, temperature), temperature, vdd)
-        found = simulate(f"macro_code_{code}", bench.deck(f"model grid on transistors, code {code}", code, control))
+        found = bench.simulate(f"macro_code_{code}", bench.deck(f"model grid on transistors, code {code}", code, control))
         for vdd, temperature in grid_points():
             vrefs[code, vdd, temperature] = bench.operating_point(found, point_name(vdd, temperature), temperature, vdd)
     return vrefs
@@ -478,7 +477,7 @@ def model_card(parameters):
 
 def model_deck(code, parameters, control):
     if not OSDI.is_file():
-        raise BenchError(f"the compiled model {OSDI} is missing: run make model")
+        raise bench.BenchError(f"the compiled model {OSDI} is missing: run make model")
     includes = [ROOT / "benches/pins.sp", ROOT / "benches/fixture.sp"]
     lines = [
         f"* knitbandgap verilog-a model, code {code}",
@@ -507,12 +506,12 @@ def model_grid(parameters):
         for vdd, temperature in grid_points():
             control += [f"option temp={temperature:g}", f"alter vsup dc = {vdd:g}",
                         *bench.step(point_name(vdd, temperature), "op", "print v(vref) v(vsup)")]
-        found = simulate(f"model_code_{code}", model_deck(code, parameters, control))
+        found = bench.simulate(f"model_code_{code}", model_deck(code, parameters, control))
         for vdd, temperature in grid_points():
             name = point_name(vdd, temperature)
             vref_value, supply = step_values(found, name, temperature, ["v(vref)", "v(vsup)"])
             if abs(supply - vdd) > bench.SUPPLY_TOLERANCE:
-                raise BenchError(f"step {name} ran at {supply:g} V, not {vdd:g} V")
+                raise bench.BenchError(f"step {name} ran at {supply:g} V, not {vdd:g} V")
             vrefs[code, vdd, temperature] = vref_value
     return vrefs
 
@@ -560,14 +559,14 @@ def complete(parameters, what):
 
 def run():
     parameters, residuals = derive()
-    folder = Path(setting("SIGNOFF_DIR"))
-    write_parameters(folder / "model.toml", parameters, setting("SIGNOFF_CORNER"))
+    folder = Path(bench.setting("SIGNOFF_DIR"))
+    write_parameters(folder / "model.toml", parameters, bench.setting("SIGNOFF_CORNER"))
     transistors = transistor_grid()
     compiled = model_grid(parameters)
     equations = {key: vref(parameters, *key[:1], key[2], key[1]) for key in compiled}
     same = max(abs(compiled[key] - equations[key]) for key in compiled)
     if same > SAME_MODEL:
-        raise BenchError(f"the compiled model and its python equations differ by {same * 1e6:.3g} uV")
+        raise bench.BenchError(f"the compiled model and its python equations differ by {same * 1e6:.3g} uV")
     figures = compare(transistors, compiled)
     figures.update({f"fit_{block}": residual for block, residual in residuals.items()})
     figures["python_vs_model_uv"] = same * 1e6
@@ -589,7 +588,7 @@ def main(argv=None):
             publish(*arguments.publish)
             return 0
         figures = run()
-    except (BenchError, ValueError, OSError) as error:
+    except (bench.BenchError, ValueError, OSError) as error:
         print(f"model failed: {error}", file=sys.stderr)
         return 1
     for name, figure in figures.items():

@@ -9,6 +9,7 @@ NOMINAL = Path(__file__).resolve().with_name("nominal.toml")
 ROOM_VDD = 1.2
 MEASURED_CODE = 32
 GUARD = 1.5e-3
+RESOLUTION = 1e-7
 
 
 class TrimError(ValueError):
@@ -41,11 +42,12 @@ def code_reading(text):
     return code
 
 
-def choose(parameters, measured, temperature, code=MEASURED_CODE):
-    """The code whose predicted Vref at 27 C and 1.2 V lies nearest 600 mV, ties to the lower code.
-    A part differs from the nominal macro mainly in its core current, so its Vref is the nominal
-    curve scaled by one factor, found from the reading: the ladder's ratios move it from code to
-    code, and the model's temperature curve brings a reading away from 27 C back to 27 C."""
+def nearest(parameters, measured, temperature, code=MEASURED_CODE):
+    """The code whose predicted Vref at 27 C and 1.2 V lies nearest 600 mV, ties to the lower code,
+    and its predicted residual. A part differs from the nominal macro mainly in its core current,
+    so its Vref is the nominal curve scaled by one factor, found from the reading: the ladder's
+    ratios move it from code to code, and the model's temperature curve brings a reading away
+    from 27 C back to 27 C."""
     if not measure.COLD <= temperature <= measure.HOT:
         raise TrimError(f"{temperature:g} C lies outside 0 to 85 C")
     if measured <= 0:
@@ -54,8 +56,16 @@ def choose(parameters, measured, temperature, code=MEASURED_CODE):
     scale = measured / nominal
     predicted = {candidate: scale * model.vref(parameters, candidate, measure.ROOM, ROOM_VDD)
                  for candidate in measure.CODES}
-    best = measure.nearest_tried(predicted)
-    residual = predicted[best] - measure.TARGET
+    # distances are compared in steps of 0.1 uV, so a reading halfway between two codes, which
+    # rounding would tip either way, goes to the lower code
+    best = min(predicted, key=lambda candidate: (round(abs(predicted[candidate] - measure.TARGET) / RESOLUTION),
+                                                   candidate))
+    return best, predicted[best] - measure.TARGET
+
+
+def choose(parameters, measured, temperature, code=MEASURED_CODE):
+    """The nearest code, refused where even that code leaves the part outside 600 +- 1.5 mV."""
+    best, residual = nearest(parameters, measured, temperature, code)
     if abs(residual) > GUARD:
         side = "above" if residual > 0 else "below"
         raise TrimError(f"a part reading {measured:g} V at code {code} and {temperature:g} C stays "

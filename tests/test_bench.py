@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from knitbandgap import bench
+from knitbandgap import bench, model, trim
 
 ROOT = Path(__file__).resolve().parent.parent
 OPTRAN = "optran 0 0 0 100n 40u 10u"
@@ -156,12 +156,17 @@ def test_trimmed_known_answer(rig, capsys):
     status, out, err = run("trimmed", capsys)
     assert status == 0, err
     found = figures(out)
-    assert list(found) == ["code", "vref_untrimmed_mv", "offset_before_mv", "vref_mv", "offset_after_mv"]
+    assert list(found) == ["code", "vref_untrimmed_mv", "offset_before_mv", "vref_mv", "offset_after_mv",
+                           "tool_code", "tool_code_distance", "tool_predicted_mv", "tool_residual_mv"]
     assert found["code"] == 31
     assert found["vref_untrimmed_mv"] == pytest.approx(599.4, abs=1e-6)
     assert found["offset_before_mv"] == pytest.approx(-0.6, abs=1e-6)
     assert found["vref_mv"] == pytest.approx(600.2, abs=1e-6)
     assert found["offset_after_mv"] == pytest.approx(0.2, abs=1e-6)
+    # the trim tool picks the same code from the same reading, so no further run
+    assert found["tool_code"] == 31
+    assert found["tool_code_distance"] == 0
+    assert found["tool_residual_mv"] == pytest.approx(0.2, abs=1e-6)
     assert rig.decks() == SEARCHED
 
 
@@ -187,7 +192,37 @@ def test_trimmed_search_order(rig, capsys, centre, code, decks):
     assert found["vref_mv"] == pytest.approx(600 + 0.8 * (centre - code), abs=1e-6)
     assert found["offset_after_mv"] == pytest.approx(0.8 * (centre - code), abs=1e-6)
     assert found["vref_untrimmed_mv"] == pytest.approx(600 + 0.8 * (centre - 32), abs=1e-6)
-    assert rig.decks() == decks
+    # the search's runs first, then the trim tool's code where the search did not try it
+    tool = int(found["tool_code"])
+    assert rig.decks() == decks + ([] if f"code_{tool}" in decks else [f"code_{tool}"])
+    assert found["tool_code_distance"] == abs(tool - code)
+    assert found["tool_residual_mv"] == pytest.approx(abs(0.8 * (centre - tool)), abs=1e-6)
+
+
+def test_trim_tool_against_the_search_on_its_own_curve(rig, capsys):
+    # a part 1% above the nominal model at every code: the tool must land where the search does
+    parameters = model.read_parameters(trim.NOMINAL)
+    curve = [1.01 * model.vref(parameters, code, 27.0, 1.2) for code in range(64)]
+    rig.model(f"{curve}[code]")
+    status, out, err = run("trimmed", capsys)
+    assert status == 0, err
+    found = figures(out)
+    assert found["tool_code"] == found["code"]
+    assert found["tool_residual_mv"] == pytest.approx(abs(found["offset_after_mv"]), abs=1e-9)
+    assert found["tool_predicted_mv"] == pytest.approx(found["vref_mv"], abs=1e-6)
+
+
+def test_trim_tool_off_the_search_is_reported(rig, capsys):
+    # a curve twice as steep as the ladder's: the tool, expecting the ladder's steps, goes about
+    # twice as far from code 32 as the search
+    rig.model("0.6 + 0.0016 * (40 - code)")
+    status, out, err = run("trimmed", capsys)
+    assert status == 0, err
+    found = figures(out)
+    assert found["code"] == 40
+    assert found["tool_code"] == 48
+    assert found["tool_code_distance"] == 8
+    assert found["tool_residual_mv"] == pytest.approx(12.8, abs=1e-6)
 
 
 def test_trimmed_uneven_steps(rig, capsys):
@@ -199,8 +234,10 @@ def test_trimmed_uneven_steps(rig, capsys):
     assert found["code"] == 22
     assert found["vref_mv"] == pytest.approx(599.82, abs=1e-6)
     assert found["vref_untrimmed_mv"] == pytest.approx(584.02, abs=1e-6)
-    # the nominal step predicts code 12, and the walk climbs from there
-    assert rig.decks() == ["code_32"] + [f"code_{code}" for code in range(12, 23)]
+    # the nominal step predicts code 12, and the walk climbs from there; the trim tool, which
+    # expects the ladder's straight steps, then asks for code 11
+    assert rig.decks() == ["code_32"] + [f"code_{code}" for code in range(12, 23)] + ["code_11"]
+    assert found["tool_code"] == 11
 
 
 def test_trimmed_decks(rig, capsys):
