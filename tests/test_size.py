@@ -232,3 +232,31 @@ def test_sizer_without_tables_fails(tmp_path):
     sizer = size.Sizer(tmp_path, ROOT / "spice", ROOT / "signoff" / "knitbandgap.limits.toml")
     with pytest.raises(SizeError, match="make tables"):
         sizer.size()
+
+
+# open demands
+
+def test_unmet_demand_listed_as_open_passes(capsys):
+    size.judge([("gain", "gain at tt (69.97 dB)")], {"size_gain", "datasheet"})
+    assert "open: gain at tt (69.97 dB), listed as size_gain" in capsys.readouterr().out
+
+
+def test_unmet_demand_not_listed_fails():
+    with pytest.raises(size.SizeError, match="phase margin"):
+        size.judge([("gain", "gain at tt"), ("phase_margin_tt", "phase margin at tt")], {"size_gain"})
+
+
+def test_listed_demand_that_is_met_fails():
+    with pytest.raises(size.SizeError, match="size_gain"):
+        size.judge([], {"size_gain"})
+
+
+def test_open_items_read_first_words(tmp_path):
+    path = tmp_path / "pending"
+    path.write_text("# comment\nsize_gain  the gain\n\nknitbandgap:spec:noise  stretch\n")
+    assert size.open_items(path) == {"size_gain", "knitbandgap:spec:noise"}
+
+
+def test_missing_open_items_fail(tmp_path):
+    with pytest.raises(size.SizeError, match="no list"):
+        size.open_items(tmp_path / "pending")
