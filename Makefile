@@ -69,6 +69,10 @@ CORNER ?= tt
 sim: venv model
 	signoff sim signoff/knitbandgap.toml $(BENCH) --corner $(CORNER) --samples 0
 
+# the datasheet's curves from fresh runs of the extracted core, doc/plot_*.png
+plots: venv extract
+	$(PYTHON) -m knitbandgap.plots
+
 # recorded runs outside CI: the crossings of the ranges, and mismatch on seeds outside the CI's set
 crossings: venv extract
 	signoff sim benches/crossings.toml untrimmed trim startup --corner fast_hot --at vdd=1.08 --samples 0 --out build/crossings/fast_hot_low

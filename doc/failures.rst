@@ -261,3 +261,33 @@ leaves the 50-seed row room for its own sampling error. No device was resized.
 A larger load mirror would lower its pole (7.7 pF of gates at about 7 uS already
 sits near the loop's crossing), and larger mirrors M1 to M3 would add to the
 12 pF on VG, so both would cost phase margin for a few tenths of a millivolt.
+
+Output noise above its stretch row
+----------------------------------
+
+The output noise from 10 Hz to 10 kHz is 75.7 uVrms at tt against the stretch
+limit of 50, and most of it is white, with 0.62 uV/rtHz left at 10 kHz. The
+per-source spectra of .noise at tt (extracted core) give 57% of the power to the
+amplifier (39% to the load mirror and 18% to the input pair, mostly thermal
+noise of a 0.5 uA first stage that reaches VREF with a gain of about 6), 37% to
+M1 to M3 (24% to M2, whose noise current reaches VREF with a gain of about 1.6)
+and 6% to the core resistors and diodes. ngspice 45 writes wrong per-device
+totals for the kit's OSDI devices, so the split sums each device's sources, whose
+squares add up to the total within 0.04%.
+
+A tail of two bias units, a 48/16 um load, a 48/2 um second-stage PMOS and
+16 pF of Miller capacitance gave 65.2 uVrms at tt, with 46.5 dB of supply
+rejection at fast_hot and 1.08 V (48.9 before), a phase margin of 78.9 to
+80.5 deg and 19.4 uA of supply current, for 5,825 um2 more device area, most of
+it the second 8 pF of MIM (scratch runs of 104093d, extracted core, noise at tt
+only). Mirrors of 40/20 um and a second stage at 8 uA on top of that reached
+54.2 uVrms but drew 25.9 uA, above the supply current limit. A tail drawn as one
+16 um finger carried 1.6 times the bias unit instead of twice, because its
+threshold sits 20 mV below that of the 8 um unit, which moved Vref by -2.4 mV
+and cut the supply rejection to 42.5 dB, so a tail must be drawn as whole bias
+units of 8 um fingers. The design keeps its first amplifier, because the row is
+a stretch and the best attempt gives up supply rejection margin and area. The
+row stays missed. Meeting it needs the first stage's noise cut by about three
+and the mirrors' flicker noise by half at once, and the supply current and
+phase margin rows leave no room for both in this core (an estimate on paper,
+about 51 uVrms at best, not simulated).

@@ -117,7 +117,8 @@ def test_trim_sweep_fails_when_the_bench_summary_disagrees():
 
 def test_samples_reads_each_sample_and_skips_the_nominal_row():
     found = plots.samples((CASES / "values.csv").read_text(), "trimmed_vref", 3)
-    assert found == {1: 600.341095, 2: 599.617554, 3: 600.125}
+    assert {sample: value for sample, (_, value) in found.items()} == {1: 600.341095, 2: 599.617554, 3: 600.125}
+    assert found[2][0] == "tt temp=27 vdd=1.2 sample 2"
 
 
 def test_samples_fails_on_a_missing_sample():
@@ -224,7 +225,7 @@ def test_trimmed_pairs_each_sample_before_and_after(tmp_path, monkeypatch):
 
 def test_trimmed_fails_on_a_missing_run_folder(tmp_path, monkeypatch):
     monkeypatch.setattr(plots, "SAMPLES", 3)
-    with pytest.raises(plots.PlotError, match="sample 2, not one"):
+    with pytest.raises(plots.PlotError, match="no run folder of trimmed sample 2"):
         plots.trimmed(trimmed_runs(tmp_path, 3, skip=2))
 
 
