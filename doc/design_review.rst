@@ -167,8 +167,12 @@ Cases of the review of the first cut
        lvs, once the leaf is simulated from its layout.
      - an uncatchable fault
      - The model's fault goes into a leaf that stays a schematic, in a quantity
-       that the model takes as design data.
-     - not built yet, with the model (signoff/pending)
+       that the model takes as design data. The model bench derives its
+       parameters from block simulations at each corner and takes M3 as drawn
+       like M1.
+     - fault mirror_m3_length in signoff/knitbandgap.toml (M3 at 15 um against
+       14 um, caught by model_agreement at 41.9 mV); the fit arithmetic in
+       tests/test_model.py
    * - C6
      - CI time: about 890 start-ups of 100 us each, with more to come from the
        mismatch envelope and the model.

@@ -291,3 +291,31 @@ row stays missed. Meeting it needs the first stage's noise cut by about three
 and the mirrors' flicker noise by half at once, and the supply current and
 phase margin rows leave no room for both in this core (an estimate on paper,
 about 51 uVrms at best, not simulated).
+
+Model fits that missed their blocks
+-----------------------------------
+
+The model bench holds each fit to its own block simulation before it compares
+the model with the whole macro. Two forms missed. The core mirror's gds/ID,
+taken as a power of its source-drain voltage as in a long-channel device,
+missed M1's own sweep by 21% over 0.35 to 0.95 V at tt, because the slope of
+ln(gds/ID) against ln(VSD) runs from 1.43 near saturation to 1.21 at the top,
+and its temperature coefficient changes sign across the sweep. The sweep now
+starts at 0.4 V, where the core's mid-point voltage never goes, and the fit adds
+a square of ln(VSD) and a temperature term that moves with it, which leaves
+3.7%. The trim switches' shares, taken with one supply slope for all six bits,
+missed by 3.9%, because the upper switches sit on more open segments and see
+less gate drive. An error of 4% on a share moves Vref by about 0.03 mV, so that
+tolerance was set to 5% and the form kept. With both, the model met the whole
+macro within 0.122 mV at tt (84 points, model bench of 1d7ea54, extracted core).
+
+Start-up of a slow_cold mismatch sample
+---------------------------------------
+
+Seed 38 of a 50-seed untrimmed run at slow_cold (outside the CI's set, which
+draws mismatch at tt) stopped its start-up with "Transient op failed, timestep
+too small" after the supply branch current had grown to 1e107 A. The same deck
+settled at 607.6 mV with the transient operating point's first step cut from
+100 to 50 ns, and again with reltol 1e-3, so the failure is the solver's and
+not the circuit's. No locked row draws mismatch at slow_cold, and the benches
+keep their 100 ns step. The case stays recorded here.

@@ -135,28 +135,83 @@ finger at each row end.
 ## Use
 
 The project needs the `signoff` command, the project's sign-off tool, on the
-PATH, with ngspice and the ihp-sg13g2 kit under PDK_ROOT. Only a run whose last
-line reads SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failed
-only on the open items listed in signoff/pending.
+PATH, with ngspice, OpenVAF and the ihp-sg13g2 kit under PDK_ROOT. Only a run
+whose last line reads SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN
+has failed only on the open items listed in signoff/pending.
 
     make layout      # the drawn core, build/gds/knit_npn.gds, knit_res.gds, knit_pair.gds
     make extract     # the project's own extraction of knit_npn, from signoff's
     make rescheck    # W and L of every drawn resistor against the schematic
+    make model       # the Verilog-A model, build/model/knitbandgap.osdi (OpenVAF)
+    make tables      # gm/ID, gm/gds and fT of sg13_lv nmos and pmos at three corners, build/tables/
+    make size        # branch currents, gm1, gain and phase-margin demands and widths against the netlists
     make signoff     # every configuration in signoff/, whole
     make test        # the tests of the project's own tooling (pytest)
+    make plots       # the datasheet's curves, doc/plot_*.png, from fresh runs of the extracted core
+    make nominal     # the model parameters that the trim tool reads, from the model bench at tt
 
 While designing, `make sim BENCH=trim CORNER=slow_cold` runs one bench at one
 corner. `make crossings` and `make mismatch` repeat the recorded runs outside CI.
-`.ci/run` builds the Python environment (numpy, scipy, pytest, gdstk and klayout,
-pinned in requirements.txt), regenerates the typed-out netlists, draws and
-extracts the core, runs the tests and the whole sign-off of every configuration,
-and prints the open items.
+`.ci/run` builds the Python environment (numpy, scipy, pytest, gdstk, klayout and
+matplotlib, pinned in requirements.txt), regenerates the typed-out netlists, draws
+and extracts the core, compiles the model, runs make size and the tests, then the
+whole sign-off of every configuration, and prints the open items.
 
 make rescheck reads the drawn rppd units through KLayout's device extraction,
 drops shorted dummies, rounds every W and L once to integer nanometres, pairs
 drawn and schematic units in the exact order of (L, W), and holds each pair to
 10 nm. It prints the mismatched and unpaired counts and fails on anything it
 cannot read.
+
+make size starts from the 0.5 uA bias unit, assigns every branch current by KCL
+from the netlists' mirror ratios, derives gm1 = 2 pi GBW Cc, checks the gain,
+phase margin, supply current and pair headroom demands of the plan from the
+tables, and prints each device's current, gm/ID and width beside the netlist's.
+A demand that the design still misses fails unless signoff/pending lists it as
+size_NAME, and a listed demand that is met fails too.
+
+### Trim tool
+
+    python -m knitbandgap.trim --vref 0.6031 --temp 27 [--code 32]
+
+prints the code for one part from its Vref reading at code 32 (or at --code), as
+decimal and as the levels of TRIM5 to TRIM0, with the predicted residual at 27 C
+and 1.2 V:
+
+    code = 36
+    TRIM5..TRIM0 = 100100
+    predicted_residual_mv = -0.077
+
+The part's Vref is taken as the nominal model's curve scaled by one factor, so
+the ladder's ratios carry it from code to code and, for a reading away from
+27 C, the model's temperature curve brings it back to 27 C. A missing, garbled,
+NaN or infinite reading, a temperature outside 0 to 85 C, a code outside 0 to 63
+or a part that no code brings within 600 +- 1.5 mV exits non-zero with one line
+and prints no code. The nominal parameters are knitbandgap/nominal.toml, written
+by `make nominal` from the model bench at tt.
+
+### Verilog-A model
+
+model/knitbandgap.va has the macro's pins and the core's own equations: VBE of
+Q1 and Q2 in the form vg0 (1 - T/T0) + vbe0 T/T0 - eta vT ln(T/T0) plus the
+diode's current term, VB = VA + Vos of the amplifier, the branch current
+VBE1/R2 + (VBE1 - VBE2 + Vos)/R1, M3 at M1's current moved by M3's own
+source-drain voltage, R3 over the ladder from its unit counts with each closed
+switch's share, and VREF as that current into R3 and the ladder, so that its
+output resistance and a load on the pin act as on the transistors. A trim pin
+reads as 1 above VDD/2. It is continuous-time only.
+
+The model bench (`python -m knitbandgap.model`, bench model) derives every
+parameter at each corner from block simulations through $SIGNOFF_HEADER and
+$SIGNOFF_NETLIST: Q1 and Q2 alone at forced currents over temperature, the
+resistor strings with their pins at the core's voltages, M1 alone against its
+source-drain voltage, the amplifier with its bias and a servo that holds its
+output at the mirror's gate, and the ladder at code 0 and each single-bit code
+over temperature and supply. The mirror ratio of M3 to M1 and the ladder's unit
+counts are design data. It then simulates the whole macro at 0, 27, 55 and 85 C,
+1.08, 1.2 and 1.32 V and codes 0, 16, 31, 32, 33, 48 and 63, runs the compiled
+model at the same points, and prints error_max_mv. It never fits the model to
+the macro's Vref.
 
 ## Pins
 
@@ -176,6 +231,7 @@ step lowers Vref by about 0.79 mV.
 
 ## Documents
 
+- doc/datasheet.rst: the datasheet, with the production trim procedure and the main curves.
 - doc/design_review.rst: findings of the plan's review, with the bench that covers each.
 - doc/failures.rst: design failures met, with cause and fix, and the mismatch runs outside CI.
 - doc/crossings.rst: each block's shortest bench at the crossings of the ranges.
