@@ -1,0 +1,346 @@
+knitbandgap datasheet
+=====================
+
+knitbandgap is a trimmed 600 mV bandgap reference, a hard macro on IHP SG13G2.
+It feeds the ADC reference and the electrode bias of a wearable biopotential
+chip from a single 1.08 to 1.32 V supply over 0 to 85 C and draws about 19 uA.
+The core is a Banba current-mode bandgap with npn13G2 diodes in a 1:8 ratio and
+rppd resistors, held by an NMOS-input two-stage Miller amplifier. A 6-bit rppd
+ladder at the foot of R3, switched by sg13_lv NMOS devices whose gates are the
+pins TRIM0 to TRIM5, scales Vref in steps of about 0.79 mV without touching the
+balance of R2 against R1. One trim at 27 C brings every part within 1.5 mV of
+600 mV.
+
+Unless stated otherwise, every figure below comes from the sign-off run of
+commit 4a4ee51 (``signoff run signoff/knitbandgap.toml``), which simulates the
+extracted core: the npn array, the unit resistors and the amplifier's input pair
+from their extracted layouts, and the mirror, amplifier, bias, start-up and trim
+ladder from their schematics with estimated wire loads. The corners are tt
+(1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, resistors, capacitors and bipolars
+wcs) and fast_hot (ff, 1.32 V, 85 C, all bcs).
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 70
+
+   * - Pin
+     - Type
+     - Description
+   * - VDD
+     - supply
+     - 1.08 to 1.32 V
+   * - VSS
+     - ground
+     - also the substrate of the npn array and the resistors
+   * - VREF
+     - analog output
+     - 600 mV after trim, the unbuffered top of R3
+   * - TRIM0 to TRIM5
+     - digital input
+     - trim code, TRIM5 the MSB. A pin at VDD is a 1, a pin at VSS a 0. Each pin
+       is the gate of one ladder switch and draws no DC current. Code 32
+       (100000) is the untrimmed setting. Vref falls as the code rises.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - Supply voltage VDD
+     - 1.08
+     - 1.2
+     - 1.32
+     - V
+   * - Junction temperature
+     - 0
+     - 27
+     - 85
+     - C
+   * - Capacitance on VREF
+     -
+     -
+     - 5
+     - pF
+   * - DC load current on VREF
+     -
+     - 0
+     - 0
+     - nA
+   * - Trim pin levels
+     - VSS
+     -
+     - VDD
+     -
+
+VREF has no buffer. Its output resistance is that of R3 and the ladder, 161 kohm
+at tt, 176 kohm at slow_cold and 147 kohm at fast_hot (psrr bench, rout_kohm at
+10 Hz). A DC load of 10 nA moves Vref by about 1.6 mV, more than the trimmed
+accuracy, so the ADC reference and the electrode bias must each be fed through a
+buffer outside the macro, whose input capacitance and wiring stay within 5 pF.
+The loop's phase margin was verified with exactly that 5 pF.
+
+Electrical characteristics
+--------------------------
+
+Nominal figures are the extracted core with no mismatch sample. The mismatch
+rows draw one sample a seed at tt (seeds 1 to 50 or 1 to 30), with the kit's
+mismatch models.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 11 11 11 9 24
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Conditions
+   * - Vref after trim, nominal
+     -
+     - 599.66
+     -
+     - mV
+     - tt, 27 C, 1.2 V, trimmed code 31
+   * - Vref after trim, 30 seeds
+     - 599.60
+     - 599.97
+     - 600.39
+     - mV
+     - tt, 27 C, 1.2 V, each seed at its own code
+   * - Envelope, largest abs(Vref - 600 mV), nominal
+     - 0.62
+     -
+     - 1.19
+     - mV
+     - 1.08 to 1.32 V, 0 to 85 C, code trimmed at 27 C; least and worst corner
+   * - Envelope, 10 seeds
+     - 0.38
+     -
+     - 1.77
+     - mV
+     - tt corner, each seed at its own code
+   * - Box temperature coefficient, nominal
+     - 2.2
+     - 11.8
+     - 20.6
+     - ppm/C
+     - 0 to 85 C at the trimmed code; slow_cold, tt, fast_hot
+   * - Box temperature coefficient, 30 seeds
+     - 2.7
+     -
+     - 33.7
+     - ppm/C
+     - tt corner, each seed at its own code
+   * - Untrimmed Vref sigma, 50 seeds
+     -
+     - 3.41
+     -
+     - mV
+     - tt, code 32
+   * - Trim span below code 32
+     - 24.38
+     - 24.48
+     -
+     - mV
+     - every corner
+   * - Trim span above code 32
+     - 24.96
+     - 25.15
+     -
+     - mV
+     - every corner
+   * - Trim step
+     - 0.665
+     -
+     - 0.794
+     - mV
+     - every code, every corner; monotonic
+   * - Supply rejection at 1 kHz
+     - 55.7
+     - 58.0
+     -
+     - dB
+     - code 32, every corner
+   * - Supply rejection at 1 kHz, fast_hot at 1.08 V
+     - 48.9
+     -
+     -
+     - dB
+     - the worst crossing of the ranges
+   * - Supply current
+     -
+     - 18.79
+     -
+     - uA
+     - tt, code 32, settled
+   * - Start-up time
+     -
+     - 12.4
+     - 15.9
+     - us
+     - to within 1% of the final Vref, from the start of a 10 us supply ramp
+   * - Output noise, 10 Hz to 10 kHz
+     - 75.4
+     - 75.7
+     - 79.0
+     - uVrms
+     - code 32, every corner
+   * - Output noise density
+     -
+     - 0.82
+     -
+     - uV/rtHz
+     - tt, 1 kHz (5.59 at 10 Hz)
+   * - VREF output resistance
+     - 147
+     - 161
+     - 176
+     - kohm
+     - 10 Hz, every corner
+   * - Phase margin of the core's loop
+     - 75.8
+     - 77.8
+     -
+     - deg
+     - 5 pF on VREF, every corner
+
+Output noise misses the specification's stretch row of 50 uVrms. Its cause and
+the attempt to cut it are described in the design failures document, under
+output noise above its stretch row.
+
+Vref offset before and after trim
+---------------------------------
+
+The 30-seed trimmed run of the sign-off reads each seed at code 32, searches for
+its trimmed code on the transistors, and also passes the code-32 reading through
+the trim tool and simulates the tool's code.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 16 34
+
+   * - Vref - 600 mV (mV)
+     - Mean
+     - Sigma
+     - Worst seed
+   * - before trim, code 32, 50 seeds
+     - -0.56
+     - 3.41
+     - -7.39 (seed 1)
+   * - before trim, code 32, 30 seeds
+     - -0.79
+     - 3.18
+     - -7.39 (seed 1)
+   * - after trim, 30 seeds
+     - -0.03
+     - 0.26
+     - -0.40 (seed 10)
+
+The trim tool chose the same code as the transistor search on all 30 seeds, and
+the simulated Vref at its code lay at most 0.40 mV from 600 mV.
+
+.. image:: plot_trimmed.png
+
+Production trim procedure
+-------------------------
+
+Trim is done once per part, at wafer or final test.
+
+1. Hold the part at 27 C (the tool accepts any reading from 0 to 85 C, but the
+   model's temperature curve adds its own error away from 27 C) and VDD at
+   1.2 V, with all six trim pins driven to the code 32 levels (TRIM5 at VDD,
+   the others at VSS).
+2. Wait at least 100 us after VDD reaches 1.2 V. The start-up settles within
+   15.9 us at every corner.
+3. Read Vref with an input of at least 10 Gohm, or through the buffer of the
+   chip whose own offset is known. A 10 Mohm meter draws 60 nA and pulls VREF
+   down by about 10 mV.
+4. Run the trim tool on the reading, for example
+   ``python -m knitbandgap.trim --vref 0.6031 --temp 27``. It prints the code
+   in decimal and as TRIM5 to TRIM0, and the predicted residual at 27 C and
+   1.2 V.
+5. Program the code into the register or fuses that drive TRIM0 to TRIM5, wait
+   10 us, and read Vref again under the same conditions.
+6. Pass the part when the second reading lies within 600 +- 1.5 mV less the
+   meter's uncertainty. The predicted residual is at most half a step (about
+   0.4 mV) for a part inside the trim span, so the guard band left for the meter
+   and for the step's spread is about 1.1 mV.
+
+The tool refuses a reading that is missing, not a number, NaN or infinite, a
+temperature outside 0 to 85 C, a code outside 0 to 63, and a part whose best
+code still leaves it more than 1.5 mV from 600 mV. A refused part must first be
+read again after checking its contacts, its supply and its settling time. A part
+that is still refused lies outside the trim span, which reaches at least 24 mV
+either way from code 32, about six sigma of the untrimmed spread. It is a
+reject, because its core is faulty.
+
+Curves
+------
+
+Vref against temperature at each corner's trimmed code (tempco bench):
+
+.. image:: plot_tempco.png
+
+Vref against code at tt, 27 C and 1.2 V (trim bench):
+
+.. image:: plot_trim.png
+
+Supply rejection against frequency at tt, code 32 (psrr bench, whole curve):
+
+.. image:: plot_psrr.png
+
+Start-up from a 10 us supply ramp at tt and slow_cold (startup bench):
+
+.. image:: plot_startup.png
+
+Output noise density at tt, code 32 (noise bench):
+
+.. image:: plot_noise.png
+
+The curves are made by ``make plots`` from fresh runs of the extracted core on
+commit 8b6e4cf, whose circuits are those of the sign-off run.
+
+Verilog-A model
+---------------
+
+model/knitbandgap.va models Vref against temperature, supply, code and load on
+VREF, with the macro's pins, for system simulation and for records too long for
+the transistors. Its parameters come from block simulations at each corner, and
+the model bench compares it with the whole macro at 0, 27, 55 and 85 C,
+1.08, 1.2 and 1.32 V and codes 0, 16, 31, 32, 33, 48 and 63.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Largest model error (mV)
+     - tt
+     - slow_cold
+     - fast_hot
+   * - model against the extracted core, 84 points
+     - 0.122
+     - 0.139
+     - 0.130
+
+The model reads a trim pin as 1 above VDD/2 and includes the supply current of
+the core, the amplifier and the bias, but not that of the start-up circuit. It
+has no noise and no dynamics.
+
+Area
+----
+
+The drawn core covers 60,111 um2: the npn array 27,478 um2 (178.2 x 154.2 um),
+the unit resistors 28,496 um2 (127.5 x 223.5 um) and the input pair 4,137 um2
+(97.6 x 42.4 um). The mirror, amplifier, bias, start-up and trim ladder are not
+drawn yet, so the macro's outline is not fixed.

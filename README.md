@@ -45,14 +45,17 @@ R3, so a code scales Vref without touching the balance of R2 against R1.
 ## Results
 
 The figures below come from the sign-off run `signoff run signoff/knitbandgap.toml`
-of commit ddc8917. Every row simulates the extracted core: knit_npn from the project's own
+of commit 4a4ee51. Every row simulates the extracted core: knit_npn from the project's own
 extraction (signoff's, with self-heating off and the shorted dummies dropped),
 knit_res and knit_pair from signoff's Magic extraction, and the other five blocks
 from their schematics with estimated wire loads. Sign-off prints "on the
 schematic" for such rows, because part of the netlist is schematic. Corners are
 tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, resistors, capacitors and bipolars
-wcs) and fast_hot (ff, 1.32 V, 85 C, all bcs). The run ends in SIGNOFF OPEN,
-because the model row has no model yet.
+wcs) and fast_hot (ff, 1.32 V, 85 C, all bcs). Every locked row is met and the
+run ends in SIGNOFF PASS. The stretch row on noise is missed and gates nothing.
+It stays in signoff/pending with the plan's amplifier gain budget, which make
+size holds. The datasheet (doc/datasheet.rst) gives the same figures as
+minimum, typical and maximum.
 
 | Row | Limit | tt | slow_cold | fast_hot | Netlist | Status |
 |---|---|---|---|---|---|---|
@@ -75,7 +78,9 @@ because the model row has no model yet.
 | supply current (uA) | at most 24 | 18.79 | | | extracted core | met |
 | envelope, 1.08 to 1.32 V, 0 to 85 C (mV) | at most 4 | 1.19 | 0.62 | 0.92 | extracted core | met |
 | envelope, 10 seeds, each at its own trimmed code (mV) | at most 4 | 0.38 to 1.77 | | | extracted core | met (own row) |
-| model against transistors (mV) | at most 1 | | | | | open, no model yet |
+| model against transistors, 84 points (mV) | at most 1 | 0.122 | 0.139 | 0.130 | extracted core | met at tt, printed at the others (own stretch row) |
+| trim tool's code against the search's, 30 seeds (codes) | at most 1 | 0 | | | extracted core | met (own row) |
+| abs(Vref - 600 mV) at the trim tool's code, 30 seeds (mV) | at most 1.5 | 0.396 | | | extracted core | met (own row) |
 | worst-seed temperature coefficient, 30 seeds (ppm/C) | at most 80 (stretch) | 33.7 | | | extracted core | met |
 | output noise, 10 Hz to 10 kHz (uVrms) | at most 50 (stretch) | 75.7 | 79.0 | 75.4 | extracted | missed |
 
@@ -85,6 +90,12 @@ ramp (ngspice's transient operating point, gear integration, reltol 1e-4, and
 sign-off notes that the operating points came from a transient. The trim bench
 steps the code in one transient that begins with such a start-up. The open items,
 with their reasons, are listed in signoff/pending.
+
+The configuration carries two planted circuit faults, each a patch under
+tests/faults that sign-off applies to a copy: trim_switches_one_width (every
+trim switch at the LSB width, caught by the trim step row) and mirror_m3_length
+(M3 of the core mirror drawn 15 um long against 14 um for M1 and M2, which the
+model takes as equal, caught by the model row at 41.9 mV).
 
 Runs outside CI, on the extracted core, are recorded in doc/failures.rst
 (mismatch on seeds outside the CI's set, `make mismatch`) and doc/crossings.rst
