@@ -178,6 +178,12 @@ mismatch models.
      -
      - dB
      - the worst crossing of the ranges
+   * - Supply rejection, lowest from 10 Hz to 1 MHz
+     -
+     - 19.8
+     -
+     - dB
+     - tt, code 32, at 200 kHz (make plots run); 63 dB below 100 Hz
    * - Supply current
      -
      - 18.79
