@@ -254,7 +254,10 @@ the trim tool and simulates the tool's code.
      - -0.40 (seed 10)
 
 The trim tool chose the same code as the transistor search on all 30 seeds, and
-the simulated Vref at its code lay at most 0.40 mV from 600 mV.
+the simulated Vref at its code lay at most 0.40 mV from 600 mV. On 100 further
+seeds (70001 to 70100, ``make mismatch`` on commit 1010196, extracted core) it
+again chose the search's code on every seed, with at most 0.38 mV left, and the
+trimmed Vref spanned 599.62 to 600.38 mV.
 
 .. image:: plot_trimmed.png
 

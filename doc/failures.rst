@@ -256,6 +256,12 @@ these seeds are new draws of the same parts. The envelope bench on seeds 70001
 to 70030, each trimmed at 27 C and 1.2 V, gave a worst envelope of 1.80 mV (limit
 4), 0.39 mV at best, with trimmed codes from 24 to 40 and no failed sample.
 
+The trimmed bench on seeds 70001 to 70100 (``make mismatch`` on commit 1010196,
+extracted core) trimmed every seed to 599.62 to 600.38 mV (mean 600.01 mV,
+sigma 0.23 mV) from an untrimmed 592.84 to 606.08 mV. The trim tool, given each
+seed's reading at code 32, chose the search's code on all 100 seeds, and the
+simulated Vref at its code lay at most 0.38 mV from 600 mV. No sample failed.
+
 The pooled 300 seeds put the design's sigma near 3.1 mV, under the 3.4 mV that
 leaves the 50-seed row room for its own sampling error. No device was resized.
 A larger load mirror would lower its pole (7.7 pF of gates at about 7 uS already
