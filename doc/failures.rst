@@ -325,3 +325,18 @@ settled at 607.6 mV with the transient operating point's first step cut from
 100 to 50 ns, and again with reltol 1e-3, so the failure is the solver's and
 not the circuit's. No locked row draws mismatch at slow_cold, and the benches
 keep their 100 ns step. The case stays recorded here.
+
+A current load under the transient operating point
+--------------------------------------------------
+
+The model bench first loaded VREF with a 10 nA current source to compare the
+output resistance of the model and the transistors, and read 5.2 kohm from the
+transistors against 161 kohm from the psrr bench's .ac. A 100 nA source, in a
+deck whose operating point came from ngspice's transient operating point
+(optran), moved Vref by 0.52 mV. The same deck with a plain operating point
+moved it by 16.13 mV, and a 60 Mohm resistor under optran by 1.61 mV, both
+161.3 kohm. Under optran the current source took effect at about 3% of its
+value. The load is now a resistor, altered from 1e15 ohm to 60 Mohm, and no
+bench that starts from optran holds a DC current source (the psrr and loop
+benches' sources carry AC only, and the npn and pair benches of the drawn leaves
+use a plain operating point).

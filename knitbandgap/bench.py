@@ -40,7 +40,7 @@ def existing(name):
     return path.resolve()
 
 
-def deck(title, code, control):
+def deck(title, code, control, elements=()):
     includes = [ROOT / "benches/pins.sp", ROOT / "benches/fixture.sp", ROOT / "spice/knit_core.spice", ROOT / "spice/knitbandgap.spice"]
     for path in includes:
         if not path.is_file():
@@ -53,6 +53,7 @@ def deck(title, code, control):
         f".param code={code}",
         "Vsup vsup 0 {vdd}",
         *(f'.include "{path}"' for path in includes),
+        *elements,
         ".control",
         # every operating point is the end of a start-up from a 10 us supply ramp, because
         # source stepping lands on wrong or unconverged states of this circuit

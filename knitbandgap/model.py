@@ -30,6 +30,12 @@ LADDER_CODES = (0, 1, 2, 4, 8, 16, 32)
 MIRROR_VSD = tuple(round(0.4 + 0.05 * step, 2) for step in range(12))
 GRID_TEMPERATURES = (0.0, 27.0, 55.0, 85.0)
 GRID_CODES = (0, 16, 31, 32, 33, 48, 63)
+# a dc load of about 10 nA on VREF at one point, where the model's output resistance must act as
+# the transistors'. It is a resistor, because a current source under the transient operating point
+# took effect at about 3% of its value
+LOAD = 60e6
+LOAD_CODE, LOAD_VDD, LOAD_TEMPERATURE = 32, 1.2, 27.0
+LOAD_ELEMENT = "Rload vref vss 1e15"
 
 # a block whose fit misses its own simulation by more than this is not described by the model's form
 FIT_TOLERANCE = {"npn": 50e-6, "resistor": 2e-4, "ladder": 0.05, "mirror": 0.05, "offset": 5e-6}
@@ -459,23 +465,35 @@ def point_name(vdd, temperature):
     return f"at_{vdd:g}_{temperature:g}"
 
 
+def loaded_step(code):
+    if code != LOAD_CODE:
+        return [], []
+    return [LOAD_ELEMENT], [f"alter rload = {LOAD:g}"]
+
+
 def transistor_grid():
-    vrefs = {}
+    vrefs, loaded = {}, None
     for code in GRID_CODES:
+        elements, load = loaded_step(code)
         control = []
         for vdd, temperature in grid_points():
             control += bench.point(point_name(vdd, temperature), temperature, vdd)
-        found = bench.simulate(f"macro_code_{code}", bench.deck(f"model grid on transistors, code {code}", code, control))
+        if load:
+            control += load + bench.point("loaded", LOAD_TEMPERATURE, LOAD_VDD)
+        found = bench.simulate(f"macro_code_{code}", bench.deck(f"model grid on transistors, code {code}", code,
+                                                                 control, elements))
         for vdd, temperature in grid_points():
             vrefs[code, vdd, temperature] = bench.operating_point(found, point_name(vdd, temperature), temperature, vdd)
-    return vrefs
+        if load:
+            loaded = bench.operating_point(found, "loaded", LOAD_TEMPERATURE, LOAD_VDD)
+    return vrefs, loaded
 
 
 def model_card(parameters):
     return [".model knit_model knitbandgap"] + [f"+ {name}={value:.15g}" for name, value in sorted(parameters.items())]
 
 
-def model_deck(code, parameters, control):
+def model_deck(code, parameters, control, elements=()):
     if not OSDI.is_file():
         raise bench.BenchError(f"the compiled model {OSDI} is missing: run make model")
     includes = [ROOT / "benches/pins.sp", ROOT / "benches/fixture.sp"]
@@ -489,6 +507,7 @@ def model_deck(code, parameters, control):
         ".ends knitbandgap",
         *model_card(parameters),
         *(f'.include "{path}"' for path in includes),
+        *elements,
         ".control",
         f"pre_osdi {OSDI}",
         *control,
@@ -499,21 +518,41 @@ def model_deck(code, parameters, control):
     return "\n".join(lines) + "\n"
 
 
+def model_point(name, temperature, vdd):
+    return [f"option temp={temperature:g}", f"alter vsup dc = {vdd:g}",
+            *bench.step(name, "op", "print v(vref) v(vsup)")]
+
+
+def model_value(found, name, temperature, vdd):
+    vref_value, supply = step_values(found, name, temperature, ["v(vref)", "v(vsup)"])
+    if abs(supply - vdd) > bench.SUPPLY_TOLERANCE:
+        raise bench.BenchError(f"step {name} ran at {supply:g} V, not {vdd:g} V")
+    return vref_value
+
+
 def model_grid(parameters):
-    vrefs = {}
+    vrefs, loaded = {}, None
     for code in GRID_CODES:
+        elements, load = loaded_step(code)
         control = []
         for vdd, temperature in grid_points():
-            control += [f"option temp={temperature:g}", f"alter vsup dc = {vdd:g}",
-                        *bench.step(point_name(vdd, temperature), "op", "print v(vref) v(vsup)")]
-        found = bench.simulate(f"model_code_{code}", model_deck(code, parameters, control))
+            control += model_point(point_name(vdd, temperature), temperature, vdd)
+        if load:
+            control += load + model_point("loaded", LOAD_TEMPERATURE, LOAD_VDD)
+        found = bench.simulate(f"model_code_{code}", model_deck(code, parameters, control, elements))
         for vdd, temperature in grid_points():
-            name = point_name(vdd, temperature)
-            vref_value, supply = step_values(found, name, temperature, ["v(vref)", "v(vsup)"])
-            if abs(supply - vdd) > bench.SUPPLY_TOLERANCE:
-                raise bench.BenchError(f"step {name} ran at {supply:g} V, not {vdd:g} V")
-            vrefs[code, vdd, temperature] = vref_value
-    return vrefs
+            vrefs[code, vdd, temperature] = model_value(found, point_name(vdd, temperature), temperature, vdd)
+        if load:
+            loaded = model_value(found, "loaded", LOAD_TEMPERATURE, LOAD_VDD)
+    return vrefs, loaded
+
+
+def output_resistance(unloaded, loaded, load=LOAD):
+    """(V without load - V with a resistor of load on VREF) / the resistor's current, in kohm"""
+    resistance = (unloaded - loaded) / (loaded / load) / 1e3
+    if not math.isfinite(resistance) or resistance <= 0:
+        raise measure.MeasureError(f"a load of {load:g} ohm on VREF moved it by {(unloaded - loaded) * 1e3:g} mV")
+    return resistance
 
 
 def compare(transistors, model):
@@ -561,15 +600,19 @@ def run():
     parameters, residuals = derive()
     folder = Path(bench.setting("SIGNOFF_DIR"))
     write_parameters(folder / "model.toml", parameters, bench.setting("SIGNOFF_CORNER"))
-    transistors = transistor_grid()
-    compiled = model_grid(parameters)
-    equations = {key: vref(parameters, *key[:1], key[2], key[1]) for key in compiled}
+    transistors, transistors_loaded = transistor_grid()
+    compiled, compiled_loaded = model_grid(parameters)
+    equations = {(code, vdd, temperature): vref(parameters, code, temperature, vdd)
+                 for code, vdd, temperature in compiled}
     same = max(abs(compiled[key] - equations[key]) for key in compiled)
     if same > SAME_MODEL:
         raise bench.BenchError(f"the compiled model and its python equations differ by {same * 1e6:.3g} uV")
     figures = compare(transistors, compiled)
     figures.update({f"fit_{block}": residual for block, residual in residuals.items()})
     figures["python_vs_model_uv"] = same * 1e6
+    point = (LOAD_CODE, LOAD_VDD, LOAD_TEMPERATURE)
+    figures["rout_kohm"] = output_resistance(transistors[point], transistors_loaded)
+    figures["rout_model_kohm"] = output_resistance(compiled[point], compiled_loaded)
     return figures
 
 

@@ -318,3 +318,17 @@ def test_compiled_model_reads_like_its_equations(tmp_path):
     assert len(printed) == len(points)
     for value, (code, vdd, temperature) in zip(printed, points):
         assert value == pytest.approx(model.vref(parameters, code, temperature, vdd), abs=2e-6)
+
+
+# output resistance
+
+def test_output_resistance_of_a_known_divider():
+    # 161 kohm against 60 Mohm
+    loaded = 0.6 * 60e6 / (60e6 + 161e3)
+    assert model.output_resistance(0.6, loaded, 60e6) == pytest.approx(161.0, rel=1e-9)
+
+
+@pytest.mark.parametrize("loaded", [0.6 + 1.61e-3, 0.6, float("nan")])
+def test_output_resistance_that_is_not_positive_fails(loaded):
+    with pytest.raises(MeasureError):
+        model.output_resistance(0.6, loaded, 60e6)

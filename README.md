@@ -222,7 +222,9 @@ over temperature and supply. The mirror ratio of M3 to M1 and the ladder's unit
 counts are design data. It then simulates the whole macro at 0, 27, 55 and 85 C,
 1.08, 1.2 and 1.32 V and codes 0, 16, 31, 32, 33, 48 and 63, runs the compiled
 model at the same points, and prints error_max_mv. It never fits the model to
-the macro's Vref.
+the macro's Vref. At code 32, 27 C and 1.2 V it also loads VREF with 60 Mohm on
+both and prints the output resistance of each (161.30 kohm on the transistors,
+161.29 kohm in the model at tt).
 
 ## Pins
 
