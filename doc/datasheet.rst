@@ -344,7 +344,7 @@ the model bench compares it with the whole macro at 0, 27, 55 and 85 C,
 
 A 60 Mohm load on VREF at tt, code 32, 27 C and 1.2 V gives an output
 resistance of 161.30 kohm on the transistors and 161.29 kohm in the model
-(model bench at tt on commit f91b4cb with the load point added, extracted core).
+(model bench at tt on the code of commit 435a711, extracted core).
 The model reads a trim pin as 1 above VDD/2 and includes the supply current of
 the core, the amplifier and the bias, but not that of the start-up circuit. It
 has no noise and no dynamics.
