@@ -214,6 +214,12 @@ def envelope():
 BENCHES = {"trimmed": trimmed, "tempco": tempco, "envelope": envelope}
 
 
+def report(figures):
+    """Each figure as 'name = number', whole numbers as they are."""
+    for name, figure in figures.items():
+        print(f"{name} = {figure}" if isinstance(figure, int) else f"{name} = {figure:.9g}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m knitbandgap.bench")
     parser.add_argument("bench", choices=sorted(BENCHES))
@@ -223,8 +229,7 @@ def main(argv=None):
     except (BenchError, ValueError, OSError) as error:
         print(f"{arguments.bench} failed: {error}", file=sys.stderr)
         return 1
-    for name, figure in figures.items():
-        print(f"{name} = {figure}" if isinstance(figure, int) else f"{name} = {figure:.9g}")
+    report(figures)
     return 0
 
 

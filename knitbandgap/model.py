@@ -634,8 +634,7 @@ def main(argv=None):
     except (bench.BenchError, ValueError, OSError) as error:
         print(f"model failed: {error}", file=sys.stderr)
         return 1
-    for name, figure in figures.items():
-        print(f"{name} = {figure}" if isinstance(figure, int) else f"{name} = {figure:.9g}")
+    bench.report(figures)
     return 0
 
 

@@ -10,6 +10,7 @@ import pytest
 from knitbandgap import model
 from knitbandgap.bench import BenchError
 from knitbandgap.measure import MeasureError
+from textbook import textbook_parameters
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases" / "model"
@@ -166,20 +167,8 @@ def test_fit_with_a_nan_point_fails():
 
 # the core's equations
 
-def ideal_parameters():
-    """A textbook core: ideal diodes 1:8 with eta = 0, no offset, an ideal mirror, ideal switches."""
-    vt = model.BOLTZMANN * model.TNOM / model.CHARGE
-    parameters = dict.fromkeys(model.PARAMETERS, 0.0)
-    parameters.update(tnom=model.TNOM, vnom=model.VNOM, iref=model.IREF, vsd0=model.VSD0, mirror_ratio=1.0,
-                      ladder_fixed=5.0, ru=220.0, r1=33000.0, r2a=280000.0, r2b=280000.0, r3=154000.0)
-    for name, vbe0 in (("q1", 0.58), ("q2", 0.58 - vt * math.log(8))):
-        parameters.update({f"{name}_vg0": 1.2, f"{name}_vbe0": vbe0, f"{name}_eta": 0.0,
-                           f"{name}_n0": 1.0, f"{name}_n1": 0.0})
-    return parameters
-
-
 def test_vref_of_the_textbook_core():
-    parameters = ideal_parameters()
+    parameters = textbook_parameters()
     vt = model.BOLTZMANN * model.TNOM / model.CHARGE
     # iq = vt ln8 / r1, and vbe1 at that current
     iq = vt * math.log(8) / 33000.0
@@ -190,7 +179,7 @@ def test_vref_of_the_textbook_core():
 
 
 def test_offset_raises_vref_by_its_ptat_gain():
-    parameters = ideal_parameters()
+    parameters = textbook_parameters()
     base = model.vref(parameters, 32, 27.0, 1.2)
     parameters["vos0"] = 1e-4
     raised = model.vref(parameters, 32, 27.0, 1.2)
@@ -200,7 +189,7 @@ def test_offset_raises_vref_by_its_ptat_gain():
 
 
 def test_mirror_conductance_moves_vref_the_right_way():
-    parameters = ideal_parameters()
+    parameters = textbook_parameters()
     base = model.vref(parameters, 32, 85.0, 1.2)
     parameters["g0"] = 0.0125
     # at 85 C VA lies below VREF, so M3 has less source-drain voltage than M1 and less current
@@ -209,7 +198,7 @@ def test_mirror_conductance_moves_vref_the_right_way():
 
 def test_code_outside_six_bits_fails():
     with pytest.raises(ValueError):
-        model.vref(ideal_parameters(), 64, 27.0, 1.2)
+        model.vref(textbook_parameters(), 64, 27.0, 1.2)
 
 
 # comparison
@@ -268,7 +257,7 @@ def test_step_values_read_in_order():
 # parameter files
 
 def test_parameters_round_trip(tmp_path):
-    parameters = ideal_parameters()
+    parameters = textbook_parameters()
     model.write_parameters(tmp_path / "model.toml", parameters, "tt")
     assert model.read_parameters(tmp_path / "model.toml") == parameters
 

@@ -1,4 +1,3 @@
-import math
 import subprocess
 import sys
 from pathlib import Path
@@ -6,6 +5,7 @@ from pathlib import Path
 import pytest
 
 from knitbandgap import model, trim
+from textbook import textbook_parameters
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases" / "model"
@@ -13,15 +13,8 @@ NOMINAL = model.read_parameters(trim.NOMINAL)
 
 
 def ideal(tmp_path):
-    """A core with ideal switches and no temperature coefficients: Vref is the current times
-    r3 + ru (68 - code), so every answer follows from that line."""
-    vt = model.BOLTZMANN * model.TNOM / model.CHARGE
-    parameters = dict.fromkeys(model.PARAMETERS, 0.0)
-    parameters.update(tnom=model.TNOM, vnom=model.VNOM, iref=model.IREF, vsd0=model.VSD0, mirror_ratio=1.0,
-                      ladder_fixed=5.0, ru=220.0, r1=33000.0, r2a=280000.0, r2b=280000.0, r3=154000.0)
-    for name, vbe0 in (("q1", 0.58), ("q2", 0.58 - vt * math.log(8))):
-        parameters.update({f"{name}_vg0": 1.2, f"{name}_vbe0": vbe0, f"{name}_eta": 0.0,
-                           f"{name}_n0": 1.0, f"{name}_n1": 0.0})
+    """The textbook core on file: every answer follows from the line r3 + ru (68 - code)."""
+    parameters = textbook_parameters()
     path = tmp_path / "ideal.toml"
     model.write_parameters(path, parameters, "tt", "tests/test_trim.py")
     return path, parameters
