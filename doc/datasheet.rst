@@ -183,7 +183,7 @@ mismatch models.
      - 19.8
      -
      - dB
-     - tt, code 32, at 200 kHz (make plots run); 63 dB below 100 Hz
+     - tt, code 32, at 200 kHz; 63 dB below 100 Hz; make plots run of 8b6e4cf, extracted core
    * - Supply current
      -
      - 18.79
@@ -207,7 +207,7 @@ mismatch models.
      - 0.82
      -
      - uV/rtHz
-     - tt, 1 kHz (5.59 at 10 Hz)
+     - tt, 1 kHz (5.59 at 10 Hz); make plots run of 8b6e4cf, extracted core
    * - VREF output resistance
      - 147
      - 161

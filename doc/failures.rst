@@ -340,3 +340,17 @@ value. The load is now a resistor, altered from 1e15 ohm to 60 Mohm, and no
 bench that starts from optran holds a DC current source (the psrr and loop
 benches' sources carry AC only, and the npn and pair benches of the drawn leaves
 use a plain operating point).
+
+Amplifier gain below the plan's budget
+--------------------------------------
+
+The plan asks the amplifier for at least 70 dB of gain at tt. make size
+estimates 69.97 dB from the device tables, and the amplifier with its bias and
+the extracted pair alone, in the model bench's servo fixture, gives 68.4 dB in
+ngspice at tt. A second-stage NMOS of 4 um instead of 2 um raised it by 0.5 dB
+only and moved the systematic offset from 0.14 to 0.70 mV, so the first stage
+(pair at 15 um, load at 8 um) sets the gain. The design was not changed,
+because every row that the gain serves is met (supply rejection 55.7 dB at
+worst, envelope 1.19 mV, phase margin 75.8 deg, sign-off run of 4a4ee51,
+extracted core). The budget stays open in signoff/pending as size_gain, and make
+size fails on any other missed demand.

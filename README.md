@@ -187,7 +187,8 @@ size_NAME, and a listed demand that is met fails too.
 
 prints the code for one part from its Vref reading at code 32 (or at --code), as
 decimal and as the levels of TRIM5 to TRIM0, with the predicted residual at 27 C
-and 1.2 V:
+and 1.2 V, here from the model's nominal parameters (knitbandgap/nominal.toml,
+model bench at tt on 1d7ea54, extracted core):
 
     code = 36
     TRIM5..TRIM0 = 100100
@@ -223,8 +224,8 @@ counts are design data. It then simulates the whole macro at 0, 27, 55 and 85 C,
 1.08, 1.2 and 1.32 V and codes 0, 16, 31, 32, 33, 48 and 63, runs the compiled
 model at the same points, and prints error_max_mv. It never fits the model to
 the macro's Vref. At code 32, 27 C and 1.2 V it also loads VREF with 60 Mohm on
-both and prints the output resistance of each (161.30 kohm on the transistors,
-161.29 kohm in the model at tt).
+both and prints the output resistance of each (161.30 kohm on the extracted core,
+161.29 kohm in the model at tt, CI run of f93ab86).
 
 ## Pins
 
