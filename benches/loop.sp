@@ -13,14 +13,15 @@ Rt2 t2 TRIM2 1k
 Rt3 t3 TRIM3 1k
 Rt4 t4 TRIM4 1k
 Rt5 t5 TRIM5 1k
+Rpd tpd PD 1k
 Cload VREF VSS 5p
 
 * knitbandgap with the amplifier output cut from VG
-XCORE VDD VSS VG VA VB VQ2 VREF LAD knit_core
+XCORE VDD VSS VG VA VB VQ2 VREF LAD PDB knit_core
 XPAIR VB VA DP DN TAIL VSS knit_pair
-XAMP VDD VSS DP DN TAIL VGO NB knit_amp
-XBIAS VDD VSS NB SU knit_bias
-XSTART VDD VSS VA VB VQ2 NB SU knit_startup
+XAMP VDD VSS DP DN TAIL VGO NB PDB knit_amp
+XBIAS VDD VSS NB SU PD PDB knit_bias
+XSTART VDD VSS VA VB VQ2 NB SU PDB knit_startup
 XTRIM LAD VSS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 knit_trim
 
 * injection, v(vg) = v(vgo) + v(vinj)

@@ -11,3 +11,9 @@ Et2 t2 0 vsup 0 {bit2}
 Et3 t3 0 vsup 0 {bit3}
 Et4 t4 0 vsup 0 {bit4}
 Et5 t5 0 vsup 0 {bit5}
+
+* PD follows the supply: pd_level until pd_rise, asserted until pd_fall, then low, with 1 ns edges;
+* low throughout unless a bench moves them
+.param pd_level=0 pd_rise=1 pd_fall=2
+Vpd pd_wave 0 PWL(0 {pd_level} {pd_rise} {pd_level} {pd_rise+1n} 1 {pd_fall} 1 {pd_fall+1n} 0)
+Bpd tpd 0 v = v(vsup) * v(pd_wave)

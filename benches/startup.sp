@@ -18,6 +18,10 @@ Rhold_p drive_p gate_p 1k
 XHOLD_N xdut.nb gate_n vss vss sg13_lv_nmos w=10u l=0.5u
 XHOLD_P xdut.vg gate_p vdd vdd sg13_lv_pmos w=20u l=0.5u
 
+* the bias current is read on a copy of the bias unit, since extraction renames the leaf's devices
+XCOPY copy xdut.nb vss vss sg13_lv_nmos w=8u l=2u
+Vcopy vsup copy 0
+
 * at the default reltol the start-up waveforms moved by up to 40 mV
 .option method=gear reltol=1e-4
 
@@ -34,7 +38,7 @@ foreach run 1 2
     alterparam ramp=0
     alterparam held=1
     reset
-    save vref @n.xdut.xbias.xmb1.nsg13_lv_nmos[ids]
+    save vref i(vcopy)
     tran 100n $&held_stop uic
     let origin = release_time
     let stop = held_stop
@@ -43,13 +47,13 @@ foreach run 1 2
     alterparam ramp=1
     alterparam held=0
     reset
-    save vref @n.xdut.xbias.xmb1.nsg13_lv_nmos[ids]
+    save vref i(vcopy)
     tran 100n $&ramp_stop uic
     let origin = 0
     let stop = ramp_stop
   end
 
-  let bias = @n.xdut.xbias.xmb1.nsg13_lv_nmos[ids]
+  let bias = i(vcopy)
   let n = length(time)
   let index = vector(n)
   let vref_final_mv = vref[n-1] * 1000

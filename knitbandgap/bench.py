@@ -1,115 +1,17 @@
 import argparse
-import os
-import subprocess
 import sys
-from pathlib import Path
 
 import numpy as np
 
 from knitbandgap import measure, model, trim
+from knitbandgap.ngspice import TRIM_VDD, BenchError, deck, operating_point, point, report, setting, simulate
 
-ROOT = Path(__file__).resolve().parent.parent
-MARKER = "knit_step"
-TRIM_VDD = 1.2
 ENVELOPE_VDDS = (1.08, 1.2, 1.32)
 SAME_DRAW = 2e-6
-OPTRAN = "optran 0 0 0 100n 40u 10u"
-STARTED = "Transient op finished successfully"
 TEMPCO_TEMPERATURES = (0.0, 10.0, 20.0, 27.0, 35.0, 45.0, 55.0, 65.0, 75.0, 85.0)
 ENVELOPE_TEMPERATURES = (0.0, 15.0, 27.0, 45.0, 65.0, 85.0)
-SUPPLY_TOLERANCE = 1e-9
 # nominal ladder step at tt, only to start the search near its end
 STEP_NOMINAL = 0.787e-3
-
-
-class BenchError(RuntimeError):
-    pass
-
-
-def setting(name):
-    text = os.environ.get(name, "").strip()
-    if not text:
-        raise BenchError(f"${name} is not set")
-    return text
-
-
-def existing(name):
-    path = Path(setting(name))
-    if not path.is_file():
-        raise BenchError(f"${name} names no file: {path}")
-    return path.resolve()
-
-
-def deck(title, code, control, elements=()):
-    includes = [ROOT / "benches/pins.sp", ROOT / "benches/fixture.sp", ROOT / "spice/knit_core.spice", ROOT / "spice/knitbandgap.spice"]
-    for path in includes:
-        if not path.is_file():
-            raise BenchError(f"missing {path}")
-    lines = [
-        f"* knitbandgap {title}",
-        f'.include "{existing("SIGNOFF_HEADER")}"',
-        f".param vdd={TRIM_VDD}",
-        f'.include "{existing("SIGNOFF_NETLIST")}"',
-        f".param code={code}",
-        "Vsup vsup 0 {vdd}",
-        *(f'.include "{path}"' for path in includes),
-        *elements,
-        ".control",
-        # every operating point is the end of a start-up from a 10 us supply ramp, because
-        # source stepping lands on wrong or unconverged states of this circuit
-        OPTRAN,
-        *control,
-        f"echo {MARKER} end",
-        ".endc",
-        ".end",
-    ]
-    return "\n".join(lines) + "\n"
-
-
-def step(name, *commands):
-    return [f"echo {MARKER} {name}", *commands]
-
-
-def point(name, temperature, vdd):
-    return [f"option temp={temperature:g}", f"alter vsup dc = {vdd:g}",
-            *step(name, "op", "print v(vref) v(vsup)")]
-
-
-def simulate(name, text):
-    folder = Path(setting("SIGNOFF_DIR"))
-    if not folder.is_dir():
-        raise BenchError(f"$SIGNOFF_DIR is not a folder: {folder}")
-    (folder / f"{name}.sp").write_text(text)
-    log = folder / f"{name}.log"
-
-    # stdbuf keeps ngspice's own messages in order with the printed steps
-    with open(log, "wb") as stream:
-        done = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", f"{name}.sp"], cwd=folder,
-                              stdin=subprocess.DEVNULL, stdout=stream, stderr=subprocess.STDOUT)
-    if done.returncode != 0:
-        raise BenchError(f"ngspice exited with {done.returncode} on {name}.sp, see {log}")
-
-    output = log.read_text(errors="replace")
-    if errors := measure.log_errors(output):
-        raise BenchError(f"ngspice reported in {log}: {errors[0]}")
-    found = measure.sections(output, MARKER)
-    if "end" not in found:
-        raise BenchError(f"{log} stops before the end of the control section")
-    return found
-
-
-def operating_point(found, name, temperature, vdd):
-    text = found.get(name)
-    if text is None:
-        raise BenchError(f"the log has no step {name}")
-    if measure.analysis_temperatures(text) != [temperature]:
-        raise BenchError(f"step {name} did not run at {temperature:g} C")
-    if STARTED not in text:
-        raise BenchError(f"step {name} has no operating point from a start-up")
-    supply = measure.value(text, "v(vsup)")
-    if abs(supply - vdd) > SUPPLY_TOLERANCE:
-        raise BenchError(f"step {name} ran at {supply:g} V, not {vdd:g} V")
-    return measure.value(text, "v(vref)")
 
 
 def vref_at(code):
@@ -212,12 +114,6 @@ def envelope():
 
 
 BENCHES = {"trimmed": trimmed, "tempco": tempco, "envelope": envelope}
-
-
-def report(figures):
-    """Each figure as 'name = number', whole numbers as they are."""
-    for name, figure in figures.items():
-        print(f"{name} = {figure}" if isinstance(figure, int) else f"{name} = {figure:.9g}")
 
 
 def main(argv=None):

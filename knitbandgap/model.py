@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from knitbandgap import bench, measure
+from knitbandgap import measure, ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
 OSDI = ROOT / "build/model/knitbandgap.osdi"
@@ -36,9 +36,11 @@ GRID_CODES = (0, 16, 31, 32, 33, 48, 63)
 LOAD = 60e6
 LOAD_CODE, LOAD_VDD, LOAD_TEMPERATURE = 32, 1.2, 27.0
 LOAD_ELEMENT = "Rload vref vss 1e15"
+# the one power-down point that the model bench compares
+PD_TEMPERATURE, PD_VDD = 27.0, 1.2
 
 # a block whose fit misses its own simulation by more than this is not described by the model's form
-FIT_TOLERANCE = {"npn": 50e-6, "resistor": 2e-4, "ladder": 0.05, "mirror": 0.05, "offset": 5e-6}
+FIT_TOLERANCE = {"npn": 50e-6, "resistor": 2e-4, "ladder": 0.05, "mirror": 0.05, "offset": 5e-6, "leakage": 0.5}
 # the python equations and the compiled model must be the same equations
 SAME_MODEL = 2e-6
 
@@ -51,6 +53,7 @@ PARAMETERS = (
     "ladder_fixed", "ru", "ru_tc1", "ru_tc2", *(f"rho{bit}" for bit in range(6)), "rho_tc1", "rho_v1", "rho_v2",
     "mirror_ratio", "g0", "g_exp", "g_exp2", "g_tc1", "g_tcx", "vsd0",
     "vos0", "vos_t1", "vos_t2", "vos_v1", "vos_v2", "vos_tv", "iamp0", "iamp_t1", "iamp_v1",
+    "ipd0", "ipd_t1", "ipd_v1",
 )
 
 
@@ -116,6 +119,24 @@ def fit_supply_current(kelvin, vdd, current):
     coefficients, residual = least_squares(np.column_stack([np.ones_like(delta), delta, supply]), current,
                                            "amplifier current")
     return dict(zip(("iamp0", "iamp_t1", "iamp_v1"), map(float, coefficients))), residual
+
+
+def fit_leakage(kelvin, vdd, current):
+    """ln(I) linear in temperature and supply; the residual is in ln(I)."""
+    current = measure.finite(current, "the power-down current")
+    if np.any(current <= 0):
+        raise measure.MeasureError("a power-down current is not positive")
+    delta = np.asarray(kelvin, dtype=float) - TNOM
+    supply = np.asarray(vdd, dtype=float) - VNOM
+    coefficients, residual = least_squares(np.column_stack([np.ones_like(delta), delta, supply]), np.log(current),
+                                           "power-down current")
+    return {"ipd0": float(np.exp(coefficients[0])), "ipd_t1": float(coefficients[1]),
+            "ipd_v1": float(coefficients[2])}, residual
+
+
+def power_down_current(parameters, temperature, vdd):
+    return parameters["ipd0"] * math.exp(parameters["ipd_t1"] * (temperature + KELVIN - TNOM)
+                                         + parameters["ipd_v1"] * (vdd - VNOM))
 
 
 def fit_conductance(vsd, kelvin, conductance):
@@ -229,13 +250,13 @@ TARGET_GUESS = measure.TARGET
 def block_deck(title, elements, control):
     lines = [
         f"* knitbandgap model block, {title}",
-        f'.include "{bench.existing("SIGNOFF_HEADER")}"',
+        f'.include "{ngspice.existing("SIGNOFF_HEADER")}"',
         f".param vdd={VNOM}",
-        f'.include "{bench.existing("SIGNOFF_NETLIST")}"',
+        f'.include "{ngspice.existing("SIGNOFF_NETLIST")}"',
         *elements,
         ".control",
         *control,
-        f"echo {bench.MARKER} end",
+        f"echo {ngspice.MARKER} end",
         ".endc",
         ".end",
     ]
@@ -245,9 +266,9 @@ def block_deck(title, elements, control):
 def step_values(found, name, temperature, names):
     text = found.get(name)
     if text is None:
-        raise bench.BenchError(f"the log has no step {name}")
+        raise ngspice.BenchError(f"the log has no step {name}")
     if set(measure.analysis_temperatures(text)) != {temperature}:
-        raise bench.BenchError(f"step {name} did not run at {temperature:g} C")
+        raise ngspice.BenchError(f"step {name} did not run at {temperature:g} C")
     return [measure.value(text, vector) for vector in names]
 
 
@@ -257,8 +278,8 @@ def npn_block():
     for temperature in FIT_TEMPERATURES:
         for current in NPN_CURRENTS:
             control += [f"option temp={temperature:g}", f"alter iq1 dc={current:g}", f"alter iq2 dc={current:g}",
-                        *bench.step(f"npn_{temperature:g}_{current:g}", "op", "print v(va) v(vq2)")]
-    found = bench.simulate("block_npn", block_deck("npn array", [
+                        *ngspice.step(f"npn_{temperature:g}_{current:g}", "op", "print v(va) v(vq2)")]
+    found = ngspice.simulate("block_npn", block_deck("npn array", [
         "Iq1 0 va 1.6u", "Iq2 0 vq2 1.6u", "Xnpn va vq2 0 knit_npn"], control))
     rows = []
     for temperature in FIT_TEMPERATURES:
@@ -297,8 +318,8 @@ def resistor_block(parameters):
         biases[temperature] = (va, vq2, lad)
         control += [f"option temp={temperature:g}", f"alter vva dc={va:.9g}", f"alter vvb dc={va:.9g}",
                     f"alter vvq dc={vq2:.9g}", f"alter vlad dc={lad:.9g}",
-                    *bench.step(f"res_{temperature:g}", "op", "print i(vva) i(vvb) i(vvq) i(vref) i(vlad)")]
-    found = bench.simulate("block_resistors", block_deck("resistors", [
+                    *ngspice.step(f"res_{temperature:g}", "op", "print i(vva) i(vvb) i(vvq) i(vref) i(vlad)")]
+    found = ngspice.simulate("block_resistors", block_deck("resistors", [
         "Vva va 0 0.576", "Vvb vb 0 0.576", "Vvq vq2 0 0.52", f"Vref vref 0 {measure.TARGET}",
         "Vlad lad 0 0.06", "Xres va vb vq2 vref lad 0 knit_res"], control))
     kelvin, values = [], {"r1": [], "r2a": [], "r2b": [], "r3": []}
@@ -334,16 +355,16 @@ def mirror_block(parameters):
         state = estimate(parameters, temperature + KELVIN)
         name = f"mirror_{temperature:g}"
         control += [f"option temp={temperature:g}", f"alter vda dc={state['va']:.9g}",
-                    f"echo {bench.MARKER} {name}",
+                    f"echo {ngspice.MARKER} {name}",
                     f"dc vvg {VNOM - 0.9:g} {VNOM - 0.3:g} 1m",
                     f"meas dc vg_at find v(vg) when i(vda)={state['icore']:.9g}",
                     "alter vvg dc = $&vg_at",
                     f"dc vda {VNOM - MIRROR_VSD[-1]:g} {VNOM - MIRROR_VSD[0]:g} 5m"]
         for vsd in MIRROR_VSD:
             control.append(f"meas dc i_{round(vsd * 100)} find i(vda) at={VNOM - vsd:g}")
-    found = bench.simulate("block_mirror", block_deck("core mirror", [
+    found = ngspice.simulate("block_mirror", block_deck("core mirror", [
         f"Vvdd vdd 0 {VNOM}", "Vvg vg 0 0.6", "Vda da 0 0.576", "Vdb db 0 0.576", f"Vdr dr 0 {measure.TARGET}",
-        "Xmir vdd vg da db dr knit_mirror"], control))
+        "Xmir vdd vg da db dr vdd knit_mirror"], control))
     vsd, kelvin, conductance, vsg = [], [], [], {}
     for temperature in FIT_TEMPERATURES:
         names = [f"i_{round(value * 100)}" for value in MIRROR_VSD]
@@ -351,7 +372,7 @@ def mirror_block(parameters):
         currents = np.array(values[:-1])
         vsg[temperature] = VNOM - values[-1]
         if np.any(currents <= 0):
-            raise bench.BenchError(f"M1 carries no current at {temperature:g} C")
+            raise ngspice.BenchError(f"M1 carries no current at {temperature:g} C")
         logarithm = np.log(currents)
         for index in range(len(MIRROR_VSD) - 1):
             low, high = MIRROR_VSD[index], MIRROR_VSD[index + 1]
@@ -366,19 +387,20 @@ def mirror_block(parameters):
 def offset_block(parameters, vsg):
     """Bias, pair and amplifier alone: a servo on the positive input holds the output at the
     mirror's gate voltage, so the input difference is the offset that the core sees."""
-    control = [bench.OPTRAN]
+    control = [ngspice.OPTRAN]
     for temperature in FIT_TEMPERATURES:
         state = estimate(parameters, temperature + KELVIN)
         for vdd in SUPPLIES:
             control += [f"option temp={temperature:g}", f"alter vsup dc={vdd:g}",
                         f"alter vcm dc={state['va']:.9g}", f"alter vgt dc={vdd - vsg[temperature]:.9g}",
-                        *bench.step(f"amp_{temperature:g}_{vdd:g}", "op", "print v(inp) v(vcm) i(vsup) v(vdd)")]
-    found = bench.simulate("block_amplifier", block_deck("amplifier offset", [
+                        *ngspice.step(f"amp_{temperature:g}_{vdd:g}", "op", "print v(inp) v(vcm) i(vsup) v(vdd)")]
+    found = ngspice.simulate("block_amplifier", block_deck("amplifier offset", [
         f"Vsup vdd 0 {VNOM}", "Vcm vcm 0 0.576", "Vgt vgt 0 0.65",
         "Eservo inp vcm out vgt -1",
         "Xpair inp vcm dp dn tail 0 knit_pair",
-        "Xamp vdd 0 dp dn tail out nb knit_amp",
-        "Xbias vdd 0 nb su knit_bias",
+        "Xamp vdd 0 dp dn tail out nb pdb knit_amp",
+        "Xbias vdd 0 nb su pd pdb knit_bias",
+        "Rpd pd 0 1k",
         "* the three mirror gates",
         "Cvg out vdd 12p"], control))
     kelvin, supplies, offsets, currents = [], [], [], []
@@ -386,10 +408,10 @@ def offset_block(parameters, vsg):
         for vdd in SUPPLIES:
             name = f"amp_{temperature:g}_{vdd:g}"
             inp, vcm, current, supply = step_values(found, name, temperature, ["v(inp)", "v(vcm)", "i(vsup)", "v(vdd)"])
-            if abs(supply - vdd) > bench.SUPPLY_TOLERANCE:
-                raise bench.BenchError(f"step {name} ran at {supply:g} V")
-            if bench.STARTED not in found[name]:
-                raise bench.BenchError(f"step {name} has no operating point from a start-up")
+            if abs(supply - vdd) > ngspice.SUPPLY_TOLERANCE:
+                raise ngspice.BenchError(f"step {name} ran at {supply:g} V")
+            if ngspice.STARTED not in found[name]:
+                raise ngspice.BenchError(f"step {name} has no operating point from a start-up")
             kelvin.append(temperature + KELVIN)
             supplies.append(vdd)
             offsets.append(inp - vcm)
@@ -398,6 +420,34 @@ def offset_block(parameters, vsg):
     found_current, _ = fit_supply_current(kelvin, supplies, currents)
     found_parameters.update(found_current)
     return found_parameters, residual
+
+
+def leakage_block():
+    """Every leaf but the diodes and resistors in power-down, with the core's nodes at VSS where
+    the diodes and resistors take them: its supply current is the macro's in power-down."""
+    control = []
+    for temperature in FIT_TEMPERATURES:
+        for vdd in SUPPLIES:
+            control += [f"option temp={temperature:g}", f"alter vsup dc={vdd:g}",
+                        *ngspice.step(f"leak_{temperature:g}_{vdd:g}", "op", "print i(vsup) v(vdd) v(pdb)")]
+    found = ngspice.simulate("block_leakage", block_deck("power-down leakage", [
+        f"Vsup vdd 0 {VNOM}", "Rpd vdd pd 1k", "Vva va 0 0", "Vvb vb 0 0", "Vvq2 vq2 0 0", "Vvref vref 0 0",
+        "Xmir vdd vg va vb vref pdb knit_mirror",
+        "Xpair vb va dp dn tail 0 knit_pair",
+        "Xamp vdd 0 dp dn tail vg nb pdb knit_amp",
+        "Xbias vdd 0 nb su pd pdb knit_bias",
+        "Xstart vdd 0 va vb vq2 nb su pdb knit_startup"], control))
+    kelvin, supplies, currents = [], [], []
+    for temperature in FIT_TEMPERATURES:
+        for vdd in SUPPLIES:
+            name = f"leak_{temperature:g}_{vdd:g}"
+            current, supply, pdb = step_values(found, name, temperature, ["i(vsup)", "v(vdd)", "v(pdb)"])
+            if abs(supply - vdd) > ngspice.SUPPLY_TOLERANCE or pdb > 0.1 * vdd:
+                raise ngspice.BenchError(f"step {name} is not in power-down at {vdd:g} V")
+            kelvin.append(temperature + KELVIN)
+            supplies.append(vdd)
+            currents.append(-current)
+    return fit_leakage(kelvin, supplies, currents)
 
 
 def ladder_block(parameters):
@@ -409,8 +459,8 @@ def ladder_block(parameters):
             for code in LADDER_CODES:
                 control += [f"option temp={temperature:g}", f"alter ilad dc={state['icore']:.9g}",
                             *(f"alter vt{bit} dc={vdd if (code >> bit) & 1 else 0:g}" for bit in range(LADDER_BITS)),
-                            *bench.step(f"ladder_{temperature:g}_{vdd:g}_{code}", "op", "print v(lad) i(vt0)")]
-    found = bench.simulate("block_ladder", block_deck("trim ladder", [
+                            *ngspice.step(f"ladder_{temperature:g}_{vdd:g}_{code}", "op", "print v(lad) i(vt0)")]
+    found = ngspice.simulate("block_ladder", block_deck("trim ladder", [
         "Ilad 0 lad 3.5u", *(f"Vt{bit} trim{bit} 0 0" for bit in range(LADDER_BITS)),
         "Xtrim lad 0 " + " ".join(f"trim{bit}" for bit in range(LADDER_BITS)) + " knit_trim"], control))
     kelvin_units, units, kelvin_shares, supply_shares, shares = [], [], [], [], []
@@ -447,10 +497,12 @@ def derive():
     parameters.update(found)
     found, residuals["ladder"] = ladder_block(parameters)
     parameters.update(found)
+    found, residuals["leakage"] = leakage_block()
+    parameters.update(found)
     complete(parameters, "the derived parameters")
     for block, residual in residuals.items():
         if not residual <= FIT_TOLERANCE[block]:
-            raise bench.BenchError(f"the {block} fit misses its block simulation by {residual:.3g}, "
+            raise ngspice.BenchError(f"the {block} fit misses its block simulation by {residual:.3g}, "
                              f"more than {FIT_TOLERANCE[block]:g}")
     return parameters, residuals
 
@@ -477,15 +529,15 @@ def transistor_grid():
         elements, load = loaded_step(code)
         control = []
         for vdd, temperature in grid_points():
-            control += bench.point(point_name(vdd, temperature), temperature, vdd)
+            control += ngspice.point(point_name(vdd, temperature), temperature, vdd)
         if load:
-            control += load + bench.point("loaded", LOAD_TEMPERATURE, LOAD_VDD)
-        found = bench.simulate(f"macro_code_{code}", bench.deck(f"model grid on transistors, code {code}", code,
+            control += load + ngspice.point("loaded", LOAD_TEMPERATURE, LOAD_VDD)
+        found = ngspice.simulate(f"macro_code_{code}", ngspice.deck(f"model grid on transistors, code {code}", code,
                                                                  control, elements))
         for vdd, temperature in grid_points():
-            vrefs[code, vdd, temperature] = bench.operating_point(found, point_name(vdd, temperature), temperature, vdd)
+            vrefs[code, vdd, temperature] = ngspice.operating_point(found, point_name(vdd, temperature), temperature, vdd)
         if load:
-            loaded = bench.operating_point(found, "loaded", LOAD_TEMPERATURE, LOAD_VDD)
+            loaded = ngspice.operating_point(found, "loaded", LOAD_TEMPERATURE, LOAD_VDD)
     return vrefs, loaded
 
 
@@ -495,15 +547,15 @@ def model_card(parameters):
 
 def model_deck(code, parameters, control, elements=()):
     if not OSDI.is_file():
-        raise bench.BenchError(f"the compiled model {OSDI} is missing: run make model")
+        raise ngspice.BenchError(f"the compiled model {OSDI} is missing: run make model")
     includes = [ROOT / "benches/pins.sp", ROOT / "benches/fixture.sp"]
     lines = [
         f"* knitbandgap verilog-a model, code {code}",
         f".param vdd={VNOM}",
         f".param code={code}",
         "Vsup vsup 0 {vdd}",
-        ".subckt knitbandgap VDD VSS VREF TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5",
-        "N1 VDD VSS VREF TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 knit_model",
+        ".subckt knitbandgap VDD VSS VREF TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 PD",
+        "N1 VDD VSS VREF TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 PD knit_model",
         ".ends knitbandgap",
         *model_card(parameters),
         *(f'.include "{path}"' for path in includes),
@@ -511,7 +563,7 @@ def model_deck(code, parameters, control, elements=()):
         ".control",
         f"pre_osdi {OSDI}",
         *control,
-        f"echo {bench.MARKER} end",
+        f"echo {ngspice.MARKER} end",
         ".endc",
         ".end",
     ]
@@ -520,13 +572,13 @@ def model_deck(code, parameters, control, elements=()):
 
 def model_point(name, temperature, vdd):
     return [f"option temp={temperature:g}", f"alter vsup dc = {vdd:g}",
-            *bench.step(name, "op", "print v(vref) v(vsup)")]
+            *ngspice.step(name, "op", "print v(vref) v(vsup)")]
 
 
 def model_value(found, name, temperature, vdd):
     vref_value, supply = step_values(found, name, temperature, ["v(vref)", "v(vsup)"])
-    if abs(supply - vdd) > bench.SUPPLY_TOLERANCE:
-        raise bench.BenchError(f"step {name} ran at {supply:g} V, not {vdd:g} V")
+    if abs(supply - vdd) > ngspice.SUPPLY_TOLERANCE:
+        raise ngspice.BenchError(f"step {name} ran at {supply:g} V, not {vdd:g} V")
     return vref_value
 
 
@@ -539,12 +591,35 @@ def model_grid(parameters):
             control += model_point(point_name(vdd, temperature), temperature, vdd)
         if load:
             control += load + model_point("loaded", LOAD_TEMPERATURE, LOAD_VDD)
-        found = bench.simulate(f"model_code_{code}", model_deck(code, parameters, control, elements))
+        found = ngspice.simulate(f"model_code_{code}", model_deck(code, parameters, control, elements))
         for vdd, temperature in grid_points():
             vrefs[code, vdd, temperature] = model_value(found, point_name(vdd, temperature), temperature, vdd)
         if load:
             loaded = model_value(found, "loaded", LOAD_TEMPERATURE, LOAD_VDD)
     return vrefs, loaded
+
+
+def power_down_control():
+    return ["alterparam pd_level=1", "reset", ngspice.OPTRAN, f"option temp={PD_TEMPERATURE:g}",
+            f"alter vsup dc = {PD_VDD:g}", *ngspice.step("powerdown", "op", "print v(vref) v(vsup) i(vsup) v(pd)")]
+
+
+def power_down_values(found):
+    vref_value, supply, current, pin = step_values(found, "powerdown", PD_TEMPERATURE, ["v(vref)", "v(vsup)", "i(vsup)", "v(pd)"])
+    if abs(supply - PD_VDD) > ngspice.SUPPLY_TOLERANCE or pin < 0.9 * PD_VDD:
+        raise ngspice.BenchError(f"the power-down step ran at {supply:g} V with PD at {pin:g} V")
+    return vref_value, -current
+
+
+def power_down_point(parameters):
+    """The macro in power-down at one point, on transistors and as the compiled model."""
+    transistors = power_down_values(ngspice.simulate("macro_power_down", ngspice.deck(
+        "power-down on transistors", LOAD_CODE, power_down_control())))
+    compiled = power_down_values(ngspice.simulate("model_power_down", model_deck(
+        LOAD_CODE, parameters, power_down_control())))
+    return {"pd_vref_mv": transistors[0] * 1e3, "pd_vref_model_mv": compiled[0] * 1e3,
+            "pd_idd_na": transistors[1] * 1e9, "pd_idd_model_na": compiled[1] * 1e9,
+            "pd_idd_equations_na": power_down_current(parameters, PD_TEMPERATURE, PD_VDD) * 1e9}
 
 
 def output_resistance(unloaded, loaded, load=LOAD):
@@ -598,21 +673,22 @@ def complete(parameters, what):
 
 def run():
     parameters, residuals = derive()
-    folder = Path(bench.setting("SIGNOFF_DIR"))
-    write_parameters(folder / "model.toml", parameters, bench.setting("SIGNOFF_CORNER"))
+    folder = Path(ngspice.setting("SIGNOFF_DIR"))
+    write_parameters(folder / "model.toml", parameters, ngspice.setting("SIGNOFF_CORNER"))
     transistors, transistors_loaded = transistor_grid()
     compiled, compiled_loaded = model_grid(parameters)
     equations = {(code, vdd, temperature): vref(parameters, code, temperature, vdd)
                  for code, vdd, temperature in compiled}
     same = max(abs(compiled[key] - equations[key]) for key in compiled)
     if same > SAME_MODEL:
-        raise bench.BenchError(f"the compiled model and its python equations differ by {same * 1e6:.3g} uV")
+        raise ngspice.BenchError(f"the compiled model and its python equations differ by {same * 1e6:.3g} uV")
     figures = compare(transistors, compiled)
     figures.update({f"fit_{block}": residual for block, residual in residuals.items()})
     figures["python_vs_model_uv"] = same * 1e6
     point = (LOAD_CODE, LOAD_VDD, LOAD_TEMPERATURE)
     figures["rout_kohm"] = output_resistance(transistors[point], transistors_loaded)
     figures["rout_model_kohm"] = output_resistance(compiled[point], compiled_loaded)
+    figures.update(power_down_point(parameters))
     return figures
 
 
@@ -631,10 +707,10 @@ def main(argv=None):
             publish(*arguments.publish)
             return 0
         figures = run()
-    except (bench.BenchError, ValueError, OSError) as error:
+    except (ngspice.BenchError, ValueError, OSError) as error:
         print(f"model failed: {error}", file=sys.stderr)
         return 1
-    bench.report(figures)
+    ngspice.report(figures)
     return 0
 
 

@@ -14,7 +14,7 @@ from matplotlib.backends.backend_agg import FigureCanvasAgg
 from matplotlib.figure import Figure
 from matplotlib.ticker import LogLocator, NullFormatter, ScalarFormatter
 
-from knitbandgap import bench, measure
+from knitbandgap import bench, measure, ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/knitbandgap.toml"
@@ -186,7 +186,7 @@ def extracted(folder):
             raise PlotError(f"{folder / 'cells.spice'} does not hold '{label}'")
 
 
-def ngspice(folder, deck, environment):
+def run_ngspice(folder, deck, environment):
     log = folder / "run.log"
     with open(log, "wb") as stream:
         done = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", deck.name], cwd=folder, env=environment,
@@ -230,7 +230,7 @@ class Own:
         deck = self.folder / "plot.sp"
         deck.write_text(self.deck())
         print(f"ngspice {deck.relative_to(ROOT)}", flush=True)
-        return ngspice(self.folder, deck, self.environment)
+        return run_ngspice(self.folder, deck, self.environment)
 
 
 PSRR_EDITS = [(r"^let psrr_db = ", 1, None, [*WRITE, "wrdata psrr.dat psrr_db"])]
@@ -266,11 +266,11 @@ def tempco(out, table):
         extracted(folder)
         vdd = float(table[name]["vdd"])
         summary = measure.values((folder / "command.log").read_text())
-        found = measure.sections((folder / "tempco.log").read_text(errors="replace"), bench.MARKER)
+        found = measure.sections((folder / "tempco.log").read_text(errors="replace"), ngspice.MARKER)
         if "end" not in found:
             raise PlotError(f"the tempco log at {name} stops before its end")
         temperatures = np.array(bench.TEMPCO_TEMPERATURES)
-        vrefs = np.array([bench.operating_point(found, f"temp_{temperature:g}", temperature, vdd)
+        vrefs = np.array([ngspice.operating_point(found, f"temp_{temperature:g}", temperature, vdd)
                           for temperature in temperatures]) * 1e3
         box = measure.box_ppm(temperatures, vrefs)
         if "box_ppm" not in summary or "code" not in summary:
@@ -291,7 +291,7 @@ def trim(out):
 
 
 def started(log, name):
-    if bench.STARTED not in log:
+    if ngspice.STARTED not in log:
         raise PlotError(f"the {name} run has no operating point from a start-up")
 
 
@@ -462,7 +462,7 @@ def simulate():
     # the longest run first
     parallel({"trim": lambda: signoff("trim", ["trim"], ["tt"]), **own_runs(tempco_out)})
     # every row of the bench at 27 C and 1.2 V, so the rows without their own conditions share the runs
-    signoff("trimmed", ["trimmed"], ["tt"], SAMPLES, [f"temp={measure.ROOM:g}", f"vdd={bench.TRIM_VDD:g}"])
+    signoff("trimmed", ["trimmed"], ["tt"], SAMPLES, [f"temp={measure.ROOM:g}", f"vdd={ngspice.TRIM_VDD:g}"])
 
 
 def collect(table):
@@ -517,7 +517,7 @@ def main():
         pictures = draw(data, table)
         for name, picture in pictures:
             (DOC / f"plot_{name}.png").write_bytes(picture)
-    except (PlotError, bench.BenchError, ValueError, OSError) as error:
+    except (PlotError, ngspice.BenchError, ValueError, OSError) as error:
         print(f"plots failed: {error}", file=sys.stderr)
         return 1
     for line in summary(data):

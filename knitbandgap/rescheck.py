@@ -238,8 +238,12 @@ def report(result, side, prefix=""):
 
 
 def main(arguments):
+    # --counts prints the counts and leaves them to the sign-off rows; alone, any fault fails
+    counts = arguments[:1] == ["--counts"]
+    if counts:
+        arguments = arguments[1:]
     if len(arguments) not in (2, 3):
-        raise RescheckError("usage: python -m knitbandgap.rescheck LAYOUT.gds SCHEMATIC.spice [EXTRACTED.spice]")
+        raise RescheckError("usage: python -m knitbandgap.rescheck [--counts] LAYOUT.gds SCHEMATIC.spice [EXTRACTED.spice]")
     cell, drawn = read_layout(arguments[0])
     wanted = read_netlist(arguments[1], cell)
     extracted = read_netlist(arguments[2], cell, "extracted netlist") if len(arguments) == 3 else None
@@ -248,15 +252,19 @@ def main(arguments):
     print(f"schematic_shorted = {result['schematic_shorted']}")
     print(f"tolerance_nm = {TOLERANCE_NM}")
     report(result, "drawn")
+    faults = len(result["mismatched"]) + len(result["unpaired"])
 
     # the extraction that is simulated, held to the same schematic
     if extracted is not None:
-        report(compare(extracted, wanted), "extracted", "extracted_")
+        checked = compare(extracted, wanted)
+        report(checked, "extracted", "extracted_")
+        faults += len(checked["mismatched"]) + len(checked["unpaired"])
+    return 0 if counts or not faults else 1
 
 
 if __name__ == "__main__":
     try:
-        main(sys.argv[1:])
+        sys.exit(main(sys.argv[1:]))
     except RescheckError as error:
         print(f"rescheck: {error}", file=sys.stderr)
         sys.exit(2)

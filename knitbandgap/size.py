@@ -231,14 +231,17 @@ def plan(i_bias, core, ratios, steer, leak=I_LEAK):
     sink = i_bias * ratios["sink"]
     detector_a = detector * steer / (1 + steer)
     return {
-        "knit_mirror": {"XM1": core, "XM2": core, "XM3": core},
+        "knit_mirror": {"XM1": core, "XM2": core, "XM3": core, "XMPD": 0.0},
         "knit_pair": {"XMP": tail / 2, "XMN": tail / 2},
-        "knit_amp": {"XMT": tail, "XML1": tail / 2, "XML2": tail / 2, "XMP2": second, "XMN2": second},
+        "knit_amp": {"XMT": tail, "XML1": tail / 2, "XML2": tail / 2, "XMP2": second, "XMN2": second,
+                     "XMNS": second},
         "knit_bias": {"XMB1": i_bias, "XMB2": i_bias, "XMPA": i_bias, "XMPB": i_bias,
-                      "XML1": leak, "XML2": leak, "XML3": leak, "XML4": leak, "XMS": leak, "XMK": 0.0},
+                      "XML0": leak, "XML1": leak, "XML2": leak, "XML3": leak, "XML4": leak, "XMS": leak, "XMK": 0.0,
+                      "XMC": i_bias, "XMIP": 0.0, "XMIN": 0.0, "XMPU": 0.0, "XMND": 0.0, "XMSD": 0.0},
         "knit_startup": {"XMA": detector_a, "XMB": detector - detector_a, "XPA": detector_a,
                          "XPB": detector - detector_a + sink, "XMT": detector, "XMP": sink,
-                         "XMD": 0.0, "XMIP1": 0.0, "XMIN1": 0.0, "XMIP2": 0.0, "XMIN2": 0.0, "XMK": 0.0},
+                         "XMD": 0.0, "XMIP1": 0.0, "XMIN1": 0.0, "XMIP2": 0.0, "XMIN2": 0.0, "XMK": 0.0,
+                         "XMYU": 0.0},
         # at code 32 only the msb switch is closed, and it carries the VREF branch
         "knit_trim": {f"XS{bit}": 0.0 for bit in range(5)} | {"XS5": core},
     }

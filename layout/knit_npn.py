@@ -3,22 +3,12 @@ import pathlib
 
 import gdstk
 
+from layers import ACTIV, CONT, METAL1, METAL2, METAL3, METAL4, NSD_BLOCK, NWELL, PSD, VIA1, VIA2, VIA3
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 KIT_GDS = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds"
 OUTPUT = ROOT / "build/gds/knit_npn.gds"
 
-ACTIV = (1, 0)
-PSD = (14, 0)
-NSD_BLOCK = (7, 21)
-NWELL = (31, 0)
-CONT = (6, 0)
-METAL1 = (8, 0)
-VIA1 = (19, 0)
-METAL2 = (10, 0)
-VIA2 = (29, 0)
-METAL3 = (30, 0)
-VIA3 = (49, 0)
-METAL4 = (50, 0)
 PIN = {METAL1: (8, 2), METAL4: (50, 2)}
 
 # the kit cell's own pSD box, so neighbouring units abut

@@ -4,22 +4,10 @@ from pathlib import Path
 import gdstk
 import numpy as np
 
+from layers import ACTIV, CONT, GATPOLY, METAL1, METAL1_PIN, METAL1_TEXT, METAL2, METAL3, METAL3_PIN, METAL3_TEXT, PSD, VIA1, VIA2
+
 ROOT = Path(__file__).resolve().parent.parent
 OUT = ROOT / "build" / "gds" / "knit_pair.gds"
-
-ACTIV = (1, 0)
-GATPOLY = (5, 0)
-CONT = (6, 0)
-METAL1 = (8, 0)
-METAL1_PIN = (8, 2)
-METAL1_TEXT = (8, 25)
-PSD = (14, 0)
-VIA1 = (19, 0)
-METAL2 = (10, 0)
-VIA2 = (29, 0)
-METAL3 = (30, 0)
-METAL3_PIN = (30, 2)
-METAL3_TEXT = (30, 25)
 
 GRID = 0.005
 

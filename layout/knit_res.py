@@ -3,19 +3,8 @@ import pathlib
 
 import gdstk
 
-ACTIV = (1, 0)
-GATPOLY = (5, 0)
-CONT = (6, 0)
-METAL1 = (8, 0)
-METAL1_PIN = (8, 2)
-METAL1_LABEL = (8, 25)
-METAL2 = (10, 0)
-PSD = (14, 0)
-VIA1 = (19, 0)
-SALBLOCK = (28, 0)
-HEATRES = (52, 0)
-EXTBLOCK = (111, 0)
-POLYRES = (128, 0)
+from layers import ACTIV, CONT, EXTBLOCK, GATPOLY, HEATRES, METAL1, METAL1_PIN, METAL1_TEXT, METAL2, POLYRES, PSD, SALBLOCK, VIA1
+
 
 UNIT_WIDTH = 2.0
 UNIT_LENGTH = 32.0
@@ -234,7 +223,7 @@ def draw():
     # port pins and labels
     for name, x, y in pins:
         rect(cell, METAL1_PIN, x - WIRE / 2, y, x + WIRE / 2, y + 1.0)
-        cell.add(gdstk.Label(name, (x, y + 0.5), layer=METAL1_LABEL[0], texttype=METAL1_LABEL[1]))
+        cell.add(gdstk.Label(name, (x, y + 0.5), layer=METAL1_TEXT[0], texttype=METAL1_TEXT[1]))
     return cell, sites, dummies, tie_rows
 
 

@@ -6,21 +6,8 @@ from pathlib import Path
 import klayout.db as db
 import numpy as np
 
-ACTIV = (1, 0)
-CONT = (6, 0)
-NSD_BLOCK = (7, 21)
-PSD = (14, 0)
-NWELL = (31, 0)
-PWELL_BLOCK = (46, 21)
+from layers import ACTIV, CONT, METALS, NSD_BLOCK, NWELL, PSD, PWELL_BLOCK
 
-METALS = {
-    "Metal1": (8, 0),
-    "Metal2": (10, 0),
-    "Metal3": (30, 0),
-    "Metal4": (50, 0),
-    "Metal5": (67, 0),
-    "TopMetal2": (134, 0),
-}
 
 # layer, wider than (um), parallel run above (um), space (um)
 WIDE_RULES = [

@@ -1,9 +1,9 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module knitbandgap(VDD, VSS, VREF, TRIM0, TRIM1, TRIM2, TRIM3, TRIM4, TRIM5);
-    inout VDD, VSS, VREF, TRIM0, TRIM1, TRIM2, TRIM3, TRIM4, TRIM5;
-    electrical VDD, VSS, VREF, TRIM0, TRIM1, TRIM2, TRIM3, TRIM4, TRIM5;
+module knitbandgap(VDD, VSS, VREF, TRIM0, TRIM1, TRIM2, TRIM3, TRIM4, TRIM5, PD);
+    inout VDD, VSS, VREF, TRIM0, TRIM1, TRIM2, TRIM3, TRIM4, TRIM5, PD;
+    electrical VDD, VSS, VREF, TRIM0, TRIM1, TRIM2, TRIM3, TRIM4, TRIM5, PD;
 
     // reference point of every fit
     parameter real tnom = 300.15 from (0:inf);
@@ -65,12 +65,17 @@ module knitbandgap(VDD, VSS, VREF, TRIM0, TRIM1, TRIM2, TRIM3, TRIM4, TRIM5);
     parameter real iamp_t1 = 2.9e-8;
     parameter real iamp_v1 = 5.0e-6;
 
-    // trim pins switch at half the supply over a few mV
+    // power-down: the leakage of every block, exponential in temperature and supply
+    parameter real ipd0 = 1e-9 from [0:inf);
+    parameter real ipd_t1 = 0.05;
+    parameter real ipd_v1 = 2;
+
+    // trim pins and PD switch at half the supply over a few mV
     parameter real vswitch = 0.01 from (0:inf);
 
     real t, dt, dv;
     real rr1, rr2a, rr2b, rr3, rru, rladder, share;
-    real vos, iq1, iq2, va, vb, dvbe, icore, vsd_mid, x, gds_id, i3, iamp;
+    real vos, iq1, iq2, va, vb, dvbe, icore, vsd_mid, x, gds_id, i3, iamp, pd, ipd;
     real bit0, bit1, bit2, bit3, bit4, bit5;
     integer k;
 
@@ -152,8 +157,12 @@ module knitbandgap(VDD, VSS, VREF, TRIM0, TRIM1, TRIM2, TRIM3, TRIM4, TRIM5);
         // supply current: m1, m2, m3, amplifier and bias
         iamp = iamp0 + iamp_t1 * dt + iamp_v1 * dv;
 
-        I(VDD, VREF) <+ i3;
+        // power-down turns m3 off, so r3 and the ladder take VREF to VSS
+        pd = level(V(PD, VSS), V(VDD, VSS), vswitch);
+        ipd = ipd0 * exp(ipd_t1 * dt + ipd_v1 * dv);
+
+        I(VDD, VREF) <+ (1 - pd) * i3;
         I(VREF, VSS) <+ V(VREF, VSS) / (rr3 + rladder);
-        I(VDD, VSS) <+ 2 * icore + iamp;
+        I(VDD, VSS) <+ (1 - pd) * (2 * icore + iamp) + pd * ipd;
     end
 endmodule

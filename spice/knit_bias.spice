@@ -1,8 +1,8 @@
 * knit_bias: ptat current reference for the amplifier and the start-up
-.subckt knit_bias VDD VSS NB SU
+.subckt knit_bias VDD VSS NB SU PD PDB
 * weak-inversion pair 1:8, n vt ln8 = 73 mV across rb sets 0.5 uA
 XMB1 NB NB VSS VSS sg13_lv_nmos w=8u l=2u
-XMB2 PB NB RS VSS sg13_lv_nmos w=64u l=2u ng=8
+XMB2 PC NB RS VSS sg13_lv_nmos w=64u l=2u ng=8
 XRB1 RS RB1 VSS rppd w=1u l=70u
 XRB2 RB1 RB2 VSS rppd w=1u l=70u
 XRB3 RB2 RB3 VSS rppd w=1u l=70u
@@ -18,14 +18,26 @@ XMPB NB PB VDD VDD sg13_lv_pmos w=8u l=4u
 
 * own start-up: a weak always-on leaker holds SU high while the bias is dead
 * four long pmos in series keep the leaker at 48 to 88 nA over the corners and supplies
-XML1 SU1 VSS VDD VDD sg13_lv_pmos w=0.15u l=20u
+XML0 SU0 PD VDD VDD sg13_lv_pmos w=0.5u l=1u
+XML1 SU1 VSS SU0 VDD sg13_lv_pmos w=0.15u l=20u
 XML2 SU2 VSS SU1 VDD sg13_lv_pmos w=0.15u l=20u
 XML3 SU3 VSS SU2 VDD sg13_lv_pmos w=0.15u l=20u
 XML4 SU VSS SU3 VDD sg13_lv_pmos w=0.15u l=20u
 * half a bias unit wide against the leaker: a running bias holds SU at 4 to 8 mV
 XMS SU NB VSS VSS sg13_lv_nmos w=8u l=2u
 * kick: short and strong, so a high SU drags PB down at once and the mirror starts
-XMK PB SU VSS VSS sg13_lv_nmos w=1u l=1u
+XMK PC SU VSS VSS sg13_lv_nmos w=1u l=1u
+
+* power-down inverter
+XMIP PDB PD VDD VDD sg13_lv_pmos w=1u l=0.5u
+XMIN PDB PD VSS VSS sg13_lv_nmos w=0.5u l=0.5u
+
+* power-down: PB to VDD, NB and SU to VSS, leaker cut at its top (XML0); XMB2 and the
+* kick would leak with the whole supply across them, so a series device cuts both
+XMPU PB PDB VDD VDD sg13_lv_pmos w=1u l=0.5u
+XMC PB PDB PC VSS sg13_lv_nmos w=1u l=1u
+XMND NB PD VSS VSS sg13_lv_nmos w=1u l=0.5u
+XMSD SU PD VSS VSS sg13_lv_nmos w=0.5u l=0.5u
 
 * estimated wiring
 XCN NB VSS cparasitic c=20f

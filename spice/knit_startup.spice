@@ -1,5 +1,5 @@
 * knit_startup: lifts VA until Q2 carries its PTAT current
-.subckt knit_startup VDD VSS VA VB VQ2 NB SU
+.subckt knit_startup VDD VSS VA VB VQ2 NB SU PDB
 * detector on R1: VB - VQ2 is vt ln8 (47 to 61 mV) in the running core and near zero with
 * both diodes off, where VA = VB at any current and the amplifier sees no input
 * MB is twice MA, so the detector flips at n vt ln2 (about 24 mV); both sides are ptat
@@ -23,6 +23,10 @@ XMIN2 W Z VSS VSS sg13_lv_nmos w=0.5u l=2u
 * kick: 3 to 5 uA into VA lifts it into the pair's input range above VB, so the amplifier
 * itself raises the core current at its own slew rate until the detector lets go
 XMK VA W VDD VDD sg13_lv_pmos w=0.5u l=4u
+
+* power-down: Y high holds the kick's gate at VDD and both inverters at the rails; after a
+* release the kick fires again from SU while the bias is dead, then from the detector
+XMYU Y PDB VDD VDD sg13_lv_pmos w=0.5u l=0.5u
 
 * estimated wiring
 XCY Y VSS cparasitic c=5f

@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 from knitbandgap import model
-from knitbandgap.bench import BenchError
+from knitbandgap.ngspice import BenchError
 from knitbandgap.measure import MeasureError
 from textbook import textbook_parameters
 
@@ -293,8 +293,9 @@ def test_compiled_model_reads_like_its_equations(tmp_path):
     lines = ["* knitbandgap model against its equations", ".param vdd=1.2", "Vsup vsup 0 {vdd}"]
     for index, (code, _, _) in enumerate(points):
         pins = " ".join(f"p{index}_{bit}" for bit in range(6))
-        lines.append(f"N{index} vsup 0 vref{index} {pins} knit_model")
+        lines.append(f"N{index} vsup 0 vref{index} {pins} pd{index} knit_model")
         lines += [f"R{index}_{bit} p{index}_{bit} {'vsup' if (code >> bit) & 1 else '0'} 1k" for bit in range(6)]
+        lines.append(f"R{index}_pd pd{index} 0 1k")
     lines += model.model_card(parameters)
     lines += [".control", f"pre_osdi {osdi}"]
     for index, (_, vdd, temperature) in enumerate(points):
@@ -307,6 +308,43 @@ def test_compiled_model_reads_like_its_equations(tmp_path):
     assert len(printed) == len(points)
     for value, (code, vdd, temperature) in zip(printed, points):
         assert value == pytest.approx(model.vref(parameters, code, temperature, vdd), abs=2e-6)
+
+
+def test_compiled_model_in_power_down(tmp_path):
+    osdi = tmp_path / "knitbandgap.osdi"
+    subprocess.run(["openvaf", str(ROOT / "model/knitbandgap.va"), "-o", str(osdi)], check=True,
+                   capture_output=True)
+    parameters = model.read_parameters(CASES / "derived_tt.toml")
+    pins = " ".join(f"p{bit}" for bit in range(6))
+    lines = ["* knitbandgap model in power-down", "Vsup vsup 0 1.32", f"N1 vsup 0 vref {pins} pd knit_model",
+             *[f"R{bit} p{bit} {'vsup' if bit == 5 else '0'} 1k" for bit in range(6)], "Rpd pd vsup 1k",
+             *model.model_card(parameters), ".control", f"pre_osdi {osdi}", "option temp=85", "op",
+             "print v(vref) i(vsup)", ".endc", ".end"]
+    (tmp_path / "pd.sp").write_text("\n".join(lines) + "\n")
+    done = subprocess.run(["ngspice", "-b", "pd.sp"], cwd=tmp_path, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    vref = float(re.search(r"^v\(vref\) = (\S+)$", done.stdout, re.M)[1])
+    current = -float(re.search(r"^i\(vsup\) = (\S+)$", done.stdout, re.M)[1])
+    assert abs(vref) < 1e-6
+    assert current == pytest.approx(model.power_down_current(parameters, 85.0, 1.32), rel=1e-6)
+
+
+def test_leakage_fit_known_answer():
+    kelvin = np.repeat(np.array(model.FIT_TEMPERATURES) + model.KELVIN, 3)
+    vdd = np.tile(model.SUPPLIES, len(model.FIT_TEMPERATURES))
+    current = 5e-9 * np.exp(0.04 * (kelvin - model.TNOM) + 1.5 * (vdd - model.VNOM))
+    found, residual = model.fit_leakage(kelvin, vdd, current)
+    assert found["ipd0"] == pytest.approx(5e-9, rel=1e-9)
+    assert (found["ipd_t1"], found["ipd_v1"]) == pytest.approx((0.04, 1.5), rel=1e-9)
+    assert residual < 1e-9
+
+
+@pytest.mark.parametrize("bad", [0.0, -1e-9, float("nan")])
+def test_leakage_fit_refuses_a_current_that_is_not_positive(bad):
+    current = np.full(6, 1e-9)
+    current[2] = bad
+    with pytest.raises(MeasureError):
+        model.fit_leakage(np.linspace(273, 358, 6), np.full(6, 1.2), current)
 
 
 # output resistance

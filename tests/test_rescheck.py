@@ -227,7 +227,7 @@ def run(*arguments):
 
 
 def test_command_prints_figures(tmp_path):
-    done = run(layout(tmp_path, [(2.0, 32.0, False)] * 3 + [(1.0, 16.0, False)]), CASES / "units.spice")
+    done = run("--counts", layout(tmp_path, [(2.0, 32.0, False)] * 3 + [(1.0, 16.0, False)]), CASES / "units.spice")
     assert done.returncode == 0
     assert "mismatched = 1" in done.stdout.splitlines()
     assert "unpaired = 0" in done.stdout.splitlines()
@@ -240,6 +240,31 @@ def test_command_fails_on_bad_input(tmp_path, schematic):
     assert done.returncode != 0
     assert done.stdout == ""
     assert len(done.stderr.strip().splitlines()) == 1
+
+
+def test_command_fails_on_a_narrow_unit_of_the_same_resistance(tmp_path):
+    done = run(layout(tmp_path, [(2.0, 32.0, False)] * 3 + [(1.9, 30.4, False)]), CASES / "units.spice")
+    assert done.returncode == 1
+    assert "mismatched = 1" in done.stdout.splitlines()
+    assert "mismatch: drawn" in done.stderr
+
+
+def test_command_fails_on_an_unpaired_unit(tmp_path):
+    done = run(layout(tmp_path, [(2.0, 32.0, False)] * 5), CASES / "units.spice")
+    assert done.returncode == 1
+    assert "unpaired = 1" in done.stdout.splitlines()
+
+
+def test_command_passes_a_matching_layout(tmp_path):
+    done = run(layout(tmp_path, [(2.0, 32.0, False)] * 4), CASES / "units.spice")
+    assert done.returncode == 0
+    assert "mismatched = 0" in done.stdout.splitlines()
+
+
+def test_command_fails_on_a_mismatched_extraction(tmp_path):
+    done = run(layout(tmp_path, [(2.0, 32.0, False)] * 4), CASES / "units.spice", CASES / "extracted.spice")
+    assert done.returncode == 1
+    assert "extracted_mismatched = 2" in done.stdout.splitlines()
 
 
 # the simulated extraction
@@ -257,7 +282,7 @@ def test_unknown_line_fails():
 
 
 def test_command_reads_extracted_netlist(tmp_path):
-    done = run(layout(tmp_path, [(2.0, 32.0, False)] * 4), CASES / "units.spice", CASES / "extracted.spice")
+    done = run("--counts", layout(tmp_path, [(2.0, 32.0, False)] * 4), CASES / "units.spice", CASES / "extracted.spice")
     lines = done.stdout.splitlines()
     assert done.returncode == 0
     assert "mismatched = 0" in lines and "extracted_mismatched = 2" in lines and "extracted_shorted = 1" in lines

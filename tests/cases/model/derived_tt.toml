@@ -9,6 +9,9 @@ g_tcx = -0.0013414974077416708
 iamp0 = 7.645116254499204e-06
 iamp_t1 = 2.7707288568952484e-08
 iamp_v1 = 5.141610506250007e-06
+ipd0 = 5.492455423228446e-09
+ipd_t1 = 0.03395484734390868
+ipd_v1 = 1.3261885287143802
 iref = 1.6e-06
 ladder_fixed = 5.0
 mirror_ratio = 1.0
