@@ -44,21 +44,30 @@ tables: venv
 size: tables
 	$(PYTHON) -m knitbandgap.size
 
-# the drawn core: knit_npn, knit_res and knit_pair under build/gds
-layout: venv
-	$(PYTHON) layout/knit_npn.py
-	$(PYTHON) layout/knit_res.py
-	$(PYTHON) layout/knit_pair.py
+# the drawn leaves under build/gds, each from its own script
+DRAWN := knit_npn knit_res knit_pair knit_mirror knit_amp
+# the leaves that hold rppd units
+RESISTORS := knit_res knit_amp
+
+layout: $(DRAWN:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/%.py layout/layers.py .venv/bin/python
+	$(PYTHON) $<
 
 # the npn array is simulated from its own extraction, with self-heating off; an empty
 # npn_netlist lets signoff extract run before that netlist exists
-extract: layout
+extract: build/knit_npn/knit_npn.spice layout
+
+build/knit_npn/knit_npn.spice: build/gds/knit_npn.gds layout/knit_npn_extract.py spice/knit_npn.spice
 	signoff extract signoff/knit_npn.toml knit_npn -D npn_netlist=
 	$(PYTHON) layout/knit_npn_extract.py
 
-# drawn resistor sizes against the schematic
-rescheck: venv
-	$(PYTHON) -m knitbandgap.rescheck build/gds/knit_res.gds spice/knit_res.spice
+# drawn resistor sizes against the schematic; fails on any mismatched or unpaired unit
+rescheck: layout
+	@for cell in $(RESISTORS); do \
+	  echo "rescheck $$cell"; \
+	  $(PYTHON) -m knitbandgap.rescheck build/gds/$$cell.gds spice/$$cell.spice || exit 1; \
+	done
 
 signoff: venv netlists extract model
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
@@ -66,15 +75,15 @@ signoff: venv netlists extract model
 # one bench at one corner while designing, e.g. make sim BENCH=trim CORNER=slow_cold
 BENCH ?= untrimmed
 CORNER ?= tt
-sim: venv model
+sim: venv model extract
 	signoff sim signoff/knitbandgap.toml $(BENCH) --corner $(CORNER) --samples 0
 
 # the datasheet's curves from fresh runs of the extracted core, doc/plot_*.png
-plots: venv extract
+plots: venv model extract
 	$(PYTHON) -m knitbandgap.plots
 
 # recorded runs outside CI: the crossings of the ranges, and mismatch on seeds outside the CI's set
-crossings: venv extract
+crossings: venv model extract
 	signoff sim benches/crossings.toml untrimmed trim startup --corner fast_hot --at vdd=1.08 --samples 0 --out build/crossings/fast_hot_low
 	signoff sim benches/crossings.toml untrimmed trim startup --corner slow_cold --at vdd=1.32 --samples 0 --out build/crossings/slow_cold_high
 	signoff sim benches/crossings.toml untrimmed trim startup loop psrr --corner ss_passives_bcs,ff_passives_wcs --at vdd=1.08,1.32 --samples 0 --out build/crossings/passives
