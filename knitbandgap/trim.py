@@ -63,8 +63,22 @@ def nearest(parameters, measured, temperature, code=MEASURED_CODE):
     return best, predicted[best] - measure.TARGET
 
 
+def accepted(parameters, temperature, code=MEASURED_CODE):
+    """The readings at this code and temperature of every part that some code brings within
+    600 +- 1.5 mV: the nominal curve scaled down until its highest code reaches the band, and up
+    until its lowest code does."""
+    at_room = [model.vref(parameters, candidate, measure.ROOM, ROOM_VDD) for candidate in measure.CODES]
+    nominal = model.vref(parameters, code, temperature, ROOM_VDD)
+    return (measure.TARGET - GUARD) / max(at_room) * nominal, (measure.TARGET + GUARD) / min(at_room) * nominal
+
+
 def choose(parameters, measured, temperature, code=MEASURED_CODE):
-    """The nearest code, refused where even that code leaves the part outside 600 +- 1.5 mV."""
+    """The nearest code, refused where the reading is one that no trimmable part gives, or where
+    even that code leaves the part outside 600 +- 1.5 mV."""
+    low, high = accepted(parameters, temperature, code)
+    if measured > 0 and not low <= measured <= high:
+        raise TrimError(f"no part that trims to 600 mV reads {measured:g} V at code {code} and {temperature:g} C; "
+                        f"the tool accepts {low:.4f} to {high:.4f} V (a reading in volts)")
     best, residual = nearest(parameters, measured, temperature, code)
     if abs(residual) > GUARD:
         side = "above" if residual > 0 else "below"

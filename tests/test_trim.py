@@ -126,6 +126,33 @@ def test_nominal_part_keeps_code_32(capsys):
 
 # bad input
 
+@pytest.mark.parametrize("reading", ["603.1", "0.3", "0.9"])
+def test_reading_no_part_gives_names_the_range(capsys, reading):
+    status, out, err = run(capsys, "--vref", reading, "--temp", "27")
+    low, high = trim.accepted(NOMINAL, 27.0)
+    assert status == 1
+    assert out == ""
+    assert f"the tool accepts {low:.4f} to {high:.4f} V" in err
+    assert len(err.splitlines()) == 1
+
+
+def test_accepted_range_ends_trim_to_the_band_edges():
+    low, high = trim.accepted(NOMINAL, 27.0)
+    assert 0.55 < low < 0.58 < 0.62 < high < 0.65
+    for reading, edge in ((low, -trim.GUARD), (high, trim.GUARD)):
+        code, residual = trim.nearest(NOMINAL, reading, 27.0)
+        assert residual == pytest.approx(edge, abs=1e-9)
+    code, residual = trim.choose(NOMINAL, low * 1.0001, 27.0)
+    assert abs(residual) <= trim.GUARD
+
+
+def test_accepted_range_follows_the_temperature_of_the_reading():
+    cold, hot = trim.accepted(NOMINAL, 0.0), trim.accepted(NOMINAL, 85.0)
+    for (low, high), temperature in ((cold, 0.0), (hot, 85.0)):
+        assert low / high == pytest.approx(trim.accepted(NOMINAL, 27.0)[0] / trim.accepted(NOMINAL, 27.0)[1])
+        assert low == pytest.approx(trim.accepted(NOMINAL, 27.0)[0] * model.vref(NOMINAL, 32, temperature, 1.2)
+                                    / model.vref(NOMINAL, 32, 27.0, 1.2))
+
 @pytest.mark.parametrize("arguments", [
     ["--temp", "27"],
     ["--vref", "0.6031"],
