@@ -1,6 +1,8 @@
 knitbandgap trim ladder over all 64 codes
 Vsup vsup 0 {vdd}
 .include fixture.sp
+* PD low, through the fixture's 1 kohm
+Vpd tpd 0 0
 .include ../spice/knit_core.spice
 .include ../spice/knitbandgap.spice
 

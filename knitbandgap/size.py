@@ -48,6 +48,23 @@ RPPD_TC1, RPPD_TC2, RPPD_END_TC1 = 170e-6, 0.4e-6, -950e-6
 SWITCH_SHARE = 0.03
 VDS_SWITCH = 0.01
 
+# power-down: every path from VDD to VSS, as one or two groups of parallel off devices in series
+PD_BUDGET = {"tt": 10e-9, "fast_hot": 200e-9}
+PD_PATHS = {
+    "core mirror, gates at VDD": [("knit_mirror", "XM1", "XM2", "XM3")],
+    "second stage sink": [("knit_amp", "XMNS"), ("knit_amp", "XMN2")],
+    "first stage": [("knit_pair", "XMP", "XMN"), ("knit_amp", "XMT")],
+    "bias output and kick": [("knit_bias", "XMC"), ("knit_bias", "XMB2", "XMK")],
+    "bias mirror into NB": [("knit_bias", "XMPB")],
+    "bias leaker": [("knit_bias", "XML0")],
+    "power-down inverter": [("knit_bias", "XMIP")],
+    "start-up detector": [("knit_startup", "XMA", "XMB"), ("knit_startup", "XMT")],
+    "start-up sinks on Y": [("knit_startup", "XMD", "XMP")],
+    "start-up first inverter": [("knit_startup", "XMIP1")],
+    "start-up second inverter": [("knit_startup", "XMIN2")],
+    "start-up kick": [("knit_startup", "XMK")],
+}
+
 # inversion coefficients of the sizing rules, and the mirrors' gm/ID from their mismatch budget
 WEAK = 0.1
 MODERATE = 1.0
@@ -342,7 +359,7 @@ class Sizer:
         self.r2_units, _ = resistors(self.spice / "knit_res.spice", "XR2A_")
         self.r3_units, _ = resistors(self.spice / "knit_res.spice", "XR3_")
         self.bias_units, self.bias_unit = resistors(self.spice / "knit_bias.spice", "XRB")
-        _, self.rz = resistors(self.spice / "knit_amp.spice", "XRZ")
+        self.rz_units, self.rz = resistors(self.spice / "knit_amp.spice", "XRZ")
         self.ladder_units = []
         for bit in range(6):
             count, self.ladder_unit = resistors(self.spice / "knit_trim.spice", f"XR{bit}_")
@@ -438,7 +455,7 @@ class Sizer:
             "c_mirror": 2 * points["load"]["cgg_w"] * load.width,
             # DP carries the second stage's gate and a quarter of the pair's
             "c1": points["second"]["cgg_w"] * second.width + points["pair"]["cgg_w"] * pair.width / 4,
-            "c2": C_VG, "cc": CC, "rz": rppd_ohms(*self.rz, corner.res, corner.temp),
+            "c2": C_VG, "cc": CC, "rz": self.rz_units * rppd_ohms(*self.rz, corner.res, corner.temp),
         }
 
     def core(self, points):
@@ -466,7 +483,7 @@ class Sizer:
         def add(cell, name, rule, target=math.nan, width=math.nan, vds=None):
             device = self.device(cell, name)
             row = Row(device, currents[cell][name], rule, target, width)
-            if row.current > 0 and rule not in ("switch", "leaker", "triode"):
+            if row.current > 0 and rule not in ("switch", "leaker", "triode", "pd series"):
                 row.netlist_gm_id = self.point(device, row.current, vds)["gm_id"]
             rows[(cell, name)] = row
             return row
@@ -519,7 +536,7 @@ class Sizer:
         pmos = by_inversion("knit_bias", "XMPA", MODERATE)
         nb = self.point(unit.device, unit.current)["vgs"]
         copy("knit_bias", "XMPB", pmos, "XMPA copy", vdd - nb)
-        for name in ("XML1", "XML2", "XML3", "XML4"):
+        for name in ("XML0", "XML1", "XML2", "XML3", "XML4"):
             add("knit_bias", name, "leaker")
         add("knit_bias", "XMS", "triode")
         add("knit_bias", "XMK", "off")
@@ -534,6 +551,14 @@ class Sizer:
         for name in ("XMD", "XMIP1", "XMIN1", "XMIP2", "XMIN2", "XMK"):
             add("knit_startup", name, "off")
 
+        # power-down
+        add("knit_mirror", "XMPD", "pd")
+        add("knit_amp", "XMNS", "pd series")
+        add("knit_bias", "XMC", "pd series")
+        for name in ("XMIP", "XMIN", "XMPU", "XMND", "XMSD"):
+            add("knit_bias", name, "pd")
+        add("knit_startup", "XMYU", "pd")
+
         # ladder switches
         unit_ohms = rppd_ohms(*self.ladder_unit)
         for bit, count in enumerate(self.ladder_units):
@@ -547,6 +572,41 @@ class Sizer:
         row = at_vds(self.table(switch, corner), VDS_SWITCH)
         vdd = self.corners[corner].vdd
         return float(np.exp(np.interp(vdd, row["vgs"], np.log(row["id_w"])))) / VDS_SWITCH
+
+    def off_current(self, group, corner, vds, vgs=0.0):
+        """A group of parallel devices below threshold: the table's current at VGS = 0, carried to a
+        negative VGS by the subthreshold slope there."""
+        cell, *names = group
+        total = 0.0
+        for name in names:
+            device = self.device(cell, name)
+            axis = self.table(device, corner)["vds"]
+            row = at_vds(self.table(device, corner), min(max(vds, axis[0]), axis[-1]))
+            total += row["id_w"][0] * device.width * math.exp(vgs * row["gm_id"][0])
+        return total
+
+    def path_leakage(self, path, corner):
+        """A lone group takes the whole supply; in a stack of two the middle node rises until the
+        upper group, its source lifted, leaks as much as the lower one."""
+        vdd = self.corners[corner].vdd
+        if len(path) == 1:
+            return self.off_current(path[0], corner, vdd)
+        if len(path) != 2:
+            raise SizeError(f"a power-down path of {len(path)} groups in series")
+        upper, lower = path
+        low, high = 0.0, vdd
+        for _ in range(60):
+            middle = (low + high) / 2
+            if self.off_current(upper, corner, vdd - middle, -middle) > self.off_current(lower, corner, middle):
+                low = middle
+            else:
+                high = middle
+        # the table starts at 10 mV, so the upper group's side is the one read
+        middle = (low + high) / 2
+        return self.off_current(upper, corner, vdd - middle, -middle)
+
+    def leakage(self, corner):
+        return {branch: self.path_leakage(path, corner) for branch, path in PD_PATHS.items()}
 
     def carry_steps(self, name):
         state = self.conditions(name)
@@ -615,7 +675,7 @@ def main(arguments):
         if name == "tt" and points["supply"] > SUPPLY_MAX:
             missed.append(("supply", "supply current at tt"))
     print(f"demands: gain at least {GAIN_MIN_DB:g} dB at tt, phase margin at least {PHASE_MARGIN_MIN:g} deg "
-          f"(C_VG {C_VG * 1e12:g} pF, Rz {rppd_ohms(*sizer.rz) / 1e3:.1f} kohm), supply at most {SUPPLY_MAX * 1e6:g} uA")
+          f"(C_VG {C_VG * 1e12:g} pF, Rz {sizer.rz_units * rppd_ohms(*sizer.rz) / 1e3:.1f} kohm), supply at most {SUPPLY_MAX * 1e6:g} uA")
 
     cold = sizer.bias_points("slow_cold")
     print(f"pair VDS at slow_cold, {cold['corner'].vdd:g} V: {cold['pair_vds']:.3f} V (at least {PAIR_VDS_MIN:g}; "
@@ -629,6 +689,18 @@ def main(arguments):
     for name in ("slow_cold", "fast_hot"):
         steps = sizer.carry_steps(name)
         print(f"ladder at {name}: 31->32 step {steps[31] * 1e3:.3f} mV, 47->48 step {steps[47] * 1e3:.3f} mV")
+
+    print()
+    for name, budget in PD_BUDGET.items():
+        corner = sizer.corners[name]
+        leakage = sizer.leakage(name)
+        print(f"power-down leakage at {name} ({corner.process}, {corner.temp:g} C, {corner.vdd:g} V), PD at VDD:")
+        for branch, current in leakage.items():
+            print(f"  {branch:<28}{current * 1e9:>9.2f} nA")
+        total = sum(leakage.values())
+        print(f"  {'total':<28}{total * 1e9:>9.2f} nA (budget {budget * 1e9:g} nA)")
+        if total > budget:
+            missed.append((f"pd_leakage_{name}", f"power-down leakage at {name} ({total * 1e9:.1f} nA)"))
 
     judge(missed, open_items(options.pending))
 

@@ -35,7 +35,7 @@ def netlist():
         lines.append(f"* {FIXED_UNITS} fixed units centre code 32 on 600 mV")
         inner = ["FX"] + [f"F_{n}" for n in range(1, FIXED_UNITS)] + ["LAD"]
         lines += [f"XRF_{n:02d} {inner[n + 1]} {inner[n]} VSS {UNIT}" for n in range(FIXED_UNITS)]
-    lines += ["* estimated wiring", "XCL LAD VSS cparasitic c=20f", ".ends knit_trim"]
+    lines.append(".ends knit_trim")
     return "\n".join(lines) + "\n"
 
 

@@ -85,6 +85,4 @@ XRF_01 F_2 F_1 VSS rppd w=4u l=3.15u
 XRF_02 F_3 F_2 VSS rppd w=4u l=3.15u
 XRF_03 F_4 F_3 VSS rppd w=4u l=3.15u
 XRF_04 LAD F_4 VSS rppd w=4u l=3.15u
-* estimated wiring
-XCL LAD VSS cparasitic c=20f
 .ends knit_trim
