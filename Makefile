@@ -45,7 +45,7 @@ size: tables
 	$(PYTHON) -m knitbandgap.size
 
 # the drawn leaves under build/gds, each from its own script
-DRAWN := knit_npn knit_res knit_pair knit_mirror knit_amp knit_trim
+DRAWN := knit_npn knit_res knit_pair knit_mirror knit_amp knit_trim knit_startup
 # the leaves that hold rppd units
 RESISTORS := knit_res knit_amp knit_trim
 

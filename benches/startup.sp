@@ -18,9 +18,11 @@ Rhold_p drive_p gate_p 1k
 XHOLD_N xdut.nb gate_n vss vss sg13_lv_nmos w=10u l=0.5u
 XHOLD_P xdut.vg gate_p vdd vdd sg13_lv_pmos w=20u l=0.5u
 
-* the bias current is read on a copy of the bias unit, since extraction renames the leaf's devices
+* the bias current is read on a copy of the bias unit, since extraction renames the leaf's devices;
+* its drain follows NB as the unit's does, so a held NB leaves it without current
 XCOPY copy xdut.nb vss vss sg13_lv_nmos w=8u l=2u
-Vcopy vsup copy 0
+Ecopy follow 0 xdut.nb 0 1
+Vcopy follow copy 0
 
 * at the default reltol the start-up waveforms moved by up to 40 mV
 .option method=gear reltol=1e-4

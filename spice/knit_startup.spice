@@ -27,9 +27,4 @@ XMK VA W VDD VDD sg13_lv_pmos w=0.5u l=4u
 * power-down: Y high holds the kick's gate at VDD and both inverters at the rails; after a
 * release the kick fires again from SU while the bias is dead, then from the detector
 XMYU Y PDB VDD VDD sg13_lv_pmos w=0.5u l=0.5u
-
-* estimated wiring
-XCY Y VSS cparasitic c=5f
-XCZ Z VSS cparasitic c=2f
-XCW W VSS cparasitic c=2f
 .ends knit_startup

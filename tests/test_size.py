@@ -260,3 +260,50 @@ def test_open_items_read_first_words(tmp_path):
 def test_missing_open_items_fail(tmp_path):
     with pytest.raises(size.SizeError, match="no list"):
         size.open_items(tmp_path / "pending")
+
+
+# power-down leakage
+
+def leaky_sizer(widths):
+    """Devices below threshold at 25 /V of subthreshold slope and 80 mV/V of drain-induced barrier
+    lowering: 1 nA a um at VGS = 0 and VDS = 0."""
+    vgs = np.linspace(0.0, 0.3, 31)
+    vds = np.linspace(0.0, 1.33, 134)
+    id_w = 1e-9 * np.exp(25.0 * (vgs[None, :] + 0.08 * vds[:, None]))
+    table = {"vgs": vgs, "vds": vds, "id_w": id_w, "gm_w": id_w * 25.0, "gds_w": id_w * 2.0,
+             "cgg_w": np.full(id_w.shape, 1e-15)}
+    sizer = size.Sizer.__new__(size.Sizer)
+    sizer.corners = {"hot": tables.Corner("hot", "ff", 85.0, 1.32)}
+    sizer.devices = [tables.Mos("cell", name, "d", "g", "s", "b", "sg13_lv_nmos", width, 1.0, 1)
+                     for name, width in widths.items()]
+    sizer.table = lambda device, corner="tt": table
+    return sizer
+
+
+def test_lone_group_leaks_at_the_whole_supply():
+    sizer = leaky_sizer({"A": 2.0, "B": 3.0})
+    assert sizer.path_leakage([("cell", "A", "B")], "hot") == pytest.approx(5.0 * 1e-9 * math.exp(2.64), rel=1e-3)
+
+
+def test_stack_of_two_leaks_less_than_either_alone():
+    sizer = leaky_sizer({"A": 2.0, "B": 2.0})
+    alone = sizer.path_leakage([("cell", "A")], "hot")
+    stacked = sizer.path_leakage([("cell", "A"), ("cell", "B")], "hot")
+    # the middle node settles where -1.08 Vx + 0.1056 = 0.08 Vx
+    middle = 0.1056 / 1.16
+    assert stacked == pytest.approx(2e-9 * math.exp(25.0 * 0.08 * middle), rel=0.01)
+    assert stacked < 0.1 * alone
+
+
+def test_wide_lower_device_leaves_the_upper_one_in_charge():
+    sizer = leaky_sizer({"A": 1.0, "B": 1000.0})
+    upper_alone = sizer.path_leakage([("cell", "A")], "hot")
+    assert sizer.path_leakage([("cell", "A"), ("cell", "B")], "hot") == pytest.approx(upper_alone, rel=0.05)
+    # and in the other order the narrow device still sets it
+    assert sizer.path_leakage([("cell", "B"), ("cell", "A")], "hot") < 1.2 * upper_alone
+
+
+def test_three_groups_in_series_fail():
+    sizer = leaky_sizer({"A": 1.0})
+    with pytest.raises(SizeError, match="3 groups"):
+        sizer.path_leakage([("cell", "A")] * 3, "hot")
