@@ -197,3 +197,109 @@ Cases of the review of the first cut
        schematic, no 100-seed run above 3.38 mV, and 2.93 mV on 100 seeds on
        the extracted core. No device was resized.
      - make mismatch (doc/failures.rst)
+
+Cases of the review of the first release
+----------------------------------------
+
+The first release was read as a whole (netlists, layouts, a run's simulated
+netlists, benches and documents) together with runs outside the project: other
+mismatch seeds, a model grid that the model bench never runs, and a narrow
+resistor unit of the same resistance.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - One R1 unit of knit_res drawn 1.9 x 30.4 um: rescheck prints
+       mismatched = 1 and make rescheck still exits 0.
+     - a silent pass
+     - The command exits 1 on any mismatched or unpaired unit. The sign-off
+       benches pass --counts, which prints the counts for the rows to judge.
+     - tests/test_rescheck.py (the 1.9 x 30.4 um unit, an unpaired unit, a
+       mismatched extraction)
+   * - D2
+     - Rescheck reads knit_res alone, while the ladder, Rz and RB are rppd too.
+     - a check that misses units
+     - Every drawn leaf with rppd units (knit_res, knit_trim, knit_amp,
+       knit_bias) has a rescheck bench in its own configuration, and make
+       rescheck reads all of them.
+     - rows res_*, trim_res_*, amp_res_* and bias_res_*
+   * - D3
+     - bench.py imports model and trim, and model imports bench's simulation
+       helpers.
+     - maintenance
+     - The ngspice helpers live in knitbandgap/ngspice.py, which bench, model
+       and plots import.
+     - the import lines; every command bench of the sign-off run
+   * - D4
+     - --vref 603.1 (millivolts) is refused as a part 577883.70 mV above
+       600 mV.
+     - a misleading message
+     - A reading outside the range that a trimmable part gives at that code and
+       temperature is refused as such, naming the range in volts.
+     - tests/test_trim.py (603.1, 0.3 and 0.9 V; the range's ends)
+   * - D5
+     - On a fresh clone, make sim and make rescheck stop for want of the GDS.
+     - a broken command
+     - Each drawn leaf's GDS is a file target of its script; extract, sim,
+       rescheck, plots, crossings and mismatch depend on what they read.
+     - the Makefile; .ci/run on a clean clone
+
+Cases of the review of the second release's plan
+------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - PD = 1 at ff, 85 C, 1.32 V: a PMOS pull-up on PB or VG puts the whole
+       supply across an NMOS whose gate is at VSS (XMB2 alone leaks about
+       275 nA).
+     - blocks the power-down rows
+     - A series NMOS gated by PDB below each pulled-up node: XMC over XMB2 and
+       the bias kick, XMNS over the second stage's sink. The first cut of XMNS
+       (4/0.5 um) leaked 58 nA at fast_hot, so it became 2/1 um (23 nA, about
+       30 mV at 4 uA in normal operation).
+     - rows pd_supply_current_tt and pd_supply_current; make size adds up
+       every power-down path at tt and fast_hot
+   * - P2
+     - The mirror's sigma budget left out the square root of two of a pair's
+       difference.
+     - a leaf row a perfect layout fails
+     - The mirror's leaf row is held to the kit's own figure for two 28/14 um
+       devices (0.145%) with the sampling error of 30 seeds (0.18%), its
+       nominal ratios within 0.05%.
+     - rows ratio_m2_sigma, ratio_m3_sigma and ratio_*_nominal in
+       signoff/knit_mirror.toml
+   * - P3
+     - Once a leaf is drawn, a fault that patches only its schematic reaches
+       no simulation.
+     - an uncatchable fault
+     - trim_switches_one_width and mirror_m3_length patch the leaf's layout
+       script too, with a build step that redraws it. The power-down fault
+       sits in the parent's wiring, which is not drawn yet.
+     - the faults check of signoff/knitbandgap.toml, signoff/knit_trim.toml and
+       signoff/knit_mirror.toml
+   * - P4
+     - The start-up bench read @n.xdut.xbias.xmb1, which extraction renames.
+     - every start-up row fails
+     - The bench reads a copy of the bias unit that it places itself, with its
+       gate on NB and its drain following NB.
+     - the startup bench at every corner
+   * - P5
+     - LEF obstructions over a pin's own layer leave a router no access.
+     - an unroutable macro
+     - Taken with the assembled macro and its LEF.
+     - listed in signoff/pending until the macro is assembled

@@ -354,3 +354,35 @@ because every row that the gain serves is met (supply rejection 55.7 dB at
 worst, envelope 1.19 mV, phase margin 75.8 deg, sign-off run of 4a4ee51,
 extracted core). The budget stays open in signoff/pending as size_gain, and make
 size fails on any other missed demand.
+
+Power-down series device on the second stage's sink
+---------------------------------------------------
+
+In power-down VG is pulled to VDD, so the second stage's sink XMN2 (64/2 um, gate
+on a grounded NB) would have the whole supply across it. The first series device
+that cuts it, 1/2 um, sat at 100 mV in normal operation and took 0.4 uA off the
+supply current at tt (18.39 against 18.79 uA), because XMN2 lost that much VDS.
+At 4/0.5 um it cost 0.1 uA, but the pd bench read 164 nA at fast_hot against 200,
+58 nA of it through this stack. At 2/1 um the stack leaks 23 nA at fast_hot and
+the supply current at tt is 18.64 uA; the series device of the bias (XMC) went
+from 2/1 to 1/1 um for the same reason (pd bench, schematic leaves).
+
+Trim sweep with PD left open
+---------------------------
+
+benches/trim.sp drives its own trim pins and does not read pins.sp, so once PD was
+added to the fixture the pin hung on its 1 kohm with nothing behind it. ngspice
+put the part in power-down, and the sweep read Vref between 0 and 0.3 mV at every
+code and corner. The bench now holds PD at VSS through the fixture's resistor, as
+every other bench does. A PD pin left open in an application does the same, which
+the datasheet states.
+
+Bias copy leaking during the hold
+---------------------------------
+
+The start-up bench reads the bias current on a copy of the bias unit, because
+extraction renames the leaf's own devices. The first copy had its drain on the
+supply. While NB is held at VSS, it leaked more than a tenth of the design current
+at fast_hot, so the held run counted as a hold that did not hold and its settle
+time read 80 us. The copy's drain now follows NB through a controlled source, as
+XMB1's own drain does, and the held run settles in 5.1 us at fast_hot.
