@@ -45,9 +45,9 @@ size: tables
 	$(PYTHON) -m knitbandgap.size
 
 # the drawn leaves under build/gds, each from its own script
-DRAWN := knit_npn knit_res knit_pair knit_mirror knit_amp knit_trim knit_startup
+DRAWN := knit_npn knit_res knit_pair knit_mirror knit_amp knit_trim knit_startup knit_bias
 # the leaves that hold rppd units
-RESISTORS := knit_res knit_amp knit_trim
+RESISTORS := knit_res knit_amp knit_trim knit_bias
 
 layout: $(DRAWN:%=build/gds/%.gds)
 

@@ -386,3 +386,17 @@ supply. While NB is held at VSS, it leaked more than a tenth of the design curre
 at fast_hot, so the held run counted as a hold that did not hold and its settle
 time read 80 us. The copy's drain now follows NB through a controlled source, as
 XMB1's own drain does, and the held run settles in 5.1 us at fast_hot.
+
+Bias current against the PTAT law at the corners
+------------------------------------------------
+
+The first every-corner row on knit_bias took the bias as n vT ln 8 / RB with a
+constant n, carried from the typical band over 0 to 85 C and the rppd corners: 0.374
+to 0.721 uA. The drawn bias and its schematic both gave 0.7314 uA at fast_hot. The
+unit's effective n, V(RS) over vT ln 8, is 1.28 at slow_cold, 1.37 at tt and 1.46
+at fast_hot, because MB1 at 8/2 um moves out of weak inversion as it warms, and
+XMPB sees 1.22 V against 0.33 V on the diode XMPA at 1.32 V, which adds about 1%.
+The macro's rows are met at these currents, so the bias was left as it is. Its
+corners are now held to the schematic's own figure within 5% (bias_slow_cold and
+bias_fast_hot in the leaf's configuration), which a missing RB unit (12.5%) or a
+1:7 pair (6.4%) fails.

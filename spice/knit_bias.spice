@@ -38,8 +38,4 @@ XMPU PB PDB VDD VDD sg13_lv_pmos w=1u l=0.5u
 XMC PB PDB PC VSS sg13_lv_nmos w=1u l=1u
 XMND NB PD VSS VSS sg13_lv_nmos w=1u l=0.5u
 XMSD SU PD VSS VSS sg13_lv_nmos w=0.5u l=0.5u
-
-* estimated wiring
-XCN NB VSS cparasitic c=20f
-XCP PB VDD cparasitic c=20f
 .ends knit_bias
