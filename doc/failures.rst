@@ -400,3 +400,17 @@ The macro's rows are met at these currents, so the bias was left as it is. Its
 corners are now held to the schematic's own figure within 5% (bias_slow_cold and
 bias_fast_hot in the leaf's configuration), which a missing RB unit (12.5%) or a
 1:7 pair (6.4%) fails.
+
+Transient operating point lost on one seed of the drawn macro
+-------------------------------------------------------------
+
+With every leaf drawn, tt mismatch seed 6 stopped in the trim search's first run
+(code 32) with "Transient op failed, timestep too small" and trouble reported in
+one npn13G2 unit, so trimmed_vref, the trim tool rows and envelope_mismatch had no
+figure for that seed. The untrimmed deck with the same start-up converged on the
+same seed to 595.573 mV, so the circuit has its operating point, and the step of
+the transient was the cause. The command benches now take their start-up at a
+50 ns step: seed 6 then converges to the same 595.573 mV, every figure of seed 1
+moves by under 0.1 uV, and each run takes about 40% longer (5.4 against 3.9 s).
+All 30 seeds of the trimmed bench pass (sign-off sim of the trimmed bench at tt,
+30 samples, extracted macro).

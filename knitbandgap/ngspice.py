@@ -7,7 +7,9 @@ from knitbandgap import measure
 ROOT = Path(__file__).resolve().parent.parent
 MARKER = "knit_step"
 TRIM_VDD = 1.2
-OPTRAN = "optran 0 0 0 100n 40u 10u"
+# the transient operating point's step: at 100 ns it stopped with "timestep too small" in the
+# npn array on one tt mismatch seed of the fully extracted macro, which 50 ns carries through
+OPTRAN = "optran 0 0 0 50n 40u 10u"
 STARTED = "Transient op finished successfully"
 SUPPLY_TOLERANCE = 1e-9
 

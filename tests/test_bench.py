@@ -10,7 +10,7 @@ import pytest
 from knitbandgap import bench, model, trim
 
 ROOT = Path(__file__).resolve().parent.parent
-OPTRAN = "optran 0 0 0 100n 40u 10u"
+OPTRAN = "optran 0 0 0 50n 40u 10u"
 
 # stands in for ngspice: it reads the trim code and the control section of the deck and
 # prints each operating point from the test's Vref(code, temp, vdd, deck), then applies the
