@@ -408,9 +408,12 @@ With every leaf drawn, tt mismatch seed 6 stopped in the trim search's first run
 (code 32) with "Transient op failed, timestep too small" and trouble reported in
 one npn13G2 unit, so trimmed_vref, the trim tool rows and envelope_mismatch had no
 figure for that seed. The untrimmed deck with the same start-up converged on the
-same seed to 595.573 mV, so the circuit has its operating point, and the step of
-the transient was the cause. The command benches now take their start-up at a
-50 ns step: seed 6 then converges to the same 595.573 mV, every figure of seed 1
-moves by under 0.1 uV, and each run takes about 40% longer (5.4 against 3.9 s).
-All 30 seeds of the trimmed bench pass (sign-off sim of the trimmed bench at tt,
-30 samples, extracted macro).
+same seed to 595.573 mV, so the circuit has its operating point and the step of
+the start-up's transient was the cause: at 50 ns the seed converged to the same
+595.573 mV. With every start-up at 50 ns, though, the model bench stopped at one
+slow_cold point (code 63, 1.2 V, 27 C) that converges at 100, 70, 30 and 20 ns.
+No single step carries every point, so the command benches keep 100 ns and run a
+deck whose start-up stopped this way again at 50 ns and then 20 ns, with a note
+on stderr. Any other failure still fails the bench, and every figure still
+comes from a start-up that finished. Figures of a converged point move by under
+0.1 uV between these steps (seed 1 of the trimmed bench, code 32).

@@ -1,5 +1,6 @@
 import os
 import subprocess
+import sys
 from pathlib import Path
 
 from knitbandgap import measure
@@ -7,9 +8,12 @@ from knitbandgap import measure
 ROOT = Path(__file__).resolve().parent.parent
 MARKER = "knit_step"
 TRIM_VDD = 1.2
-# the transient operating point's step: at 100 ns it stopped with "timestep too small" in the
-# npn array on one tt mismatch seed of the fully extracted macro, which 50 ns carries through
-OPTRAN = "optran 0 0 0 50n 40u 10u"
+OPTRAN = "optran 0 0 0 100n 40u 10u"
+# a start-up that stops with "timestep too small" is run again at a finer step: on the fully
+# extracted macro one tt mismatch seed stopped at 100 ns and one slow_cold point at 50 ns, and
+# each went through at the other steps (doc/failures.rst)
+RETRY_STEPS = ("50n", "20n")
+STOPPED = "Transient op failed, timestep too small"
 STARTED = "Transient op finished successfully"
 SUPPLY_TOLERANCE = 1e-9
 
@@ -67,10 +71,7 @@ def point(name, temperature, vdd):
             *step(name, "op", "print v(vref) v(vsup)")]
 
 
-def simulate(name, text):
-    folder = Path(setting("SIGNOFF_DIR"))
-    if not folder.is_dir():
-        raise BenchError(f"$SIGNOFF_DIR is not a folder: {folder}")
+def run_deck(folder, name, text):
     (folder / f"{name}.sp").write_text(text)
     log = folder / f"{name}.log"
 
@@ -78,10 +79,22 @@ def simulate(name, text):
     with open(log, "wb") as stream:
         done = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", f"{name}.sp"], cwd=folder,
                               stdin=subprocess.DEVNULL, stdout=stream, stderr=subprocess.STDOUT)
-    if done.returncode != 0:
-        raise BenchError(f"ngspice exited with {done.returncode} on {name}.sp, see {log}")
+    return done.returncode, log, log.read_text(errors="replace")
 
-    output = log.read_text(errors="replace")
+
+def simulate(name, text):
+    folder = Path(setting("SIGNOFF_DIR"))
+    if not folder.is_dir():
+        raise BenchError(f"$SIGNOFF_DIR is not a folder: {folder}")
+    status, log, output = run_deck(folder, name, text)
+    for retry in RETRY_STEPS:
+        if STOPPED not in output or OPTRAN not in text:
+            break
+        print(f"note: {log.name}: a start-up stopped, run again at a step of {retry}", file=sys.stderr)
+        status, log, output = run_deck(folder, f"{name}_{retry}", text.replace(OPTRAN, OPTRAN.replace(" 100n ", f" {retry} ")))
+    if status != 0:
+        raise BenchError(f"ngspice exited with {status} on {log.with_suffix('.sp').name}, see {log}")
+
     if errors := measure.log_errors(output):
         raise BenchError(f"ngspice reported in {log}: {errors[0]}")
     found = measure.sections(output, MARKER)
