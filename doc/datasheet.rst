@@ -9,13 +9,14 @@ rppd resistors, held by an NMOS-input two-stage Miller amplifier. A 6-bit rppd
 ladder at the foot of R3, switched by sg13_lv NMOS devices whose gates are the
 pins TRIM0 to TRIM5, scales Vref in steps of about 0.79 mV without touching the
 balance of R2 against R1. One trim at 27 C brings every part within 1.5 mV of
-600 mV.
+600 mV. The PD pin powers the macro down to a few nanoamperes, and it wakes
+within 11 us of PD's release.
 
 Unless stated otherwise, every figure below comes from the sign-off run of
-commit 4a4ee51 (``signoff run signoff/knitbandgap.toml``), which simulates the
-extracted core: the npn array, the unit resistors and the amplifier's input pair
-from their extracted layouts, and the mirror, amplifier, bias, start-up and trim
-ladder from their schematics with estimated wire loads. The corners are tt
+commit 6ba4601 (``signoff run signoff/knitbandgap.toml``), which simulates every
+leaf of the macro from its extracted layout: the npn array from the project's
+own extraction with self-heating off, the other seven leaves from signoff's. Only
+the wiring between the leaves is not drawn yet. The corners are tt
 (1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, resistors, capacitors and bipolars
 wcs) and fast_hot (ff, 1.32 V, 85 C, all bcs).
 
@@ -43,6 +44,12 @@ Pins
      - trim code, TRIM5 the MSB. A pin at VDD is a 1, a pin at VSS a 0. Each pin
        is the gate of one ladder switch and draws no DC current. Code 32
        (100000) is the untrimmed setting. Vref falls as the code rises.
+   * - PD
+     - digital input
+     - power-down. At VDD the macro is off and VREF is pulled to VSS through
+       R3 and the ladder; at VSS it runs. PD drives the gates of two small
+       devices and draws no DC current. It must be tied to VSS when unused,
+       because an open PD leaves the macro off or in an undefined state.
 
 Operating conditions
 --------------------
@@ -76,7 +83,7 @@ Operating conditions
      - 0
      - 0
      - nA
-   * - Trim pin levels
+   * - Trim pin and PD levels
      - VSS
      -
      - VDD
@@ -108,43 +115,43 @@ mismatch models.
      - Conditions
    * - Vref after trim, nominal
      -
-     - 599.66
+     - 600.37
      -
      - mV
-     - tt, 27 C, 1.2 V, trimmed code 31
+     - tt, 27 C, 1.2 V, trimmed code 30
    * - Vref after trim, 30 seeds
-     - 599.60
-     - 599.97
+     - 599.62
+     - 600.02
      - 600.39
      - mV
      - tt, 27 C, 1.2 V, each seed at its own code
    * - Envelope, largest abs(Vref - 600 mV), nominal
-     - 0.62
+     - 0.50
      -
-     - 1.19
+     - 1.06
      - mV
      - 1.08 to 1.32 V, 0 to 85 C, code trimmed at 27 C; least and worst corner
    * - Envelope, 10 seeds
-     - 0.38
+     - 0.60
      -
-     - 1.77
+     - 1.89
      - mV
      - tt corner, each seed at its own code
    * - Box temperature coefficient, nominal
-     - 2.2
-     - 11.8
-     - 20.6
+     - 2.0
+     - 13.3
+     - 21.8
      - ppm/C
      - 0 to 85 C at the trimmed code; slow_cold, tt, fast_hot
    * - Box temperature coefficient, 30 seeds
-     - 2.7
+     - 3.1
      -
-     - 33.7
+     - 55.9
      - ppm/C
      - tt corner, each seed at its own code
    * - Untrimmed Vref sigma, 50 seeds
      -
-     - 3.41
+     - 3.33
      -
      - mV
      - tt, code 32
@@ -155,8 +162,8 @@ mismatch models.
      - mV
      - every corner
    * - Trim span above code 32
-     - 24.96
-     - 25.15
+     - 24.95
+     - 25.14
      -
      - mV
      - every corner
@@ -167,47 +174,47 @@ mismatch models.
      - mV
      - every code, every corner; monotonic
    * - Supply rejection at 1 kHz
-     - 55.7
-     - 58.0
+     - 57.3
+     - 58.3
      -
      - dB
      - code 32, every corner
    * - Supply rejection at 1 kHz, fast_hot at 1.08 V
-     - 48.9
+     - 48.5
      -
      -
      - dB
      - the worst crossing of the ranges
    * - Supply rejection, lowest from 10 Hz to 1 MHz
      -
-     - 19.8
+     - 20.3
      -
      - dB
-     - tt, code 32, at 200 kHz; 63 dB below 100 Hz; make plots run of 8b6e4cf, extracted core
+     - tt, code 32, at 400 kHz; make plots run of 6ba4601
    * - Supply current
      -
-     - 18.79
+     - 18.64
      -
      - uA
      - tt, code 32, settled
    * - Start-up time
      -
-     - 12.4
-     - 15.9
+     - 12.6
+     - 16.7
      - us
      - to within 1% of the final Vref, from the start of a 10 us supply ramp
    * - Output noise, 10 Hz to 10 kHz
-     - 75.4
-     - 75.7
-     - 79.0
+     - 75.3
+     - 78.5
+     - 79.2
      - uVrms
      - code 32, every corner
    * - Output noise density
      -
-     - 0.82
+     - 0.85
      -
      - uV/rtHz
-     - tt, 1 kHz (5.59 at 10 Hz); make plots run of 8b6e4cf, extracted core
+     - tt, 1 kHz (5.73 at 10 Hz); make plots run of 6ba4601
    * - VREF output resistance
      - 147
      - 161
@@ -215,8 +222,8 @@ mismatch models.
      - kohm
      - 10 Hz, every corner
    * - Phase margin of the core's loop
-     - 75.8
-     - 77.8
+     - 75.4
+     - 78.6
      -
      - deg
      - 5 pF on VREF, every corner
@@ -241,25 +248,105 @@ the trim tool and simulates the tool's code.
      - Sigma
      - Worst seed
    * - before trim, code 32, 50 seeds
-     - -0.56
-     - 3.41
-     - -7.39 (seed 1)
+     - -1.10
+     - 3.33
+     - -9.07 (seed 42)
    * - before trim, code 32, 30 seeds
-     - -0.79
-     - 3.18
-     - -7.39 (seed 1)
+     - -0.37
+     - 3.22
+     - +7.90 (seed 7)
    * - after trim, 30 seeds
-     - -0.03
-     - 0.26
-     - -0.40 (seed 10)
+     - +0.02
+     - 0.22
+     - +0.39 (seed 4)
 
-The trim tool chose the same code as the transistor search on all 30 seeds, and
-the simulated Vref at its code lay at most 0.40 mV from 600 mV. On 100 further
-seeds (70001 to 70100, ``make mismatch`` on commit 1010196, extracted core) it
-again chose the search's code on every seed, with at most 0.38 mV left, and the
-trimmed Vref spanned 599.62 to 600.38 mV.
+The trim tool chose the same code as the transistor search on 29 of the 30
+seeds. On seed 4 it chose code 37 against the search's 36: the two codes leave
+0.401 mV below and 0.394 mV above 600 mV, closer together than the tool's model
+resolves. The simulated Vref at the tool's code lay at most 0.40 mV from 600 mV. On 100 further
+seeds (70001 to 70100, ``make mismatch`` on commit 1010196, with only the core
+drawn) it again chose the search's code on every seed, with at most 0.38 mV left,
+and the trimmed Vref spanned 599.62 to 600.38 mV. That run was not repeated with
+every leaf drawn.
 
 .. image:: plot_trimmed.png
+
+Power-down
+----------
+
+PD at VDD cuts every path from VDD to VSS: the bias mirror and the core mirror
+are turned off by pulling their gates to VDD, NB and SU are pulled to VSS, a
+series device cuts each stack that would otherwise see the whole supply, and
+VREF falls to VSS through R3 and the ladder. Trim pins may stay at their code in
+power-down, because the ladder carries no current. The pd bench holds PD through
+a 10 us supply ramp, takes the supply current as the mean of the settled
+transient over the 20 us before the release, then releases PD with a 1 ns edge
+through 1 kohm and measures the wake time to within 1% of the final Vref.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Parameter
+     - slow_cold
+     - tt
+     - fast_hot
+     - Unit
+   * - Supply current in power-down (limit 10 nA at tt, 200 nA at every corner)
+     - 0.42
+     - 4.63
+     - 118.1
+     - nA
+   * - Vref in power-down, largest over the held 20 us
+     - 0.001
+     - 0.005
+     - 0.11
+     - mV
+   * - Wake time from PD's falling edge (limit 50 us)
+     - 9.5
+     - 9.8
+     - 6.5
+     - us
+   * - Vref at the end of the wake run
+     - 601.71
+     - 598.93
+     - 596.43
+     - mV
+
+The mode changes recover within the same time (pd_cases bench):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Recovery to within 1% of the final Vref
+     - slow_cold
+     - tt
+     - fast_hot
+     - Unit
+   * - PD asserted through the supply ramp, released 20 us after it
+     - 9.6
+     - 9.9
+     - 6.6
+     - us
+   * - a 200 ns PD pulse on a running part, from its falling edge
+     - 5.9
+     - 4.8
+     - 4.7
+     - us
+   * - PD held for 1 ms at 1.08 V, then released
+     - 9.7
+     - 10.5
+     - 6.2
+     - us
+
+Every run ends within 595.9 to 601.8 mV. A PD pulse as short as 200 ns is a full
+power-down: the core's current stops, and the part restarts through its bias and
+start-up, so any PD pulse costs a wake time of about 5 to 11 us. A part held in
+power-down while the supply ramps starts only when PD is released. PD must never
+be left open. Power-down leakage in the Verilog-A model is a fit to
+a block simulation with the core's nodes at VSS, 5.45 nA at tt, 27 C and 1.2 V
+against 4.55 nA on the transistors (model bench at tt on commit b42a4ba).
 
 Production trim procedure
 -------------------------
@@ -270,8 +357,8 @@ Trim is done once per part, at wafer or final test.
    model's temperature curve adds its own error away from 27 C) and VDD at
    1.2 V, with all six trim pins driven to the code 32 levels (TRIM5 at VDD,
    the others at VSS).
-2. Wait at least 100 us after VDD reaches 1.2 V. The start-up settles within
-   15.9 us at every corner.
+2. Hold PD at VSS and wait at least 100 us after VDD reaches 1.2 V. The
+   start-up settles within 16.7 us at every corner.
 3. Read Vref with an input of at least 10 Gohm, or through the buffer of the
    chip whose own offset is known. A 10 Mohm meter draws 60 nA and pulls VREF
    down by about 10 mV.
@@ -317,8 +404,8 @@ Output noise density at tt, code 32 (noise bench):
 
 .. image:: plot_noise.png
 
-The curves are made by ``make plots`` from fresh runs of the extracted core on
-commit 8b6e4cf, whose circuits are those of the sign-off run.
+The curves are made by ``make plots`` from fresh runs with every leaf extracted on
+commit 6ba4601, whose circuits are those of the sign-off run.
 
 Verilog-A model
 ---------------
@@ -337,22 +424,24 @@ the model bench compares it with the whole macro at 0, 27, 55 and 85 C,
      - tt
      - slow_cold
      - fast_hot
-   * - model against the extracted core, 84 points
+   * - model against the extracted leaves, 84 points
      - 0.122
      - 0.139
-     - 0.130
+     - 0.129
 
 A 60 Mohm load on VREF at tt, code 32, 27 C and 1.2 V gives an output
-resistance of 161.30 kohm on the transistors and 161.29 kohm in the model
-(model bench at tt on the code of commit 435a711, extracted core).
-The model reads a trim pin as 1 above VDD/2 and includes the supply current of
-the core, the amplifier and the bias, but not that of the start-up circuit. It
-has no noise and no dynamics.
+resistance of 161.30 kohm on the transistors and 161.29 kohm in the model.
+In power-down at the same point the transistors draw 4.55 nA and the model
+5.45 nA (1.18 against 1.53 nA at slow_cold, 16.1 against 18.9 nA at fast_hot,
+each corner at 27 C and 1.2 V). The model reads a trim pin and PD as 1 above
+VDD/2 and includes the supply current of the core, the amplifier and the bias,
+but not that of the start-up circuit. It has no noise and no dynamics.
 
 Area
 ----
 
-The drawn core covers 60,111 um2: the npn array 27,478 um2 (178.2 x 154.2 um),
-the unit resistors 28,496 um2 (127.5 x 223.5 um) and the input pair 4,137 um2
-(97.6 x 42.4 um). The mirror, amplifier, bias, start-up and trim ladder are not
-drawn yet, so the macro's outline is not fixed.
+Every leaf is drawn, 83,548 um2 in all: the npn array 27,478 um2 (178.2 x
+154.2 um), the unit resistors 28,496 um2 (127.5 x 223.5 um), the amplifier 9,506
+um2, the trim ladder 5,766 um2, the input pair 4,137 um2, the bias 3,838 um2, the
+mirror 3,164 um2 and the start-up 1,163 um2. The leaves are not assembled yet, so
+the macro's outline and the wiring between the leaves are not fixed.

@@ -4,7 +4,8 @@ knitbandgap is a trimmed 600 mV bandgap reference for IHP SG13G2, delivered as a
 hard macro. It supplies the ADC reference and the electrode bias of a wearable
 biopotential chip from a 1.08 to 1.32 V supply over 0 to 85 C. After one trim at
 room temperature, Vref lies within 1.5 mV of 600 mV at 27 C and within 4 mV over
-supply and temperature. The circuits are hand-written SPICE on the kit's own
+supply and temperature. A power-down pin switches it off to a few nanoamperes and
+back on within 11 us. The circuits are hand-written SPICE on the kit's own
 devices, and the benches are plain ngspice decks.
 
 ## Design
@@ -27,101 +28,157 @@ R3, so a code scales Vref without touching the balance of R2 against R1.
  knit_bias (PTAT, own start-up) ─► NB ─► knit_amp + knit_pair:         │
    NMOS pair, PMOS mirror load, PMOS second stage, Miller Cc with Rz   │
    VG = A (VB - VA)                                                    │
+ PD ─► knit_bias (inverter) ─► PDB ─► knit_mirror, knit_amp, knit_startup
 ```
 
-| Block | File | Contents |
+| Block | Files | Contents |
 |---|---|---|
-| knit_mirror | spice/knit_mirror.spice | M1 to M3, 28/14 um PMOS at 3.5 uA each |
+| knit_mirror | spice/knit_mirror.spice, layout/knit_mirror.py | M1 to M3, 28/14 um PMOS at 3.5 uA each, drawn as one row A B C C B A with end dummies; the PD pull-up on VG beside the row |
 | knit_npn | spice/knit_npn.spice, layout/knit_npn.py | Q1 of 48 and Q2 of 384 npn13G2 units (typed out by spice/knit_npn.py), drawn in common centroid with a dummy ring |
 | knit_res | spice/knit_res.spice, layout/knit_res.py | R1, R2a, R2b and R3 from one 4.17 kohm rppd unit (typed out by spice/knit_res.py), drawn interleaved with end dummies |
 | knit_pair | spice/knit_pair.spice, layout/knit_pair.py | NMOS input pair, 60/15 um each, drawn cross-coupled with end dummies |
-| knit_amp | spice/knit_amp.spice | tail, load mirror, second stage, 8 pF MIM and nulling rppd |
-| knit_bias | spice/knit_bias.spice | PTAT bias of 0.5 uA with its own start-up |
-| knit_startup | spice/knit_startup.spice | lifts VA while the voltage across R1 is below n VT ln 2 |
-| knit_trim | spice/knit_trim.spice | 6-bit rppd ladder with sg13_lv switches (typed out by spice/knit_trim.py) |
+| knit_amp | spice/knit_amp.spice, layout/knit_amp.py | tail, load mirror (drawn A B B A over B A A B), second stage with its PD series device, 8 pF MIM in four plates and a nulling rppd of four straight units |
+| knit_bias | spice/knit_bias.spice, layout/knit_bias.py | PTAT bias of 0.5 uA with its own start-up, MB1 : MB2 = 1 : 8 in one centred row, RB of eight straight rppd units; the PD inverter, pull-ups, pull-downs and series device |
+| knit_startup | spice/knit_startup.spice, layout/knit_startup.py | lifts VA while the voltage across R1 is below n VT ln 2; detector pair MA : MB = 1 : 2 side by side |
+| knit_trim | spice/knit_trim.spice, layout/knit_trim.py | 6-bit rppd ladder with sg13_lv switches (typed out by spice/knit_trim.py), 68 units of one orientation in two rows, each switch at its segment |
 | knit_core | spice/knit_core.spice | mirrors, diodes and resistors, wiring only |
 | knitbandgap | spice/knitbandgap.spice | the macro, wiring only |
+
+### Power-down
+
+PD at VDD powers the macro down, and PD at VSS runs it. The inverter in
+knit_bias makes PDB. In power-down NB and SU are pulled to VSS, the bias mirror's
+gate PB and the core's gate VG to VDD, and the bias leaker is cut at its top. A
+pull-up alone would leave an NMOS with its gate at VSS and the whole supply
+across it, so a series NMOS gated by PDB sits below each pulled-up node: XMC
+below PB (over XMB2 and the bias kick) and XMNS below VG (over the second stage's
+sink). The start-up's detector output is held at VDD, which keeps the core kick
+off and both inverters at the rails. With M3 off, VREF falls to VSS through R3
+and the ladder, and the ladder's switches see no voltage.
+
+On release the bias restarts from its leaker within about 1 us, the start-up's
+kick fires from SU while the bias is still dead and then from its detector, and
+the amplifier takes the core up at its own slew rate. `make size` adds up the
+leakage of every path left in power-down at tt and at fast_hot against the
+budgets of 10 and 200 nA.
 
 ## Results
 
 The figures below come from the sign-off run `signoff run signoff/knitbandgap.toml`
-of commit 4a4ee51. Every row simulates the extracted core: knit_npn from the project's own
-extraction (signoff's, with self-heating off and the shorted dummies dropped),
-knit_res and knit_pair from signoff's Magic extraction, and the other five blocks
-from their schematics with estimated wire loads. Sign-off prints "on the
-schematic" for such rows, because part of the netlist is schematic. Corners are
-tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, resistors, capacitors and bipolars
-wcs) and fast_hot (ff, 1.32 V, 85 C, all bcs). Every locked row is met and the
-run ends in SIGNOFF PASS. The stretch row on noise is missed and gates nothing.
-It stays in signoff/pending with the plan's amplifier gain budget, which make
-size holds. The datasheet (doc/datasheet.rst) gives the same figures as
-minimum, typical and maximum.
+of commit 6ba4601. Every row simulates all eight leaves from their extracted
+layouts: knit_npn from the project's own extraction (signoff's, with self-heating
+off and the shorted dummies dropped) and the other seven from signoff's Magic
+extraction. A run's cells.spice holds the eight extracted subcircuits, no
+estimated wire load, and 432 npn13G2 units, each with selft=0. Only the wiring
+between the leaves is not drawn yet. Corners are tt (1.2 V, 27 C), slow_cold (ss,
+1.08 V, 0 C, resistors, capacitors and bipolars wcs) and fast_hot (ff, 1.32 V,
+85 C, all bcs). Every locked row and every own row is met, the three planted
+faults are caught, and the run ends in SIGNOFF PASS. The stretch row on noise is
+missed and gates nothing. It stays in signoff/pending with the plan's amplifier
+gain budget, which make size holds, and the macro's assembly. The first release's
+column gives the sign-off run of 4a4ee51, with only the npn array, the resistors
+and the pair drawn and no power-down. The datasheet (doc/datasheet.rst) gives
+the same figures as minimum, typical and maximum.
 
-| Row | Limit | tt | slow_cold | fast_hot | Netlist | Status |
+| Row | Limit | tt | slow_cold | fast_hot | First release (tt / slow_cold / fast_hot) | Status |
 |---|---|---|---|---|---|---|
-| untrimmed Vref sigma, 50 seeds (mV) | at most 4 | 3.41 | | | extracted core | met |
-| trim span below code 32 (mV) | at least 24 | 24.48 | 24.38 | 24.39 | extracted core | met |
-| trim span above code 32 (mV) | at least 24 | 25.15 | 24.96 | 25.08 | extracted core | met |
-| largest trim step (mV) | at most 0.8 | 0.792 | 0.789 | 0.794 | extracted core | met |
-| smallest trim step (mV) | at least 0.01 | 0.716 | 0.665 | 0.734 | extracted core | met |
-| lowest reachable Vref (mV) | at most 588 | 574.5 | 577.3 | 572.1 | extracted core | met |
-| highest reachable Vref (mV) | at least 612 | 624.1 | 626.6 | 621.6 | extracted core | met |
-| trimmed Vref, 30 seeds (mV) | 598.5 to 601.5 | 599.60 to 600.39 | | | extracted core | met |
-| trimmed Vref, nominal (mV) | 598.5 to 601.5 | 599.66 | | | extracted core | met |
-| box temperature coefficient (ppm/C) | at most 50 | 11.8 | 2.2 | 20.6 | extracted core | met |
-| supply rejection at 1 kHz (dB) | at least 45 | 58.0 | 55.7 | 57.6 | extracted core | met |
-| supply rejection at 1 kHz, fast_hot at 1.08 V (dB) | at least 45 | | | 48.9 | extracted core | met (own row) |
-| phase margin, 5 pF on VREF (deg) | at least 55 | 77.8 | 79.5 | 75.8 | extracted core | met |
-| start-up settling, worst of ramp and held start (us) | at most 50 | 12.41 | 15.89 | 11.55 | extracted core | met |
-| bias start-up settling (us) | at most 50 | 10.14 | 10.11 | 10.12 | extracted core | met |
-| Vref at the end of each start-up (mV) | 580 to 620 | 599.0 to 599.1 | 601.8 | 596.4 to 596.5 | extracted core | met (own row) |
-| supply current (uA) | at most 24 | 18.79 | | | extracted core | met |
-| envelope, 1.08 to 1.32 V, 0 to 85 C (mV) | at most 4 | 1.19 | 0.62 | 0.92 | extracted core | met |
-| envelope, 10 seeds, each at its own trimmed code (mV) | at most 4 | 0.38 to 1.77 | | | extracted core | met (own row) |
-| model against transistors, 84 points (mV) | at most 1 | 0.122 | 0.139 | 0.130 | extracted core | met at tt, printed at the others (own stretch row) |
-| trim tool's code against the search's, 30 seeds (codes) | at most 1 | 0 | | | extracted core | met (own row) |
-| abs(Vref - 600 mV) at the trim tool's code, 30 seeds (mV) | at most 1.5 | 0.396 | | | extracted core | met (own row) |
-| worst-seed temperature coefficient, 30 seeds (ppm/C) | at most 80 (stretch) | 33.7 | | | extracted core | met |
-| output noise, 10 Hz to 10 kHz (uVrms) | at most 50 (stretch) | 75.7 | 79.0 | 75.4 | extracted | missed |
+| untrimmed Vref sigma, 50 seeds (mV) | at most 4 | 3.33 | | | 3.41 | met |
+| trim span below code 32 (mV) | at least 24 | 24.48 | 24.38 | 24.38 | 24.48 / 24.38 / 24.39 | met |
+| trim span above code 32 (mV) | at least 24 | 25.14 | 24.95 | 25.08 | 25.15 / 24.96 / 25.08 | met |
+| largest trim step (mV) | at most 0.8 | 0.792 | 0.789 | 0.794 | 0.792 / 0.789 / 0.794 | met |
+| smallest trim step (mV) | at least 0.01 | 0.716 | 0.665 | 0.733 | 0.716 / 0.665 / 0.734 | met |
+| lowest reachable Vref (mV) | at most 588 | 574.4 | 577.2 | 572.0 | 574.5 / 577.3 / 572.1 | met |
+| highest reachable Vref (mV) | at least 612 | 624.0 | 626.6 | 621.5 | 624.1 / 626.6 / 621.6 | met |
+| trimmed Vref, 30 seeds (mV) | 598.5 to 601.5 | 599.62 to 600.39 | | | 599.60 to 600.39 | met |
+| trimmed Vref, nominal (mV) | 598.5 to 601.5 | 600.37 (code 30) | | | 599.66 (code 31) | met |
+| box temperature coefficient (ppm/C) | at most 50 | 13.3 | 2.0 | 21.8 | 11.8 / 2.2 / 20.6 | met |
+| supply rejection at 1 kHz (dB) | at least 45 | 58.3 | 57.3 | 57.6 | 58.0 / 55.7 / 57.6 | met |
+| supply rejection at 1 kHz, fast_hot at 1.08 V (dB) | at least 45 | | | 48.5 | 48.9 | met (own row) |
+| phase margin, 5 pF on VREF (deg) | at least 55 | 78.6 | 79.2 | 75.4 | 77.8 / 79.5 / 75.8 | met |
+| start-up settling, worst of ramp and held start (us) | at most 50 | 12.59 | 16.65 | 10.95 | 12.41 / 15.89 / 11.55 | met |
+| bias start-up settling (us) | at most 50 | 10.21 | 10.21 | 10.19 | 10.14 / 10.11 / 10.12 | met |
+| Vref at the end of each start-up (mV) | 580 to 620 | 598.9 | 601.7 | 596.4 | 599.0 / 601.8 / 596.4 | met (own row) |
+| supply current (uA) | at most 24 | 18.64 | | | 18.79 | met |
+| envelope, 1.08 to 1.32 V, 0 to 85 C (mV) | at most 4 | 0.55 | 0.50 | 1.06 | 1.19 / 0.62 / 0.92 | met |
+| envelope, 10 seeds, each at its own trimmed code (mV) | at most 4 | 0.60 to 1.89 | | | 0.38 to 1.77 | met (own row) |
+| supply current in power-down (nA) | at most 10 at tt, 200 at every corner | 4.63 | 0.42 | 118.1 | | met (own rows) |
+| wake time from PD's falling edge (us) | at most 50 | 9.84 | 9.51 | 6.48 | | met (own row) |
+| Vref at the end of the wake run (mV) | 580 to 620 | 598.9 | 601.7 | 596.4 | | met (own row) |
+| PD through the supply ramp, released 20 us after it (us) | at most 50 | 9.95 | 9.60 | 6.57 | | met (own row) |
+| 200 ns PD pulse on a running part (us) | at most 50 | 4.85 | 5.87 | 4.66 | | met (own row) |
+| PD held 1 ms at 1.08 V, then released (us) | at most 50 | 10.49 | 9.67 | 6.20 | | met (own row) |
+| Vref at the end of each mode change (mV) | 580 to 620 | 598.8 to 598.9 | 601.7 | 596.0 to 596.4 | | met (own rows) |
+| model against transistors, 84 points (mV) | at most 1 | 0.122 | 0.139 | 0.129 | 0.122 / 0.139 / 0.130 | met at tt, printed at the others (own stretch row) |
+| trim tool's code against the search's, 30 seeds (codes) | at most 1 | 0 on 29 seeds, 1 on seed 4 | | | 0 | met (own row) |
+| abs(Vref - 600 mV) at the trim tool's code, 30 seeds (mV) | at most 1.5 | 0.401 | | | 0.396 | met (own row) |
+| worst-seed temperature coefficient, 30 seeds (ppm/C) | at most 80 (stretch) | 55.9 | | | 33.7 | met |
+| output noise, 10 Hz to 10 kHz (uVrms) | at most 50 (stretch) | 78.5 | 79.2 | 75.3 | 75.7 / 79.0 / 75.4 | missed |
+
+The power-down devices alone, on the schematic at tt, lowered the supply current
+by 0.15 uA (the series device below the second stage's sink takes about 30 mV
+from it) and Vref at code 32 by 0.07 mV (supply bench, 18.79 to 18.64 uA and
+598.94 to 598.87 mV). That small shift moved the nominal trimmed code from 31 to
+30, which is why the nominal trimmed Vref and the envelope at tt read differently
+from the first release: both are taken at the trimmed code. The trim steps and
+spans are unchanged to 0.01 mV. Supply rejection, phase margin and start-up moved
+by at most 1.6 dB, 0.8 deg and 0.8 us with the five newly drawn leaves, and the
+mismatch rows with the draws that the new extracted netlists reorder. On seed 4 the trim tool
+picks code 37 where the search picks 36, because the two codes lie 0.401 mV below
+and 0.394 mV above 600 mV, closer together than the tool's model resolves (it
+predicts 599.617 mV at code 37).
 
 Every operating point is the end of a simulated start-up from a 10 us supply
 ramp (ngspice's transient operating point, gear integration, reltol 1e-4, and
-1e-6 in the psrr, loop and noise benches), so
-sign-off notes that the operating points came from a transient. The trim bench
-steps the code in one transient that begins with such a start-up. The open items,
-with their reasons, are listed in signoff/pending.
+1e-6 in the psrr, loop and noise benches), so sign-off notes that the operating
+points came from a transient. The trim bench steps the code in one transient that
+begins with such a start-up. In the command benches, a start-up that stops with
+"timestep too small" is run again at a finer step; in this run seed 6 of the
+trimmed, tempco and envelope benches went through at 50 ns (doc/failures.rst).
+The open items, with their reasons, are listed in signoff/pending.
 
-The configuration carries two planted circuit faults, each a patch under
+The configuration carries three planted circuit faults, each a patch under
 tests/faults that sign-off applies to a copy: trim_switches_one_width (every
-trim switch at the LSB width, caught by the trim step row) and mirror_m3_length
-(M3 of the core mirror drawn 15 um long against 14 um for M1 and M2, which the
-model takes as equal, caught by the model row at 41.9 mV).
+trim switch at the LSB width, in the netlist script and the layout script alike,
+caught by the trim step row), mirror_m3_length (M3 of the core mirror 15 um long
+against 14 um for M1 and M2, schematic and drawing alike, which the model takes
+as equal, caught by the model row) and startup_kick_phase (the start-up's
+power-down input wired to PD instead of PDB, which holds the core kick off while
+the part runs and leaves the core at rest after a release at slow_cold, caught by
+the wake row).
 
-Runs outside CI, on the extracted core, are recorded in doc/failures.rst
-(mismatch on seeds outside the CI's set, `make mismatch`) and doc/crossings.rst
-(the crossings of the ranges, `make crossings`).
+Runs outside CI are recorded in doc/failures.rst (mismatch on seeds outside the
+CI's set, `make mismatch`) and doc/crossings.rst (the crossings of the ranges,
+`make crossings`).
 
 ## Layout
 
-The drawn core is knit_npn, knit_res and knit_pair, each drawn by its own gdstk
-script under layout/ (`make layout` writes build/gds/CELL.gds) and signed off in
-its own configuration of kind analog (signoff/CELL.toml), with the kit's DRC,
-signoff's LVS and extraction, one mismatch or size row on the block alone, and
-the project's own rule checks (layout/rules.py): the farthest point of an N+
-area from a substrate tie (LU.b, at most 20 um) and the spacing beside wide
-metal. The PNGs are made from the GDS by layout/picture.py.
+Every leaf is drawn by its own gdstk script under layout/ (`make layout` writes
+build/gds/CELL.gds); the scripts share one table of the kit's layer numbers,
+layout/layers.py. Each leaf is signed off in its own configuration of kind analog
+(signoff/CELL.toml), with the kit's DRC, signoff's LVS and extraction, a row on
+the leaf alone that measures what its drawing can spoil, and the project's own
+rule checks (layout/rules.py): the farthest point of an N+ area from a substrate
+tie (LU.b, at most 20 um) and the spacing beside wide metal. The leaves with rppd
+units also run rescheck. The PNGs are made from the GDS by layout/picture.py.
 
-| Leaf | Area (um2) | Wiring capacitance (fF) | Own rows | LU.b distance (um) |
+| Leaf | Area (um2) | Wiring capacitance (fF) | Row on the leaf alone | LU.b distance (um) |
 |---|---|---|---|---|
 | knit_npn | 27,478 (178.2 x 154.2 um) | 1,012 | VBE(Q1) - VBE(Q2) sigma, 30 seeds: 0.40 mV (at most 0.5) | 2.1 |
 | knit_res | 28,496 (127.5 x 223.5 um) | 2,080 | rescheck: 0 mismatched, 0 unpaired of 181 units | no N+ area |
 | knit_pair | 4,137 (97.6 x 42.4 um) | 271 | input offset sigma, 30 seeds: 0.215 mV (at most 0.25) | 9.95 |
+| knit_mirror | 3,164 (126.0 x 25.1 um) | 218 | I(M2)/I(M1) and I(M3)/I(M1) sigma, 30 seeds: 0.137 and 0.119% (at most 0.18); nominal ratios within 0.035% (at most 0.05) | no N+ area |
+| knit_amp | 9,506 (77.6 x 122.5 um) | 303 | the load mirror's share of the input offset, sigma of 30 seeds: 0.148 mV (at most 0.213); rescheck of Rz: 0 mismatched, 0 unpaired | 8.6 |
+| knit_bias | 3,838 (75.4 x 50.9 um) | 208 | bias current 0.517 uA at tt (0.45 to 0.55), 0.402 and 0.731 uA at slow_cold and fast_hot (within 5% of the schematic); supply current in power-down 12.3 nA at fast_hot (at most 50); rescheck of RB: 0 mismatched, 0 unpaired | 9.2 |
+| knit_startup | 1,163 (52.4 x 22.2 um) | 86 | detector flip point VB - VQ2: 23.9, 24.5 and 27.3 mV (13.6 to 35.3) | 7.8 |
+| knit_trim | 5,766 (184.8 x 31.2 um) | 322 | largest step against the mean, every code: 1.0068, 1.0085 and 1.0115 (at most 1.033); rescheck: 0 mismatched, 0 unpaired of 68 units | 12.95 |
 
-Each leaf passes DRC, LVS and extraction with no wide-metal spacing violation
-(`signoff run signoff/CELL.toml` on commit 2e90094, SIGNOFF PASS for all three).
-The configuration of knit_res also carries the layout fault res_unit_lengths (two
-units of one R3 string drawn 31 and 33 um long, which signoff's LVS merges into
-an equal series pair), caught by the rescheck row.
+The leaves cover 83,548 um2 in all. Each passes DRC, LVS and extraction with no
+wide-metal spacing violation (`signoff run signoff/CELL.toml` on commit 6ba4601,
+SIGNOFF PASS for all eight). The configuration of knit_res
+carries the layout fault res_unit_lengths (two units of one R3 string drawn 31
+and 33 um long, which signoff's LVS merges into an equal series pair), caught by
+the rescheck row. Those of knit_trim and knit_mirror carry their circuit faults,
+each patching the leaf's schematic and its layout script alike.
 
 ![knit_npn](doc/layout_knit_npn.png)
 
@@ -143,6 +200,41 @@ knit_pair draws the two 60/15 um input devices as four 15 um fingers each, in tw
 rows cross-coupled (A B B A over B A A B) with a shared TAIL source and a dummy
 finger at each row end.
 
+![knit_mirror](doc/layout_knit_mirror.png)
+
+knit_mirror draws M1, M2 and M3 as two 14/14 um fingers each in one row,
+A B C C B A, on three diffusion islands with a drawn VDD source shared inside each,
+and an all-VDD dummy at each end. The drain buses of VA, VB and VREF each lie
+between two VDD buses, so the three carry the same wiring (22.6 fF each). The PD
+pull-up sits above the row.
+
+![knit_amp](doc/layout_knit_amp.png)
+
+knit_amp draws the load mirror as two rows of four 12/8 um fingers (A B B A over
+B A A B) with end dummies, the second stage as two rows of eight 12/2 um fingers,
+the tail and the sink in one NMOS row, Rz as four horizontal rppd units with end
+dummies, and the Miller capacitor as four 36.5 um MIM plates in a square.
+
+![knit_bias](doc/layout_knit_bias.png)
+
+knit_bias draws MB1 and MB2 as nine equal 8/2 um fingers in one row, MB1 in the
+middle, with a dummy at each end, RB as eight horizontal 1 x 70 um rppd units with
+a dummy at each end, and the PMOS mirror, leaker and power-down devices in one
+well.
+
+![knit_startup](doc/layout_knit_startup.png)
+
+knit_startup draws the detector pair as three equal 4/4 um fingers, B A B, with a
+dummy at each end, so the 1 : 2 ratio is set by identical fingers, and the loads
+and inverters above it in one well.
+
+![knit_trim](doc/layout_knit_trim.png)
+
+knit_trim draws the 68 ladder units in two rows of one orientation with a dummy
+at each row end, the LSB segment on VSS, and each switch in the channel between
+the rows at its own segment's two ends. TRIM0 to TRIM5 are labelled in order on
+the upper edge.
+
 ## Use
 
 The project needs the `signoff` command, the project's sign-off tool, on the
@@ -150,9 +242,9 @@ PATH, with ngspice, OpenVAF and the ihp-sg13g2 kit under PDK_ROOT. Only a run
 whose last line reads SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN
 has failed only on the open items listed in signoff/pending.
 
-    make layout      # the drawn core, build/gds/knit_npn.gds, knit_res.gds, knit_pair.gds
+    make layout      # every leaf, build/gds/CELL.gds, each from its own script
     make extract     # the project's own extraction of knit_npn, from signoff's
-    make rescheck    # W and L of every drawn resistor against the schematic
+    make rescheck    # W and L of every drawn rppd unit against the schematic, in every leaf that has them
     make model       # the Verilog-A model, build/model/knitbandgap.osdi (OpenVAF)
     make tables      # gm/ID, gm/gds and fT of sg13_lv nmos and pmos at three corners, build/tables/
     make size        # branch currents, gm1, gain and phase-margin demands and widths against the netlists
@@ -165,21 +257,26 @@ While designing, `make sim BENCH=trim CORNER=slow_cold` runs one bench at one
 corner. `make crossings` and `make mismatch` repeat the recorded runs outside CI.
 `.ci/run` builds the Python environment (numpy, scipy, pytest, gdstk, klayout and
 matplotlib, pinned in requirements.txt), regenerates the typed-out netlists, draws
-and extracts the core, compiles the model, runs make size and the tests, then the
+and extracts the leaves, compiles the model, runs make size and the tests, then the
 whole sign-off of every configuration, and prints the open items.
 
-make rescheck reads the drawn rppd units through KLayout's device extraction,
-drops shorted dummies, rounds every W and L once to integer nanometres, pairs
-drawn and schematic units in the exact order of (L, W), and holds each pair to
-10 nm. It prints the mismatched and unpaired counts and fails on anything it
-cannot read.
+make rescheck reads the drawn rppd units of knit_res, knit_trim, knit_amp and
+knit_bias through KLayout's device extraction, drops shorted dummies, rounds every
+W and L once to integer nanometres, pairs drawn and schematic units in the exact
+order of (L, W), and holds each pair to 10 nm. It prints the mismatched and
+unpaired counts, exits 1 on any mismatched or unpaired unit, and exits 2 on
+anything it cannot read. The sign-off benches run it with --counts, which prints
+the counts and leaves them to the rows.
 
 make size starts from the 0.5 uA bias unit, assigns every branch current by KCL
 from the netlists' mirror ratios, derives gm1 = 2 pi GBW Cc, checks the gain,
 phase margin, supply current and pair headroom demands of the plan from the
 tables, and prints each device's current, gm/ID and width beside the netlist's.
-A demand that the design still misses fails unless signoff/pending lists it as
-size_NAME, and a listed demand that is met fails too.
+It also adds up the leakage of every path from VDD to VSS that power-down leaves,
+at tt and at fast_hot (ff, 85 C, 1.32 V), from the tables at VGS = 0, taking a
+stack of two off devices at the middle voltage where both leak alike, and holds
+the sums to 10 and 200 nA. A demand that the design still misses fails unless
+signoff/pending lists it as size_NAME, and a listed demand that is met fails too.
 
 ### Trim tool
 
@@ -188,7 +285,7 @@ size_NAME, and a listed demand that is met fails too.
 prints the code for one part from its Vref reading at code 32 (or at --code), as
 decimal and as the levels of TRIM5 to TRIM0, with the predicted residual at 27 C
 and 1.2 V, here from the model's nominal parameters (knitbandgap/nominal.toml,
-model bench at tt on 1d7ea54, extracted core):
+model bench at tt on b42a4ba, every leaf extracted):
 
     code = 36
     TRIM5..TRIM0 = 100100
@@ -199,7 +296,9 @@ the ladder's ratios carry it from code to code and, for a reading away from
 27 C, the model's temperature curve brings it back to 27 C. A missing, garbled,
 NaN or infinite reading, a temperature outside 0 to 85 C, a code outside 0 to 63
 or a part that no code brings within 600 +- 1.5 mV exits non-zero with one line
-and prints no code. The nominal parameters are knitbandgap/nominal.toml, written
+and prints no code. A reading that no trimmable part gives at that code and
+temperature, such as one typed in millivolts, is refused with the range that the
+tool accepts (0.5744 to 0.6271 V at code 32 and 27 C). The nominal parameters are knitbandgap/nominal.toml, written
 by `make nominal` from the model bench at tt.
 
 ### Verilog-A model
@@ -211,7 +310,9 @@ VBE1/R2 + (VBE1 - VBE2 + Vos)/R1, M3 at M1's current moved by M3's own
 source-drain voltage, R3 over the ladder from its unit counts with each closed
 switch's share, and VREF as that current into R3 and the ladder, so that its
 output resistance and a load on the pin act as on the transistors. A trim pin
-reads as 1 above VDD/2. It is continuous-time only.
+and PD read as 1 above VDD/2. PD turns M3's current off, so VREF falls to VSS
+through R3 and the ladder, and replaces the supply current with the leakage
+ipd0 exp(ipd_t1 (T - T0) + ipd_v1 (VDD - 1.2 V)). It is continuous-time only.
 
 The model bench (`python -m knitbandgap.model`, bench model) derives every
 parameter at each corner from block simulations through $SIGNOFF_HEADER and
@@ -219,13 +320,17 @@ $SIGNOFF_NETLIST: Q1 and Q2 alone at forced currents over temperature, the
 resistor strings with their pins at the core's voltages, M1 alone against its
 source-drain voltage, the amplifier with its bias and a servo that holds its
 output at the mirror's gate, and the ladder at code 0 and each single-bit code
-over temperature and supply. The mirror ratio of M3 to M1 and the ladder's unit
-counts are design data. It then simulates the whole macro at 0, 27, 55 and 85 C,
-1.08, 1.2 and 1.32 V and codes 0, 16, 31, 32, 33, 48 and 63, runs the compiled
-model at the same points, and prints error_max_mv. It never fits the model to
-the macro's Vref. At code 32, 27 C and 1.2 V it also loads VREF with 60 Mohm on
-both and prints the output resistance of each (161.30 kohm on the extracted core,
-161.29 kohm in the model at tt, CI run of f93ab86).
+over temperature and supply, and every leaf but the diodes and resistors in
+power-down with the core's nodes at VSS, whose supply current gives the leakage
+fit. The mirror ratio of M3 to M1 and the ladder's unit counts are design data.
+It then simulates the whole macro at 0, 27, 55 and 85 C, 1.08, 1.2 and 1.32 V and
+codes 0, 16, 31, 32, 33, 48 and 63, runs the compiled model at the same points,
+and prints error_max_mv. It never fits the model to the macro's Vref. At code 32,
+27 C and 1.2 V it also loads VREF with 60 Mohm on both and prints the output
+resistance of each (161.30 kohm on the extracted leaves, 161.29 kohm in the model
+at tt), and it puts both in power-down at the same point and prints Vref and the
+supply current of each (4.55 nA on the transistors, 5.45 nA in the model at tt),
+all from the sign-off run of 6ba4601.
 
 ## Pins
 
@@ -235,6 +340,7 @@ both and prints the output resistance of each (161.30 kohm on the extracted core
 | VSS | supply | ground |
 | VREF | output | 600 mV after trim; unbuffered top of R3 |
 | TRIM0 to TRIM5 | input | trim code, TRIM5 the MSB; a pin at VDD is a 1; code 32 is untrimmed |
+| PD | input | power-down at VDD level, 1 powers the macro down; tie to VSS when unused, because an open PD leaves the macro off or undefined |
 
 VREF has an output resistance of 161 kohm at tt, 176 kohm at slow_cold and 147 kohm at
 fast_hot (psrr bench, rout_kohm at 10 Hz, extracted core, same run as the results above),
