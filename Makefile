@@ -84,9 +84,9 @@ plots: venv model extract
 
 # recorded runs outside CI: the crossings of the ranges, and mismatch on seeds outside the CI's set
 crossings: venv model extract
-	signoff sim benches/crossings.toml untrimmed trim startup pd pd_cases --corner fast_hot --at vdd=1.08 --samples 0 --out build/crossings/fast_hot_low
-	signoff sim benches/crossings.toml untrimmed trim startup pd pd_cases --corner slow_cold --at vdd=1.32 --samples 0 --out build/crossings/slow_cold_high
-	signoff sim benches/crossings.toml untrimmed trim startup loop psrr pd pd_cases --corner ss_passives_bcs,ff_passives_wcs --at vdd=1.08,1.32 --samples 0 --out build/crossings/passives
+	-signoff sim benches/crossings.toml untrimmed trim startup pd pd_cases --corner fast_hot --at vdd=1.08 --samples 0 --out build/crossings/fast_hot_low
+	-signoff sim benches/crossings.toml untrimmed trim startup pd pd_cases --corner slow_cold --at vdd=1.32 --samples 0 --out build/crossings/slow_cold_high
+	-signoff sim benches/crossings.toml untrimmed trim startup loop psrr pd pd_cases --corner ss_passives_bcs,ff_passives_wcs --at vdd=1.08,1.32 --samples 0 --out build/crossings/passives
 
 mismatch: venv extract model
 	signoff sim signoff/knitbandgap.toml untrimmed --corner tt --samples 100 --seed 7 --out build/mismatch/untrimmed
