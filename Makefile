@@ -51,7 +51,7 @@ RESISTORS := knit_res knit_amp knit_trim knit_bias
 
 layout: $(DRAWN:%=build/gds/%.gds)
 
-build/gds/%.gds: layout/%.py layout/layers.py .venv/bin/python
+build/gds/%.gds: layout/%.py layout/layers.py layout/drawing.py .venv/bin/python
 	$(PYTHON) $<
 
 # the npn array is simulated from its own extraction, with self-heating off; an empty

@@ -4,14 +4,13 @@ from pathlib import Path
 import gdstk
 import numpy as np
 
+from drawing import Drawing, farthest_from_ties, label, snap
 from layers import (ACTIV, CONT, EXTBLOCK, GATPOLY, HEATRES, METAL1, METAL1_PIN, METAL1_TEXT, METAL2, METAL2_PIN,
                     METAL2_TEXT, METAL3, METAL3_PIN, METAL3_TEXT, METAL4, METAL5, MIM, NWELL, POLYRES, PSD, SALBLOCK,
                     TOPMETAL1, TOPVIA1, VIA1, VIA2, VIA3, VIA4, VMIM)
 
 ROOT = Path(__file__).resolve().parent.parent
 OUT = ROOT / "build" / "gds" / "knit_amp.gds"
-
-GRID = 0.005
 
 # contacts, vias and strips (um), as in knit_pair
 CUT = 0.16
@@ -87,46 +86,6 @@ LEFT_RISER_X = 0.6
 OUT_RISER_X = 76.0
 
 
-def snap(value):
-    return round(value / GRID) * GRID
-
-
-class Drawing:
-    def __init__(self):
-        self.shapes = {}
-
-    def box(self, layer, x0, y0, x1, y1):
-        x0, x1 = sorted((snap(x0), snap(x1)))
-        y0, y1 = sorted((snap(y0), snap(y1)))
-        self.shapes.setdefault(layer, []).append((x0, y0, x1, y1))
-
-    def cuts(self, layer, x0, y0, x1, y1, size=CUT, pitch=CUT_PITCH, inset=CUT_IN_ACTIV):
-        space = pitch - size
-        nx = max(1, int((x1 - x0 - 2 * inset + space) / pitch + 1e-9))
-        ny = max(1, int((y1 - y0 - 2 * inset + space) / pitch + 1e-9))
-        left = (x0 + x1 - (nx * pitch - space)) / 2
-        bottom = (y0 + y1 - (ny * pitch - space)) / 2
-        for i in range(nx):
-            for j in range(ny):
-                x = snap(left + i * pitch)
-                y = snap(bottom + j * pitch)
-                self.box(layer, x, y, x + size, y + size)
-
-    def via(self, layer, x, y):
-        self.box(layer, x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
-
-    def hbar(self, layer, x0, x1, y, width):
-        self.box(layer, x0, y - width / 2, x1, y + width / 2)
-
-    def vbar(self, layer, x, y0, y1, width):
-        self.box(layer, x - width / 2, y0, x + width / 2, y1)
-
-
-def cut_margin(length):
-    count = int((length - 2 * CUT_IN_ACTIV + CUT_SPACE) / CUT_PITCH + 1e-9)
-    return (length - count * CUT_PITCH + CUT_SPACE) / 2
-
-
 def row(drawing, x0, y0, width, length, fingers):
     """Activ, contacted strips and their metal1 inside the Activ; returns strip centres and gate spans."""
     total = fingers * length + (fingers - 1) * INNER_STRIP + 2 * EDGE_STRIP
@@ -139,7 +98,7 @@ def row(drawing, x0, y0, width, length, fingers):
         x += length
         strips.append(x + CUT_TO_GATE + CUT / 2)
         x += INNER_STRIP if n < fingers - 1 else EDGE_STRIP
-    end = cut_margin(width) - CUT_M1_END
+    end = drawing.cut_margin(width) - CUT_M1_END
     for centre in strips:
         drawing.cuts(CONT, centre - CUT / 2, y0, centre + CUT / 2, y0 + width)
         drawing.vbar(METAL1, centre, y0 + end, y0 + width - end, STRIP_M1)
@@ -161,7 +120,7 @@ def gap_contacts(drawing, gates, y_centre):
 
 
 def gate_bar(drawing, gates, y_centre, length):
-    inset = cut_margin(length) - CUT_M1_END
+    inset = drawing.cut_margin(length) - CUT_M1_END
     drawing.hbar(METAL1, gates[0][0] + inset, gates[-1][1] - inset, y_centre, PAD[1] - PAD[0])
 
 
@@ -255,7 +214,7 @@ def nmos_band(drawing):
     for g0, g1 in gates:
         drawing.box(GATPOLY, g0, NMOS_Y - GATE_END, g1, head + HEAD_END)
         drawing.cuts(CONT, g0, head + HEAD[0], g1, head + HEAD[1])
-    inset = cut_margin(NMOS_LENGTH) - CUT_M1_END
+    inset = drawing.cut_margin(NMOS_LENGTH) - CUT_M1_END
     drawing.hbar(METAL1, NMOS_X - 1.0, gates[-1][1] - inset, pad_centre, PAD[1] - PAD[0])
     for index, centre in enumerate(strips):
         if index == 0:
@@ -272,7 +231,7 @@ def nmos_band(drawing):
     g0, g1 = series_gate[0]
     drawing.box(GATPOLY, g0, y0 - GATE_END, g1, head + HEAD_END)
     drawing.cuts(CONT, g0, head + HEAD[0], g1, head + HEAD[1])
-    inset = cut_margin(SERIES_LENGTH) - CUT_M1_END
+    inset = drawing.cut_margin(SERIES_LENGTH) - CUT_M1_END
     drawing.box(METAL1, g0 + inset, head + PAD[0], g1 - inset, head + 1.5)
     drawing.via(VIA1, series[0], SOURCE_BUS_Y + BUS / 2)
     drawing.via(VIA1, series[1], SOURCE_BUS_Y + BUS / 2)
@@ -380,30 +339,8 @@ def miller_capacitor(drawing):
     return top
 
 
-def label(cell, layers, name, x, y, half=0.2):
-    pin, text = layers
-    cell.add(gdstk.rectangle((snap(x - half), snap(y - half)), (snap(x + half), snap(y + half)),
-                             layer=pin[0], datatype=pin[1]))
-    cell.add(gdstk.Label(name, (snap(x), snap(y)), layer=text[0], texttype=text[1]))
-
-
-def farthest_from_ties(n_areas, ties, pitch=0.05):
-    worst = 0.0
-    for x0, y0, x1, y1 in n_areas:
-        xs = np.arange(x0, x1 + pitch / 2, pitch)
-        ys = np.arange(y0, y1 + pitch / 2, pitch)
-        px, py = np.meshgrid(xs, ys)
-        nearest = np.full(px.shape, np.inf)
-        for t0, s0, t1, s1 in ties:
-            dx = np.maximum(np.maximum(t0 - px, 0), px - t1)
-            dy = np.maximum(np.maximum(s0 - py, 0), py - s1)
-            nearest = np.minimum(nearest, np.hypot(dx, dy))
-        worst = max(worst, float(nearest.max()))
-    return worst
-
-
 def main():
-    drawing = Drawing()
+    drawing = Drawing(CUT, CUT_PITCH, CUT_IN_ACTIV, via=VIA)
     mirror_centres, well_ties = pmos_band(drawing)
     n_areas, rail, pdb_x, pdb_y = nmos_band(drawing)
     rz_tie, cz_y, dp_y = nulling_resistor(drawing)
@@ -413,27 +350,20 @@ def main():
 
     library = gdstk.Library("knit_amp", unit=1e-6, precision=1e-9)
     cell = library.new_cell("knit_amp")
-    merged = {ACTIV, GATPOLY, PSD, NWELL, METAL1, METAL2, METAL3, METAL4, METAL5, TOPMETAL1, EXTBLOCK, SALBLOCK}
-    for layer, boxes in drawing.shapes.items():
-        polygons = [gdstk.rectangle((x0, y0), (x1, y1)) for x0, y0, x1, y1 in boxes]
-        if layer in merged:
-            polygons = gdstk.boolean(polygons, [], "or", precision=1e-4)
-        for polygon in polygons:
-            polygon.layer, polygon.datatype = layer
-            cell.add(polygon)
+    drawing.write(cell, {ACTIV, GATPOLY, PSD, NWELL, METAL1, METAL2, METAL3, METAL4, METAL5, TOPMETAL1, EXTBLOCK, SALBLOCK})
 
     # ports
     metal1 = (METAL1_PIN, METAL1_TEXT)
     metal2 = (METAL2_PIN, METAL2_TEXT)
     metal3 = (METAL3_PIN, METAL3_TEXT)
-    label(cell, metal1, "VDD", well_ties[1][0] + 0.5, (well_ties[1][1] + well_ties[1][3]) / 2)
-    label(cell, metal1, "VSS", rail[0] + 0.5, (rail[1] + rail[3]) / 2)
-    label(cell, metal3, "DP", LEFT_RISER_X, dp_y + 4.0)
-    label(cell, metal1, "DN", MIRROR_X + 2.0, GAP_Y + ROW_GAP / 2, half=0.1)
-    label(cell, metal2, "TAIL", NMOS_X - 0.75, TAIL_BUS_Y + BUS / 2)
-    label(cell, metal3, "OUT", OUT_RISER_X, 90.0)
-    label(cell, metal1, "NB", NMOS_X - 0.75, NMOS_Y + NMOS_WIDTH + (PAD[0] + PAD[1]) / 2, half=0.1)
-    label(cell, metal1, "PDB", pdb_x, pdb_y, half=0.1)
+    label(cell, metal1, "VDD", well_ties[1][0] + 0.5, (well_ties[1][1] + well_ties[1][3]) / 2, 0.2)
+    label(cell, metal1, "VSS", rail[0] + 0.5, (rail[1] + rail[3]) / 2, 0.2)
+    label(cell, metal3, "DP", LEFT_RISER_X, dp_y + 4.0, 0.2)
+    label(cell, metal1, "DN", MIRROR_X + 2.0, GAP_Y + ROW_GAP / 2, 0.1)
+    label(cell, metal2, "TAIL", NMOS_X - 0.75, TAIL_BUS_Y + BUS / 2, 0.2)
+    label(cell, metal3, "OUT", OUT_RISER_X, 90.0, 0.2)
+    label(cell, metal1, "NB", NMOS_X - 0.75, NMOS_Y + NMOS_WIDTH + (PAD[0] + PAD[1]) / 2, 0.1)
+    label(cell, metal1, "PDB", pdb_x, pdb_y, 0.1)
 
     OUT.parent.mkdir(parents=True, exist_ok=True)
     library.write_gds(OUT)

@@ -4,13 +4,12 @@ from pathlib import Path
 import gdstk
 import numpy as np
 
+from drawing import Drawing, farthest_from_ties, label
 from layers import (ACTIV, CONT, EXTBLOCK, GATPOLY, HEATRES, METAL1, METAL1_PIN, METAL1_TEXT, METAL2, METAL2_PIN,
                     METAL2_TEXT, NWELL, POLYRES, PSD, SALBLOCK, VIA1)
 
 ROOT = Path(__file__).resolve().parent.parent
 OUT = ROOT / "build" / "gds" / "knit_bias.gds"
-
-GRID = 0.005
 
 # contacts, vias and strips (um), as in knit_pair
 CUT = 0.16
@@ -81,52 +80,13 @@ VDD_RAIL_GAP = 1.0
 NWELL_OVER = 0.5
 
 
-def snap(value):
-    return round(value / GRID) * GRID
-
-
-class Drawing:
-    def __init__(self):
-        self.shapes = {}
-
-    def box(self, layer, x0, y0, x1, y1):
-        x0, x1 = sorted((snap(x0), snap(x1)))
-        y0, y1 = sorted((snap(y0), snap(y1)))
-        self.shapes.setdefault(layer, []).append((x0, y0, x1, y1))
-
-    def cuts(self, layer, x0, y0, x1, y1, size=CUT, pitch=CUT_PITCH, inset=CUT_IN_ACTIV):
-        space = pitch - size
-        nx = max(1, int((x1 - x0 - 2 * inset + space) / pitch + 1e-9))
-        ny = max(1, int((y1 - y0 - 2 * inset + space) / pitch + 1e-9))
-        left = (x0 + x1 - (nx * pitch - space)) / 2
-        bottom = (y0 + y1 - (ny * pitch - space)) / 2
-        for i in range(nx):
-            for j in range(ny):
-                x = snap(left + i * pitch)
-                y = snap(bottom + j * pitch)
-                self.box(layer, x, y, x + size, y + size)
-
-    def via(self, x, y):
-        self.box(VIA1, x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
-
-    def landing(self, x, y):
-        self.box(METAL1, x - STUB / 2, y - LANDING / 2, x + STUB / 2, y + LANDING / 2)
-        self.via(x, y)
-
-    def hbar(self, layer, x0, x1, y, width):
-        self.box(layer, x0, y - width / 2, x1, y + width / 2)
-
-    def vbar(self, layer, x, y0, y1, width):
-        self.box(layer, x - width / 2, y0, x + width / 2, y1)
-
-
-def cut_margin(length):
-    count = int((length - 2 * CUT_IN_ACTIV + CUT_SPACE) / CUT_PITCH + 1e-9)
-    return (length - count * CUT_PITCH + CUT_SPACE) / 2
-
-
 def track_y(net):
     return TRACK_Y + TRACKS.index(net) * TRACK_PITCH
+
+
+def landing(drawing, x, y):
+    drawing.box(METAL1, x - STUB / 2, y - LANDING / 2, x + STUB / 2, y + LANDING / 2)
+    drawing.via(VIA1, x, y)
 
 
 class Router:
@@ -139,7 +99,7 @@ class Router:
     def drop(self, net, x, y_from, width=STUB):
         y = track_y(net)
         self.drawing.vbar(METAL1, x, y_from, y, width)
-        self.drawing.landing(x, y)
+        landing(self.drawing, x, y)
         low, high = self.reach.get(net, (x, x))
         self.reach[net] = (min(low, x), max(high, x))
 
@@ -155,7 +115,7 @@ def transistor(drawing, x0, y0, width, length, heads_up):
     drawing.box(ACTIV, x0, y0, x0 + total, y0 + width)
     g0, g1 = x0 + EDGE_STRIP, x0 + EDGE_STRIP + length
     strips = (x0 + CUT_IN_ACTIV + CUT / 2, x0 + total - CUT_IN_ACTIV - CUT / 2)
-    end = cut_margin(width) - CUT_M1_END
+    end = drawing.cut_margin(width) - CUT_M1_END
     for centre in strips:
         drawing.cuts(CONT, centre - CUT / 2, y0, centre + CUT / 2, y0 + width)
         drawing.vbar(METAL1, centre, y0 + end, y0 + width - end, STRIP_M1)
@@ -248,7 +208,7 @@ def mb_row(drawing, router, rs_pad):
         g0, g1 = x0 + EDGE_STRIP, x0 + EDGE_STRIP + MB_LENGTH
         strips = (x0 + CUT_IN_ACTIV + CUT / 2, x0 + island - CUT_IN_ACTIV - CUT / 2)
         drawing.box(ACTIV, x0, NMOS_Y, x0 + island, top)
-        end = cut_margin(NMOS_WIDTH) - CUT_M1_END
+        end = drawing.cut_margin(NMOS_WIDTH) - CUT_M1_END
         for centre in strips:
             drawing.cuts(CONT, centre - CUT / 2, NMOS_Y, centre + CUT / 2, top)
 
@@ -274,12 +234,12 @@ def mb_row(drawing, router, rs_pad):
         nets = ("RS", "PC") if source_left else ("PC", "RS")
         for centre, net in zip(strips, nets):
             drawing.vbar(METAL1, centre, NMOS_Y + end, top - end, STRIP_M1)
-            drawing.via(centre, RS_BUS_Y if net == "RS" else PC_BUS_Y)
+            drawing.via(VIA1, centre, RS_BUS_Y if net == "RS" else PC_BUS_Y)
             buses[net].append(centre)
 
     # NB bar over the heads, and its stub to the channel
     y = top + (HEAD[0] + HEAD[1]) / 2
-    inset = cut_margin(MB_LENGTH) - CUT_M1_END
+    inset = drawing.cut_margin(MB_LENGTH) - CUT_M1_END
     drawing.hbar(METAL1, gates[0][0] + inset, gates[-1][1] - inset, y, HEAD[1] - HEAD[0] + 2 * CUT_M1_END)
     router.drop("NB", NB_STUB_X, y)
 
@@ -287,7 +247,7 @@ def mb_row(drawing, router, rs_pad):
     x_rs, y_rs = rs_pad
     drawing.hbar(METAL2, x_rs - BUS / 2, max(buses["RS"]) + BUS / 2, RS_BUS_Y, BUS)
     drawing.vbar(METAL2, x_rs, y_rs - 0.3, RS_BUS_Y, BUS)
-    drawing.via(x_rs, y_rs)
+    drawing.via(VIA1, x_rs, y_rs)
     return x - ISLAND_GAP, centres, min(buses["PC"])
 
 
@@ -309,13 +269,13 @@ def small_nmos(drawing, router, x, pc_start):
         y0 = top - width
         strips, centre, pad = transistor(drawing, x, y0, width, length, True)
         router.drop(gate, centre, pad - 0.1)
-        end = cut_margin(width) - CUT_M1_END
+        end = drawing.cut_margin(width) - CUT_M1_END
         for strip, net in zip(strips, (left, right)):
             if net == "VSS":
                 drawing.vbar(METAL1, strip, rail_top, y0 + end, STRIP_M1)
             elif net == "PC":
                 drawing.vbar(METAL1, strip, PC_BUS_Y - LANDING / 2, y0 + end, STRIP_M1)
-                drawing.via(strip, PC_BUS_Y)
+                drawing.via(VIA1, strip, PC_BUS_Y)
                 pc.append(strip)
             else:
                 router.drop(net, strip, top - end, STRIP_M1)
@@ -336,7 +296,7 @@ def pmos_band(drawing, router):
     g_a = (x + EDGE_STRIP, x + EDGE_STRIP + MIRROR_LENGTH)
     g_b = (g_a[1] + 2 * CUT_TO_GATE + CUT, g_a[1] + 2 * CUT_TO_GATE + CUT + MIRROR_LENGTH)
     strips = (x + CUT_IN_ACTIV + CUT / 2, (g_a[1] + g_b[0]) / 2, x + island - CUT_IN_ACTIV - CUT / 2)
-    end = cut_margin(MIRROR_WIDTH) - CUT_M1_END
+    end = drawing.cut_margin(MIRROR_WIDTH) - CUT_M1_END
     for centre in strips:
         drawing.cuts(CONT, centre - CUT / 2, PMOS_Y, centre + CUT / 2, top)
     for g0, g1 in (g_a, g_b):
@@ -351,7 +311,7 @@ def pmos_band(drawing, router):
     for width, length, gate, right in ((1.0, 0.5, "PD", "PDB"), (1.0, 0.5, "PDB", "PB")):
         strips, centre, pad = transistor(drawing, x, PMOS_Y, width, length, False)
         p_areas.append((x, PMOS_Y, x + 2 * EDGE_STRIP + length, PMOS_Y + width))
-        end = cut_margin(width) - CUT_M1_END
+        end = drawing.cut_margin(width) - CUT_M1_END
         router.drop(gate, centre, pad + 0.1)
         drawing.vbar(METAL1, strips[0], PMOS_Y + end, vdd_rail, STRIP_M1)
         router.drop(right, strips[1], PMOS_Y + width - end, STRIP_M1)
@@ -382,7 +342,7 @@ def pmos_band(drawing, router):
         g0 = x + LEAKER_PAD + 0.07
         gates = [(g0, g0 + LEAKER_LENGTH), (g0 + LEAKER_LENGTH + LEAKER_GAP, g0 + 2 * LEAKER_LENGTH + LEAKER_GAP)]
         pads = [head(drawing, a, b, y - LEAKER_WIDTH / 2, y + LEAKER_WIDTH / 2, False) for a, b in gates]
-        inset = cut_margin(LEAKER_LENGTH) - CUT_M1_END
+        inset = drawing.cut_margin(LEAKER_LENGTH) - CUT_M1_END
         drawing.box(METAL1, gates[0][0] + inset, pads[0], gates[1][1] - inset, pads[0] + HEAD[1] - HEAD[0] + 2 * CUT_M1_END)
 
     # SU0 from XML0, SU2 between the rows, SU down to the channel, the gates to VSS
@@ -415,30 +375,8 @@ def draw_ring(drawing, bars):
         drawing.box(METAL1, x0 + inset, y0 + inset, x1 - inset, y1 - inset)
 
 
-def label(cell, layers, name, x, y, half=0.1):
-    pin, text = layers
-    cell.add(gdstk.rectangle((snap(x - half), snap(y - half)), (snap(x + half), snap(y + half)),
-                             layer=pin[0], datatype=pin[1]))
-    cell.add(gdstk.Label(name, (snap(x), snap(y)), layer=text[0], texttype=text[1]))
-
-
-def farthest_from_ties(n_areas, ties, pitch=0.05):
-    worst = 0.0
-    for x0, y0, x1, y1 in n_areas:
-        xs = np.arange(x0, x1 + pitch / 2, pitch)
-        ys = np.arange(y0, y1 + pitch / 2, pitch)
-        px, py = np.meshgrid(xs, ys)
-        nearest = np.full(px.shape, np.inf)
-        for t0, s0, t1, s1 in ties:
-            dx = np.maximum(np.maximum(t0 - px, 0), px - t1)
-            dy = np.maximum(np.maximum(s0 - py, 0), py - s1)
-            nearest = np.minimum(nearest, np.hypot(dx, dy))
-        worst = max(worst, float(nearest.max()))
-    return worst
-
-
 def main():
-    drawing = Drawing()
+    drawing = Drawing(CUT, CUT_PITCH, CUT_IN_ACTIV, via=VIA)
     router = Router(drawing)
 
     # ring width set by rb
@@ -459,21 +397,14 @@ def main():
     # VSS track out to the ring, port tracks out to the right
     ring_middle = (ring_x[0] + RING / 2, ring_x[1] - RING / 2)
     router.tracks({"VSS": (ring_middle[0], router.reach["VSS"][1])})
-    drawing.via(ring_middle[0], track_y("VSS"))
+    drawing.via(VIA1, ring_middle[0], track_y("VSS"))
     port_x = max(high for _, high in router.reach.values()) + 0.5
     for net in ("NB", "SU", "PD", "PDB"):
         drawing.hbar(METAL2, router.reach[net][1], port_x, track_y(net), TRACK)
 
     library = gdstk.Library("knit_bias", unit=1e-6, precision=1e-9)
     cell = library.new_cell("knit_bias")
-    merged = {ACTIV, GATPOLY, PSD, NWELL, METAL1, METAL2, EXTBLOCK, SALBLOCK}
-    for layer, boxes in drawing.shapes.items():
-        polygons = [gdstk.rectangle((x0, y0), (x1, y1)) for x0, y0, x1, y1 in boxes]
-        if layer in merged:
-            polygons = gdstk.boolean(polygons, [], "or", precision=1e-4)
-        for polygon in polygons:
-            polygon.layer, polygon.datatype = layer
-            cell.add(polygon)
+    drawing.write(cell, {ACTIV, GATPOLY, PSD, NWELL, METAL1, METAL2, EXTBLOCK, SALBLOCK})
 
     # ports
     metal1 = (METAL1_PIN, METAL1_TEXT)
@@ -481,7 +412,7 @@ def main():
     label(cell, metal1, "VDD", vdd_rail[0] + 0.5, (vdd_rail[1] + vdd_rail[3]) / 2, 0.2)
     label(cell, metal1, "VSS", ring_middle[0], (ring_bottom + ring_top) / 2, 0.2)
     for net in ("NB", "SU", "PD", "PDB"):
-        label(cell, metal2, net, port_x - 0.2, track_y(net))
+        label(cell, metal2, net, port_x - 0.2, track_y(net), 0.1)
 
     OUT.parent.mkdir(parents=True, exist_ok=True)
     library.write_gds(OUT)

@@ -3,13 +3,12 @@ from pathlib import Path
 import gdstk
 import numpy as np
 
+from drawing import Drawing, farthest_from_ties, label, snap
 from layers import (ACTIV, CONT, GATPOLY, METAL1, METAL1_PIN, METAL1_TEXT, METAL2, METAL2_PIN, METAL2_TEXT,
                     NWELL, PSD, VIA1)
 
 ROOT = Path(__file__).resolve().parent.parent
 OUT = ROOT / "build" / "gds" / "knit_mirror.gds"
-
-GRID = 0.005
 
 # finger and kit rules (um)
 FINGER_W = 14.0
@@ -87,56 +86,25 @@ RING_M1 = 0.6
 RING_PSD_OVER = 0.1
 
 
-def snap(value):
-    return round(value / GRID) * GRID
-
-
-class Drawing:
-    def __init__(self):
-        self.shapes = {}
-
-    def box(self, layer, x0, y0, x1, y1):
-        x0, x1 = sorted((snap(x0), snap(x1)))
-        y0, y1 = sorted((snap(y0), snap(y1)))
-        self.shapes.setdefault(layer, []).append((x0, y0, x1, y1))
-
-    def cuts(self, layer, x0, y0, x1, y1, size, pitch, inset):
-        space = pitch - size
-        nx = max(1, int((x1 - x0 - 2 * inset + space) / pitch + 1e-9))
-        ny = max(1, int((y1 - y0 - 2 * inset + space) / pitch + 1e-9))
-        left = (x0 + x1 - (nx * pitch - space)) / 2
-        bottom = (y0 + y1 - (ny * pitch - space)) / 2
-        for i in range(nx):
-            for j in range(ny):
-                x = snap(left + i * pitch)
-                y = snap(bottom + j * pitch)
-                self.box(layer, x, y, x + size, y + size)
-
-
-def cut_margin(length):
-    count = int((length - 2 * CUT_IN_ACTIV + CUT_SPACE) / CUT_PITCH + 1e-9)
-    return (length - count * CUT_PITCH + CUT_SPACE) / 2
-
-
 def bus_y(index):
     centre = FINGER_W / 2 + (index - (len(BUS_NETS) - 1) / 2) * BUS_PITCH
     return centre - BUS_WIDTH / 2, centre + BUS_WIDTH / 2
 
 
 def strip(drawing, centre, top):
-    drawing.cuts(CONT, centre - CUT / 2, 0, centre + CUT / 2, FINGER_W, CUT, CUT_PITCH, CUT_IN_ACTIV)
-    end = cut_margin(FINGER_W) - CUT_M1_END
+    drawing.cuts(CONT, centre - CUT / 2, 0, centre + CUT / 2, FINGER_W)
+    end = drawing.cut_margin(FINGER_W) - CUT_M1_END
     drawing.box(METAL1, centre - STRIP_M1 / 2, end, centre + STRIP_M1 / 2, top if top else FINGER_W - end)
 
 
 def gate(drawing, x0, x1):
     drawing.box(GATPOLY, x0, -GATE_END, x1, HEAD_END)
-    drawing.cuts(CONT, x0, HEAD_CUT[0], x1, HEAD_CUT[1], CUT, CUT_PITCH, CUT_IN_ACTIV)
+    drawing.cuts(CONT, x0, HEAD_CUT[0], x1, HEAD_CUT[1])
 
 
 def draw_row(drawing):
     left = -ROW_LENGTH / 2
-    pad_end = cut_margin(FINGER_L) - CUT_M1_END
+    pad_end = drawing.cut_margin(FINGER_L) - CUT_M1_END
     strips = []
     fingers = []
 
@@ -171,7 +139,7 @@ def draw_row(drawing):
         gaps.append(x - GAP / 2)
 
     # VDD shields in the gaps, without contacts
-    end = cut_margin(FINGER_W) - CUT_M1_END
+    end = drawing.cut_margin(FINGER_W) - CUT_M1_END
     for centre in gaps:
         drawing.box(METAL1, centre - SHIELD_M1 / 2, end, centre + SHIELD_M1 / 2, FINGER_W - end)
         strips.append((centre, "VDD"))
@@ -204,13 +172,13 @@ def draw_pull_up(drawing):
     # gate along x, head on the right for PDB
     head = x1 + PD_HEAD
     drawing.box(GATPOLY, x0 - GATE_END, gate_y[0], head, gate_y[1])
-    drawing.cuts(CONT, x1 + 0.25, gate_y[0], head - CUT_IN_ACTIV, gate_y[1], CUT, CUT_PITCH, 0.0)
+    drawing.cuts(CONT, x1 + 0.25, gate_y[0], head - CUT_IN_ACTIV, gate_y[1], inset=0.0)
     drawing.box(METAL1, x1 + 0.2, gate_y[0], head + 0.4, gate_y[1])
 
     # drain strip down to the VG line, source strip up to the well tie
-    margin = cut_margin(PD_W) - CUT_M1_END
+    margin = drawing.cut_margin(PD_W) - CUT_M1_END
     for centre, reach in ((y0 + CUT_IN_ACTIV + CUT / 2, PAD[0]), (y1 - CUT_IN_ACTIV - CUT / 2, TOP_TIE_Y + TIE / 2)):
-        drawing.cuts(CONT, x0, centre - CUT / 2, x1, centre + CUT / 2, CUT, CUT_PITCH, CUT_IN_ACTIV)
+        drawing.cuts(CONT, x0, centre - CUT / 2, x1, centre + CUT / 2)
         drawing.box(METAL1, x0 + margin, centre - STRIP_M1 / 2, x1 - margin, centre + STRIP_M1 / 2)
         middle = (x0 + x1) / 2
         drawing.box(METAL1, middle - STRIP_M1 / 2, centre, middle + STRIP_M1 / 2, reach)
@@ -228,7 +196,7 @@ def draw_ties(drawing):
     for y0 in (BOTTOM_TIE_Y, TOP_TIE_Y):
         y1 = y0 + TIE
         drawing.box(ACTIV, left, y0, right, y1)
-        drawing.cuts(CONT, left, y0, right, y1, CUT, CUT_PITCH, CUT_IN_ACTIV + 0.05)
+        drawing.cuts(CONT, left, y0, right, y1, inset=CUT_IN_ACTIV + 0.05)
         middle = (y0 + y1) / 2
         drawing.box(METAL1, left, middle - TIE_M1 / 2, right, middle + TIE_M1 / 2)
         drawing.cuts(VIA1, left, middle - TIE_M1 / 2, left + SPINE_WIDTH, middle + TIE_M1 / 2, VIA, VIA_PITCH, 0.0)
@@ -251,7 +219,7 @@ def draw_ring(drawing, well):
     for bx0, by0, bx1, by1 in bars:
         drawing.box(ACTIV, bx0, by0, bx1, by1)
         drawing.box(PSD, bx0 - RING_PSD_OVER, by0 - RING_PSD_OVER, bx1 + RING_PSD_OVER, by1 + RING_PSD_OVER)
-        drawing.cuts(CONT, bx0, by0, bx1, by1, CUT, CUT_PITCH, CUT_IN_ACTIV + 0.05)
+        drawing.cuts(CONT, bx0, by0, bx1, by1, inset=CUT_IN_ACTIV + 0.05)
     inset = (RING - RING_M1) / 2
     drawing.box(METAL1, x0 + inset, y0 + inset, x1 - inset, y0 + RING - inset)
     drawing.box(METAL1, x0 + inset, y1 - RING + inset, x1 - inset, y1 - inset)
@@ -260,31 +228,12 @@ def draw_ring(drawing, well):
     return bars
 
 
-def label(cell, pin_layer, text_layer, name, x, y, half_x, half_y):
-    cell.add(gdstk.rectangle((snap(x - half_x), snap(y - half_y)), (snap(x + half_x), snap(y + half_y)),
-                             layer=pin_layer[0], datatype=pin_layer[1]))
-    cell.add(gdstk.Label(name, (snap(x), snap(y)), layer=text_layer[0], texttype=text_layer[1]))
-
-
 def inside(box, outer):
     return outer[0] <= box[0] and outer[1] <= box[1] and box[2] <= outer[2] and box[3] <= outer[3]
 
 
-def farthest(areas, ties, pitch=0.05):
-    worst = 0.0
-    for x0, y0, x1, y1 in areas:
-        px, py = np.meshgrid(np.arange(x0, x1 + pitch / 2, pitch), np.arange(y0, y1 + pitch / 2, pitch))
-        nearest = np.full(px.shape, np.inf)
-        for t0, s0, t1, s1 in ties:
-            dx = np.maximum(np.maximum(t0 - px, 0), px - t1)
-            dy = np.maximum(np.maximum(s0 - py, 0), py - s1)
-            nearest = np.minimum(nearest, np.hypot(dx, dy))
-        worst = max(worst, float(nearest.max()))
-    return worst
-
-
 def main():
-    drawing = Drawing()
+    drawing = Drawing(CUT, CUT_PITCH, CUT_IN_ACTIV)
     fingers = draw_row(drawing)
     p_areas = list(drawing.shapes[ACTIV])
     pdb_x, pdb_y = draw_pull_up(drawing)
@@ -295,25 +244,20 @@ def main():
 
     library = gdstk.Library("knit_mirror", unit=1e-6, precision=1e-9)
     cell = library.new_cell("knit_mirror")
-    merged_layers = {METAL1, METAL2, ACTIV, GATPOLY, PSD}
-    for layer, boxes in drawing.shapes.items():
-        polygons = [gdstk.rectangle((x0, y0), (x1, y1)) for x0, y0, x1, y1 in boxes]
-        if layer in merged_layers:
-            polygons = gdstk.boolean(polygons, [], "or", precision=1e-4)
-        for polygon in polygons:
-            polygon.layer, polygon.datatype = layer
-            cell.add(polygon)
+    drawing.write(cell, {METAL1, METAL2, ACTIV, GATPOLY, PSD})
 
     # ports
+    metal1 = (METAL1_PIN, METAL1_TEXT)
+    metal2 = (METAL2_PIN, METAL2_TEXT)
     edge = right_edge() - 0.5
     for index, net in enumerate(BUS_NETS):
         if net != "VDD":
             y0, y1 = bus_y(index)
-            label(cell, METAL2_PIN, METAL2_TEXT, net, edge, (y0 + y1) / 2, 0.4, 0.4)
+            label(cell, metal2, net, edge, (y0 + y1) / 2, 0.4)
     spine_x = -ROW_LENGTH / 2 - SPINE_GAP - SPINE_WIDTH / 2
-    label(cell, METAL2_PIN, METAL2_TEXT, "VDD", spine_x, FINGER_W / 2, 0.4, 0.4)
-    label(cell, METAL1_PIN, METAL1_TEXT, "VG", 0, (PAD[0] + PAD[1]) / 2, 0.4, 0.12)
-    label(cell, METAL1_PIN, METAL1_TEXT, "PDB", pdb_x, pdb_y, 0.2, 0.4)
+    label(cell, metal2, "VDD", spine_x, FINGER_W / 2, 0.4)
+    label(cell, metal1, "VG", 0, (PAD[0] + PAD[1]) / 2, 0.4, 0.12)
+    label(cell, metal1, "PDB", pdb_x, pdb_y, 0.2, 0.4)
 
     OUT.parent.mkdir(parents=True, exist_ok=True)
     library.write_gds(OUT)
@@ -323,8 +267,8 @@ def main():
     print(f"area_um2 = {(x1 - x0) * (y1 - y0):.1f}")
     print(f"width_um = {x1 - x0:.3f}")
     print(f"height_um = {y1 - y0:.3f}")
-    print(f"lub_distance_max_um = {farthest(n_areas, ring):.2f}")
-    print(f"lua_distance_max_um = {farthest(p_areas, ties):.2f}")
+    print(f"lub_distance_max_um = {farthest_from_ties(n_areas, ring):.2f}")
+    print(f"lua_distance_max_um = {farthest_from_ties(p_areas, ties):.2f}")
 
     # every finger spans the same rows, so a centroid moves along x only
     for finger, name in DEVICES.items():

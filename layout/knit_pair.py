@@ -4,12 +4,11 @@ from pathlib import Path
 import gdstk
 import numpy as np
 
+from drawing import Drawing, farthest_from_ties, label
 from layers import ACTIV, CONT, GATPOLY, METAL1, METAL1_PIN, METAL1_TEXT, METAL2, METAL3, METAL3_PIN, METAL3_TEXT, PSD, VIA1, VIA2
 
 ROOT = Path(__file__).resolve().parent.parent
 OUT = ROOT / "build" / "gds" / "knit_pair.gds"
-
-GRID = 0.005
 
 # finger and kit rules (um)
 FINGER_W = 15.0
@@ -64,48 +63,6 @@ ROW = "ABBA"
 NETS = {"A": ("INP", "DP"), "B": ("INN", "DN")}
 
 
-def snap(value):
-    return round(value / GRID) * GRID
-
-
-class Drawing:
-    def __init__(self):
-        self.shapes = {}
-
-    def box(self, layer, x0, y0, x1, y1):
-        x0, x1 = sorted((snap(x0), snap(x1)))
-        y0, y1 = sorted((snap(y0), snap(y1)))
-        self.shapes.setdefault(layer, []).append((x0, y0, x1, y1))
-
-    def cuts(self, layer, x0, y0, x1, y1, size, pitch, inset):
-        space = pitch - size
-        nx = max(1, int((x1 - x0 - 2 * inset + space) / pitch + 1e-9))
-        ny = max(1, int((y1 - y0 - 2 * inset + space) / pitch + 1e-9))
-        left = (x0 + x1 - (nx * pitch - space)) / 2
-        bottom = (y0 + y1 - (ny * pitch - space)) / 2
-        for i in range(nx):
-            for j in range(ny):
-                x = snap(left + i * pitch)
-                y = snap(bottom + j * pitch)
-                self.box(layer, x, y, x + size, y + size)
-
-    def rotated(self):
-        image = Drawing()
-        for layer, boxes in self.shapes.items():
-            for x0, y0, x1, y1 in boxes:
-                image.box(layer, -x1, -y1, -x0, -y0)
-        return image
-
-    def add(self, other):
-        for layer, boxes in other.shapes.items():
-            self.shapes.setdefault(layer, []).extend(boxes)
-
-
-def cut_margin(length):
-    count = int((length - 2 * CUT_IN_ACTIV + CUT_SPACE) / CUT_PITCH + 1e-9)
-    return (length - count * CUT_PITCH + CUT_SPACE) / 2
-
-
 def row_y(u):
     return -(ROW_GAP + u)
 
@@ -137,11 +94,10 @@ def draw_bottom_half(drawing):
         drawing.box(GATPOLY, x0, row_y(-GATE_END), x1, row_y(HEAD_END))
 
     # source and drain strips
-    strip_end = cut_margin(FINGER_W) - CUT_M1_END
-    pad_end = cut_margin(FINGER_L) - CUT_M1_END
+    strip_end = drawing.cut_margin(FINGER_W) - CUT_M1_END
+    pad_end = drawing.cut_margin(FINGER_L) - CUT_M1_END
     for centre in strips:
-        drawing.cuts(CONT, centre - CUT / 2, row_y(FINGER_W), centre + CUT / 2, row_y(0),
-                     CUT, CUT_PITCH, CUT_IN_ACTIV)
+        drawing.cuts(CONT, centre - CUT / 2, row_y(FINGER_W), centre + CUT / 2, row_y(0))
         drawing.box(METAL1, centre - STRIP_M1 / 2, row_y(strip_end),
                     centre + STRIP_M1 / 2, row_y(FINGER_W - strip_end))
 
@@ -164,7 +120,7 @@ def draw_bottom_half(drawing):
     gate_buses = {"INP": INNER_GATE_BUS, "INN": OUTER_GATE_BUS}
     for (x0, x1), finger in zip(gates, ROW):
         centre = (x0 + x1) / 2
-        drawing.cuts(CONT, x0, row_y(HEAD_CUT[1]), x1, row_y(HEAD_CUT[0]), CUT, CUT_PITCH, CUT_IN_ACTIV)
+        drawing.cuts(CONT, x0, row_y(HEAD_CUT[1]), x1, row_y(HEAD_CUT[0]))
         drawing.box(METAL1, x0 + pad_end, row_y(PAD[0]), x1 - pad_end, row_y(PAD[1]))
         drawing.box(METAL1, centre - STUB_HALF, row_y(PAD[0]), centre + STUB_HALF, row_y(STUB_END))
         u0, u1 = gate_buses[NETS[finger][0]]
@@ -185,10 +141,9 @@ def draw_bottom_half(drawing):
         drawing.box(ACTIV, x0, row_y(0), x1, row_y(FINGER_W))
         g0, g1 = x0 + EDGE_STRIP, x1 - EDGE_STRIP
         drawing.box(GATPOLY, g0, row_y(-GATE_END), g1, row_y(HEAD_END))
-        drawing.cuts(CONT, g0, row_y(HEAD_CUT[1]), g1, row_y(HEAD_CUT[0]), CUT, CUT_PITCH, CUT_IN_ACTIV)
+        drawing.cuts(CONT, g0, row_y(HEAD_CUT[1]), g1, row_y(HEAD_CUT[0]))
         for centre in (x0 + CUT_IN_ACTIV + CUT / 2, x1 - CUT_IN_ACTIV - CUT / 2):
-            drawing.cuts(CONT, centre - CUT / 2, row_y(FINGER_W), centre + CUT / 2, row_y(0),
-                         CUT, CUT_PITCH, CUT_IN_ACTIV)
+            drawing.cuts(CONT, centre - CUT / 2, row_y(FINGER_W), centre + CUT / 2, row_y(0))
             drawing.box(METAL1, centre - STRIP_M1 / 2, row_y(strip_end), centre + STRIP_M1 / 2, row_y(PAD[1]))
         ring_inner = side * ring_x()[0]
         drawing.box(METAL1, x0 + CUT_IN_ACTIV + CUT / 2 - STRIP_M1 / 2, row_y(PAD[0]),
@@ -224,7 +179,7 @@ def draw_ties(drawing):
     for x0, y0, x1, y1 in bars:
         drawing.box(ACTIV, x0, y0, x1, y1)
         drawing.box(PSD, x0 - PSD_OVER, y0 - PSD_OVER, x1 + PSD_OVER, y1 + PSD_OVER)
-        drawing.cuts(CONT, x0, y0, x1, y1, CUT, CUT_PITCH, CUT_IN_ACTIV + 0.05)
+        drawing.cuts(CONT, x0, y0, x1, y1, inset=CUT_IN_ACTIV + 0.05)
 
     # metal1 along the middle of every bar, joined at the corners
     mid_x, mid_y = inner_x + TIE_HALF, inner_y + TIE_HALF
@@ -237,31 +192,10 @@ def draw_ties(drawing):
     return bars
 
 
-def label(cell, pin_layer, text_layer, name, x, y, half=0.4):
-    cell.add(gdstk.rectangle((snap(x - half), snap(y - half)), (snap(x + half), snap(y + half)),
-                             layer=pin_layer[0], datatype=pin_layer[1]))
-    cell.add(gdstk.Label(name, (snap(x), snap(y)), layer=text_layer[0], texttype=text_layer[1]))
-
-
-def farthest_from_ties(n_areas, ties, pitch=0.05):
-    worst = 0.0
-    for x0, y0, x1, y1 in n_areas:
-        xs = np.arange(x0, x1 + pitch / 2, pitch)
-        ys = np.arange(y0, y1 + pitch / 2, pitch)
-        px, py = np.meshgrid(xs, ys)
-        nearest = np.full(px.shape, np.inf)
-        for t0, s0, t1, s1 in ties:
-            dx = np.maximum(np.maximum(t0 - px, 0), px - t1)
-            dy = np.maximum(np.maximum(s0 - py, 0), py - s1)
-            nearest = np.minimum(nearest, np.hypot(dx, dy))
-        worst = max(worst, float(nearest.max()))
-    return worst
-
-
 def main():
-    bottom = Drawing()
+    bottom = Drawing(CUT, CUT_PITCH, CUT_IN_ACTIV)
     gates = draw_bottom_half(bottom)
-    drawing = Drawing()
+    drawing = Drawing(CUT, CUT_PITCH, CUT_IN_ACTIV)
     drawing.add(bottom)
     drawing.add(bottom.rotated())
     n_areas = list(drawing.shapes[ACTIV])
@@ -269,24 +203,19 @@ def main():
 
     library = gdstk.Library("knit_pair", unit=1e-6, precision=1e-9)
     cell = library.new_cell("knit_pair")
-    merged_layers = {METAL1, METAL2, METAL3, ACTIV, GATPOLY, PSD}
-    for layer, boxes in drawing.shapes.items():
-        polygons = [gdstk.rectangle((x0, y0), (x1, y1)) for x0, y0, x1, y1 in boxes]
-        if layer in merged_layers:
-            polygons = gdstk.boolean(polygons, [], "or", precision=1e-4)
-        for polygon in polygons:
-            polygon.layer, polygon.datatype = layer
-            cell.add(polygon)
+    drawing.write(cell, {METAL1, METAL2, METAL3, ACTIV, GATPOLY, PSD})
 
     # ports
     inner_x, outer_x = ring_x()
     top = ROW_GAP + OUTER_GATE_BUS[1] - 0.5
-    label(cell, METAL3_PIN, METAL3_TEXT, "INP", -GATE_X, top)
-    label(cell, METAL3_PIN, METAL3_TEXT, "INN", GATE_X, -top)
-    label(cell, METAL3_PIN, METAL3_TEXT, "DP", -DRAIN_X, 6)
-    label(cell, METAL3_PIN, METAL3_TEXT, "DN", DRAIN_X, -6)
-    label(cell, METAL3_PIN, METAL3_TEXT, "TAIL", -TAIL_X, -2)
-    label(cell, METAL1_PIN, METAL1_TEXT, "VSS", -(inner_x + outer_x) / 2, 0, half=0.25)
+    metal1 = (METAL1_PIN, METAL1_TEXT)
+    metal3 = (METAL3_PIN, METAL3_TEXT)
+    label(cell, metal3, "INP", -GATE_X, top, 0.4)
+    label(cell, metal3, "INN", GATE_X, -top, 0.4)
+    label(cell, metal3, "DP", -DRAIN_X, 6, 0.4)
+    label(cell, metal3, "DN", DRAIN_X, -6, 0.4)
+    label(cell, metal3, "TAIL", -TAIL_X, -2, 0.4)
+    label(cell, metal1, "VSS", -(inner_x + outer_x) / 2, 0, 0.25)
 
     OUT.parent.mkdir(parents=True, exist_ok=True)
     library.write_gds(OUT)

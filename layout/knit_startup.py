@@ -3,13 +3,12 @@ from pathlib import Path
 import gdstk
 import numpy as np
 
+from drawing import Drawing, farthest_from_ties, label
 from layers import (ACTIV, CONT, GATPOLY, METAL1, METAL1_PIN, METAL1_TEXT, METAL2, METAL2_PIN, METAL2_TEXT,
                     METAL3, NWELL, PSD, VIA1, VIA2)
 
 ROOT = Path(__file__).resolve().parent.parent
 OUT = ROOT / "build" / "gds" / "knit_startup.gds"
-
-GRID = 0.005
 
 # contacts, vias and strips (um), as in knit_pair
 CUT = 0.16
@@ -86,43 +85,6 @@ INVERTER_PMOS = {
 }
 
 
-def snap(value):
-    return round(value / GRID) * GRID
-
-
-class Drawing:
-    def __init__(self):
-        self.shapes = {}
-
-    def box(self, layer, x0, y0, x1, y1):
-        x0, x1 = sorted((snap(x0), snap(x1)))
-        y0, y1 = sorted((snap(y0), snap(y1)))
-        self.shapes.setdefault(layer, []).append((x0, y0, x1, y1))
-
-    def cuts(self, layer, x0, y0, x1, y1, size=CUT, pitch=CUT_PITCH, inset=CUT_IN_ACTIV):
-        space = pitch - size
-        nx = max(1, int((x1 - x0 - 2 * inset + space) / pitch + 1e-9))
-        ny = max(1, int((y1 - y0 - 2 * inset + space) / pitch + 1e-9))
-        left = (x0 + x1 - (nx * pitch - space)) / 2
-        bottom = (y0 + y1 - (ny * pitch - space)) / 2
-        for i in range(nx):
-            for j in range(ny):
-                x = snap(left + i * pitch)
-                y = snap(bottom + j * pitch)
-                self.box(layer, x, y, x + size, y + size)
-
-    def via(self, layer, x, y):
-        self.box(layer, x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
-
-    def vbar(self, layer, x, y0, y1, width):
-        self.box(layer, x - width / 2, y0, x + width / 2, y1)
-
-
-def cut_margin(length):
-    count = int((length - 2 * CUT_IN_ACTIV + CUT_SPACE) / CUT_PITCH + 1e-9)
-    return (length - count * CUT_PITCH + CUT_SPACE) / 2
-
-
 def tracks(names, first, step):
     return {net: first + step * index for index, net in enumerate(names)}
 
@@ -162,11 +124,11 @@ class Rows:
         # gate and its head
         drawing.box(GATPOLY, g0, far - sign * GATE_END, g1, edge + sign * HEAD_END)
         drawing.cuts(CONT, g0, edge + sign * HEAD_CUT[0], g1, edge + sign * HEAD_CUT[1])
-        pad_end = cut_margin(length) - CUT_M1_END
+        pad_end = drawing.cut_margin(length) - CUT_M1_END
         drawing.box(METAL1, g0 + pad_end, edge + sign * PAD[0], g1 - pad_end, edge + sign * PAD[1])
         rail = "VSS" if nmos else "VDD"
         strips = (x0 + CUT_IN_ACTIV + CUT / 2, x0 + total - CUT_IN_ACTIV - CUT / 2)
-        end = cut_margin(width) - CUT_M1_END
+        end = drawing.cut_margin(width) - CUT_M1_END
         if gate == rail:
             for x in strips:
                 drawing.vbar(METAL1, x, edge - sign * end, edge + sign * PAD[1], STRIP_M1)
@@ -274,30 +236,8 @@ def draw_ties(drawing, rows, left, right):
     return substrate, (left + NWELL_OVER, y0, right - NWELL_OVER, y1)
 
 
-def label(cell, layers, name, x, y, half_x, half_y):
-    pin, text = layers
-    cell.add(gdstk.rectangle((snap(x - half_x), snap(y - half_y)), (snap(x + half_x), snap(y + half_y)),
-                             layer=pin[0], datatype=pin[1]))
-    cell.add(gdstk.Label(name, (snap(x), snap(y)), layer=text[0], texttype=text[1]))
-
-
-def farthest_from_ties(n_areas, ties, pitch=0.05):
-    worst = 0.0
-    for x0, y0, x1, y1 in n_areas:
-        xs = np.arange(x0, x1 + pitch / 2, pitch)
-        ys = np.arange(y0, y1 + pitch / 2, pitch)
-        px, py = np.meshgrid(xs, ys)
-        nearest = np.full(px.shape, np.inf)
-        for t0, s0, t1, s1 in ties:
-            dx = np.maximum(np.maximum(t0 - px, 0), px - t1)
-            dy = np.maximum(np.maximum(s0 - py, 0), py - s1)
-            nearest = np.minimum(nearest, np.hypot(dx, dy))
-        worst = max(worst, float(nearest.max()))
-    return worst
-
-
 def main():
-    drawing = Drawing()
+    drawing = Drawing(CUT, CUT_PITCH, CUT_IN_ACTIV, via=VIA)
     rows, nmos_right = draw_devices(drawing)
     left = -MARGIN
     right = draw_wiring(drawing, rows, left, nmos_right)
@@ -305,15 +245,7 @@ def main():
 
     library = gdstk.Library("knit_startup", unit=1e-6, precision=1e-9)
     cell = library.new_cell("knit_startup")
-    merged = {ACTIV, GATPOLY, PSD, NWELL, METAL1, METAL2, METAL3}
-    for layer, boxes in drawing.shapes.items():
-        boxes = sorted(set(boxes))
-        polygons = [gdstk.rectangle((x0, y0), (x1, y1)) for x0, y0, x1, y1 in boxes]
-        if layer in merged:
-            polygons = gdstk.boolean(polygons, [], "or", precision=1e-4)
-        for polygon in polygons:
-            polygon.layer, polygon.datatype = layer
-            cell.add(polygon)
+    drawing.write(cell, {ACTIV, GATPOLY, PSD, NWELL, METAL1, METAL2, METAL3}, unique=True)
 
     # ports
     metal1 = (METAL1_PIN, METAL1_TEXT)

@@ -19,15 +19,14 @@ import math
 from pathlib import Path
 
 import gdstk
-import numpy as np
 
+from drawing import GRID, Drawing, farthest_from_ties, label, snap
 from layers import (ACTIV, CONT, EXTBLOCK, GATPOLY, HEATRES, METAL1, METAL1_PIN, METAL1_TEXT, METAL2,
                     METAL2_PIN, METAL2_TEXT, METAL3, METAL3_PIN, METAL3_TEXT, POLYRES, PSD, SALBLOCK,
                     VIA1, VIA2)
 
 ROOT = Path(__file__).resolve().parent.parent
 OUT = ROOT / "build" / "gds" / "knit_trim.gds"
-GRID = 0.005
 
 # the ladder, as spice/knit_trim.py types it
 UNIT_WIDTH = 4.0
@@ -49,6 +48,7 @@ HEAD_GAP = 0.13
 # switch geometry (kit rules, um)
 CUT = 0.16
 CUT_SPACE = 0.18
+CUT_PITCH = CUT + CUT_SPACE
 CUT_IN_ACTIV = 0.07
 CUT_TO_GATE = 0.11
 STRIP_M1 = 0.28
@@ -85,38 +85,6 @@ PLATE = {0: "vss", 1: ("L", 18)}
 
 def switch_width(bit):
     return SWITCH_LSB_UM / 2**bit
-
-
-def snap(value):
-    return round(value / GRID) * GRID
-
-
-class Drawing:
-    def __init__(self):
-        self.shapes = {}
-
-    def box(self, layer, x0, y0, x1, y1):
-        x0, x1 = sorted((snap(x0), snap(x1)))
-        y0, y1 = sorted((snap(y0), snap(y1)))
-        self.shapes.setdefault(layer, []).append((x0, y0, x1, y1))
-
-    def cuts(self, layer, x0, y0, x1, y1, size=VIA, space=None, inset=0.05):
-        """An array of square cuts centred in the box; wide arrays keep the array spacing."""
-        def count(length, gap):
-            return max(1, int((length - 2 * inset + gap) / (size + gap) + 1e-9))
-        gap = VIA_SPACE if space is None else space
-        nx, ny = count(x1 - x0, gap), count(y1 - y0, gap)
-        if space is None and nx > 3 and ny > 3:
-            gap = ARRAY_SPACE
-            nx, ny = count(x1 - x0, gap), count(y1 - y0, gap)
-        pitch = size + gap
-        left = (x0 + x1 - (nx * pitch - gap)) / 2
-        bottom = (y0 + y1 - (ny * pitch - gap)) / 2
-        for i in range(nx):
-            for j in range(ny):
-                x, y = snap(left + i * pitch), snap(bottom + j * pitch)
-                self.box(layer, x, y, x + size, y + size)
-        return nx * ny
 
 
 # units
@@ -247,12 +215,10 @@ class Switch:
         drawing.box(GATPOLY, self.gate_x - 0.15, self.top + GATE_BAR[0],
                     self.strips[-1] - CUT / 2 - CUT_TO_GATE, self.top + GATE_BAR[1])
         # source and drain strips: even ones down to the lower head, odd ones up, or onto a plate
-        count = int((self.finger_w - 2 * CUT_IN_ACTIV + CUT_SPACE) / (CUT + CUT_SPACE) + 1e-9)
-        span = count * (CUT + CUT_SPACE) - CUT_SPACE
-        first = self.bottom + (self.finger_w - span) / 2
-        cut_low, cut_high = first - 0.05, first + span + 0.05
+        margin = drawing.cut_margin(self.finger_w, CUT, CUT_PITCH, CUT_IN_ACTIV)
+        cut_low, cut_high = self.bottom + margin - 0.05, self.bottom + self.finger_w - margin + 0.05
         for j, x in enumerate(self.strips):
-            drawing.cuts(CONT, x - CUT / 2, self.bottom, x + CUT / 2, self.top, CUT, CUT_SPACE, CUT_IN_ACTIV)
+            drawing.cuts(CONT, x - CUT / 2, self.bottom, x + CUT / 2, self.top, CUT, CUT_PITCH, CUT_IN_ACTIV)
             if j % 2 == 0:
                 drawing.box(METAL1, x - STRIP_M1 / 2, lo_band - 0.1, x + STRIP_M1 / 2, cut_high)
             elif self.plate is None:
@@ -287,7 +253,7 @@ def via_stack(drawing, x0, y0, x1, y1, up_to=METAL2):
 
 
 def draw():
-    drawing = Drawing()
+    drawing = Drawing(size=VIA, pitch=VIA + VIA_SPACE, inset=0.05, array_pitch=VIA + ARRAY_SPACE)
     walked, links = string()
     heads = heads_by_node(walked)
 
@@ -310,7 +276,7 @@ def draw():
         a0, a1 = (y0 + y1) / 2 - 0.3, (y0 + y1) / 2 + 0.3
         drawing.box(ACTIV, x_low + 0.3, a0, x_high - 0.3, a1)
         drawing.box(PSD, x_low + 0.2, a0 - 0.1, x_high - 0.2, a1 + 0.1)
-        drawing.cuts(CONT, x_low + 0.3, a0, x_high - 0.3, a1, CUT, 0.84, 0.1)
+        drawing.cuts(CONT, x_low + 0.3, a0, x_high - 0.3, a1, CUT, 1.0, 0.1)
         ties.append((x_low + 0.3, a0, x_high - 0.3, a1))
     for x0 in (x_low, x_high - strap):
         drawing.box(METAL1, x0, low_rail[0], x0 + strap, high_rail[1])
@@ -431,36 +397,13 @@ def draw():
     return drawing, pins, n_areas, ties, switches
 
 
-def farthest_from_ties(n_areas, ties, pitch=0.05):
-    worst = 0.0
-    for x0, y0, x1, y1 in n_areas:
-        xs = np.arange(x0, x1 + pitch / 2, pitch)
-        ys = np.arange(y0, y1 + pitch / 2, pitch)
-        px, py = np.meshgrid(xs, ys)
-        nearest = np.full(px.shape, np.inf)
-        for t0, s0, t1, s1 in ties:
-            dx = np.maximum(np.maximum(t0 - px, 0), px - t1)
-            dy = np.maximum(np.maximum(s0 - py, 0), py - s1)
-            nearest = np.minimum(nearest, np.hypot(dx, dy))
-        worst = max(worst, float(nearest.max()))
-    return worst
-
-
 def main():
     drawing, pins, n_areas, ties, switches = draw()
     library = gdstk.Library("knit_trim", unit=1e-6, precision=1e-9)
     cell = library.new_cell("knit_trim")
-    merged = {METAL1, METAL2, METAL3, ACTIV, GATPOLY, PSD, EXTBLOCK, SALBLOCK}
-    for layer, boxes in drawing.shapes.items():
-        polygons = [gdstk.rectangle((x0, y0), (x1, y1)) for x0, y0, x1, y1 in boxes]
-        if layer in merged:
-            polygons = gdstk.boolean(polygons, [], "or", precision=1e-4)
-        for polygon in polygons:
-            polygon.layer, polygon.datatype = layer
-            cell.add(polygon)
+    drawing.write(cell, {METAL1, METAL2, METAL3, ACTIV, GATPOLY, PSD, EXTBLOCK, SALBLOCK})
     for name, (pin, text, x0, y0, x1, y1) in pins.items():
-        cell.add(gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1)), layer=pin[0], datatype=pin[1]))
-        cell.add(gdstk.Label(name, (snap((x0 + x1) / 2), snap((y0 + y1) / 2)), layer=text[0], texttype=text[1]))
+        label(cell, (pin, text), name, (x0 + x1) / 2, (y0 + y1) / 2, (x1 - x0) / 2, (y1 - y0) / 2)
 
     OUT.parent.mkdir(parents=True, exist_ok=True)
     library.write_gds(OUT)
@@ -470,7 +413,7 @@ def main():
     print(f"width_um = {x1 - x0:.2f}")
     print(f"height_um = {y1 - y0:.2f}")
     print(f"units = {2**BITS - 1 + FIXED_UNITS}")
-    print(f"dummies = 4")
+    print("dummies = 4")
     for sw in switches:
         print(f"switch{sw.bit}_w_um = {sw.width:g}")
         print(f"switch{sw.bit}_fingers = {sw.fingers}")
