@@ -5,25 +5,15 @@ import gdstk
 import numpy as np
 
 from drawing import Drawing, farthest_from_ties, label, snap
-from layers import (ACTIV, CONT, EXTBLOCK, GATPOLY, HEATRES, METAL1, METAL1_PIN, METAL1_TEXT, METAL2, METAL2_PIN,
-                    METAL2_TEXT, METAL3, METAL3_PIN, METAL3_TEXT, METAL4, METAL5, MIM, NWELL, POLYRES, PSD, SALBLOCK,
-                    TOPMETAL1, TOPVIA1, VIA1, VIA2, VIA3, VIA4, VMIM)
+from layers import (ACTIV, CONT, CUT, CUT_IN_ACTIV, CUT_M1_END, CUT_PITCH, CUT_TO_GATE, EDGE_STRIP, EXTBLOCK,
+                    GATE_END, GATPOLY, HEATRES, INNER_STRIP, METAL1, METAL1_PIN, METAL1_TEXT, METAL2,
+                    METAL2_PIN, METAL2_TEXT, METAL3, METAL3_PIN, METAL3_TEXT, METAL4, METAL5, MIM, NWELL,
+                    POLYRES, PSD, SALBLOCK, STRIP_M1, TOPMETAL1, TOPVIA1, VIA, VIA1, VIA2, VIA3, VIA4, VMIM)
 
 ROOT = Path(__file__).resolve().parent.parent
 OUT = ROOT / "build" / "gds" / "knit_amp.gds"
 
-# contacts, vias and strips (um), as in knit_pair
-CUT = 0.16
-CUT_SPACE = 0.18
-CUT_PITCH = CUT + CUT_SPACE
-CUT_IN_ACTIV = 0.07
-CUT_TO_GATE = 0.11
-CUT_M1_END = 0.05
-STRIP_M1 = 0.28
-VIA = 0.19
-EDGE_STRIP = CUT_IN_ACTIV + CUT + CUT_TO_GATE
-INNER_STRIP = 2 * CUT_TO_GATE + CUT
-GATE_END = 0.18
+# gate heads and buses (um)
 HEAD = (0.25, 0.41)
 PAD = (0.20, 0.46)
 HEAD_END = 0.6

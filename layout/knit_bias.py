@@ -5,23 +5,14 @@ import gdstk
 import numpy as np
 
 from drawing import Drawing, farthest_from_ties, label
-from layers import (ACTIV, CONT, EXTBLOCK, GATPOLY, HEATRES, METAL1, METAL1_PIN, METAL1_TEXT, METAL2, METAL2_PIN,
-                    METAL2_TEXT, NWELL, POLYRES, PSD, SALBLOCK, VIA1)
+from layers import (ACTIV, CONT, CUT, CUT_IN_ACTIV, CUT_M1_END, CUT_PITCH, CUT_SPACE, CUT_TO_GATE,
+                    EDGE_STRIP, EXTBLOCK, GATE_END, GATPOLY, HEATRES, METAL1, METAL1_PIN, METAL1_TEXT,
+                    METAL2, METAL2_PIN, METAL2_TEXT, NWELL, POLYRES, PSD, SALBLOCK, STRIP_M1, VIA, VIA1)
 
 ROOT = Path(__file__).resolve().parent.parent
 OUT = ROOT / "build" / "gds" / "knit_bias.gds"
 
-# contacts, vias and strips (um), as in knit_pair
-CUT = 0.16
-CUT_SPACE = 0.18
-CUT_PITCH = CUT + CUT_SPACE
-CUT_IN_ACTIV = 0.07
-CUT_TO_GATE = 0.11
-CUT_M1_END = 0.05
-STRIP_M1 = 0.28
-VIA = 0.19
-EDGE_STRIP = CUT_IN_ACTIV + CUT + CUT_TO_GATE
-GATE_END = 0.18
+# gate heads and buses (um)
 HEAD = (0.25, 0.41)
 HEAD_END = 0.6
 HEAD_INSET = 0.13

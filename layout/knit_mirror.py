@@ -4,32 +4,20 @@ import gdstk
 import numpy as np
 
 from drawing import Drawing, farthest_from_ties, label, snap
-from layers import (ACTIV, CONT, GATPOLY, METAL1, METAL1_PIN, METAL1_TEXT, METAL2, METAL2_PIN, METAL2_TEXT,
-                    NWELL, PSD, VIA1)
+from layers import (ACTIV, CONT, CUT, CUT_IN_ACTIV, CUT_M1_END, CUT_PITCH, EDGE_STRIP, GATE_END, GATPOLY,
+                    INNER_STRIP, METAL1, METAL1_PIN, METAL1_TEXT, METAL2, METAL2_PIN, METAL2_TEXT, NWELL,
+                    PSD, STRIP_M1, VIA, VIA1, VIA_INSET, VIA_PITCH)
 
 ROOT = Path(__file__).resolve().parent.parent
 OUT = ROOT / "build" / "gds" / "knit_mirror.gds"
 
-# finger and kit rules (um)
+# fingers (um)
 FINGER_W = 14.0
 FINGER_L = 14.0
-CUT = 0.16
-CUT_SPACE = 0.18
-CUT_PITCH = CUT + CUT_SPACE
-CUT_IN_ACTIV = 0.07
-CUT_TO_GATE = 0.11
-CUT_M1_END = 0.05
-STRIP_M1 = 0.28
-VIA = 0.19
-VIA_SPACE = 0.22
-VIA_PITCH = VIA + VIA_SPACE
-VIA_INSET = 0.1
 BUS_OVERHANG = 0.5
 PSD_OVER = 0.3
 NWELL_OVER = 0.31
 
-EDGE_STRIP = CUT_IN_ACTIV + CUT + CUT_TO_GATE
-INNER_STRIP = 2 * CUT_TO_GATE + CUT
 GAP = 0.6
 SHIELD_M1 = 0.22
 
@@ -58,7 +46,6 @@ BUS_PITCH = 2.0
 BUS_WIDTH = 1.0
 
 # gate heads and the VG line above the row
-GATE_END = 0.18
 HEAD_END = 15.6
 HEAD_CUT = (15.25, 15.41)
 PAD = (15.20, 15.46)

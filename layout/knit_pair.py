@@ -5,37 +5,24 @@ import gdstk
 import numpy as np
 
 from drawing import Drawing, farthest_from_ties, label
-from layers import ACTIV, CONT, GATPOLY, METAL1, METAL1_PIN, METAL1_TEXT, METAL2, METAL3, METAL3_PIN, METAL3_TEXT, PSD, VIA1, VIA2
+from layers import (ACTIV, CONT, CUT, CUT_IN_ACTIV, CUT_M1_END, CUT_PITCH, CUT_TO_GATE, EDGE_STRIP, GATE_END,
+                    GATPOLY, INNER_STRIP, METAL1, METAL1_PIN, METAL1_TEXT, METAL2, METAL3, METAL3_PIN,
+                    METAL3_TEXT, PSD, STRIP_M1, VIA, VIA1, VIA2, VIA_INSET, VIA_PITCH)
 
 ROOT = Path(__file__).resolve().parent.parent
 OUT = ROOT / "build" / "gds" / "knit_pair.gds"
 
-# finger and kit rules (um)
+# fingers (um)
 FINGER_W = 15.0
 FINGER_L = 15.0
-CUT = 0.16
-CUT_SPACE = 0.18
-CUT_PITCH = CUT + CUT_SPACE
-CUT_IN_ACTIV = 0.07
-CUT_TO_GATE = 0.11
-CUT_M1_END = 0.05
-# strips stay under 0.3 um, so the wide-line spacing never applies beside them
-STRIP_M1 = 0.28
-VIA = 0.19
-VIA_SPACE = 0.22
-VIA_PITCH = VIA + VIA_SPACE
-VIA_INSET = 0.1
 BUS_OVERHANG = 0.5
 
-EDGE_STRIP = CUT_IN_ACTIV + CUT + CUT_TO_GATE
-INNER_STRIP = 2 * CUT_TO_GATE + CUT
 ROW_LENGTH = 4 * FINGER_L + 3 * INNER_STRIP + 2 * EDGE_STRIP
 DUMMY_GAP = 0.3
 DUMMY_LENGTH = 2 * EDGE_STRIP + FINGER_L
 
 # distances from the row's inner Activ edge (u), outward from the middle tie
 ROW_GAP = 1.3
-GATE_END = 0.18
 HEAD_END = 15.6
 HEAD_CUT = (15.25, 15.41)
 PAD = (15.20, 15.46)

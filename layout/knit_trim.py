@@ -21,9 +21,9 @@ from pathlib import Path
 import gdstk
 
 from drawing import GRID, Drawing, farthest_from_ties, label, snap
-from layers import (ACTIV, CONT, EXTBLOCK, GATPOLY, HEATRES, METAL1, METAL1_PIN, METAL1_TEXT, METAL2,
-                    METAL2_PIN, METAL2_TEXT, METAL3, METAL3_PIN, METAL3_TEXT, POLYRES, PSD, SALBLOCK,
-                    VIA1, VIA2)
+from layers import (ACTIV, CONT, CUT, CUT_IN_ACTIV, CUT_PITCH, CUT_TO_GATE, EXTBLOCK, GATPOLY, HEATRES,
+                    METAL1, METAL1_PIN, METAL1_TEXT, METAL2, METAL2_PIN, METAL2_TEXT, METAL3, METAL3_PIN,
+                    METAL3_TEXT, POLYRES, PSD, SALBLOCK, STRIP_M1, VIA, VIA1, VIA2, VIA_SPACE)
 
 ROOT = Path(__file__).resolve().parent.parent
 OUT = ROOT / "build" / "gds" / "knit_trim.gds"
@@ -46,19 +46,11 @@ BAND = 1.0                          # Metal1 head bands, beyond the kit's 0.13 u
 HEAD_GAP = 0.13
 
 # switch geometry (kit rules, um)
-CUT = 0.16
-CUT_SPACE = 0.18
-CUT_PITCH = CUT + CUT_SPACE
-CUT_IN_ACTIV = 0.07
-CUT_TO_GATE = 0.11
-STRIP_M1 = 0.28
 STRIP_PITCH = CUT + 2 * CUT_TO_GATE + SWITCH_L
 EDGE = CUT_IN_ACTIV + CUT / 2       # Activ edge to the first strip's centre
 ACTIV_BOTTOM = 1.63                 # above the lower row's top
 ACTIV_TOP = ACTIV_BOTTOM + FINGER_MAX
 GATE_BAR = (0.30, 0.66)             # poly bar above the Activ
-VIA = 0.19
-VIA_SPACE = 0.22
 ARRAY_SPACE = 0.29                  # V1.b1: arrays of more than three rows and columns
 WIRE = 0.5
 

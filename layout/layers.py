@@ -1,4 +1,5 @@
-"""GDS layer and datatype numbers of ihp-sg13g2, as in the kit's sg13g2.lyp and sg13g2.map."""
+"""GDS layer and datatype numbers of ihp-sg13g2, as in the kit's sg13g2.lyp and sg13g2.map, and the
+contact and via rules that every leaf draws with."""
 
 ACTIV = (1, 0)
 GATPOLY = (5, 0)
@@ -52,3 +53,22 @@ METALS = {
     "Metal5": METAL5,
     "TopMetal2": TOPMETAL2,
 }
+
+# contacts and vias (um): Cont.a, Cont.b, Cont.c, Cont.e (to gate), M1 end over a contact, Via1.a, Via1.b
+CUT = 0.16
+CUT_SPACE = 0.18
+CUT_PITCH = CUT + CUT_SPACE
+CUT_IN_ACTIV = 0.07
+CUT_TO_GATE = 0.11
+CUT_M1_END = 0.05
+VIA = 0.19
+VIA_SPACE = 0.22
+VIA_PITCH = VIA + VIA_SPACE
+VIA_INSET = 0.1
+
+# source and drain strips: metal1 kept under 0.3 um so the wide-line spacing never applies beside them
+STRIP_M1 = 0.28
+EDGE_STRIP = CUT_IN_ACTIV + CUT + CUT_TO_GATE
+INNER_STRIP = 2 * CUT_TO_GATE + CUT
+# gate poly past the active edge
+GATE_END = 0.18
