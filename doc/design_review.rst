@@ -271,7 +271,8 @@ Cases of the review of the second release's plan
      - A series NMOS gated by PDB below each pulled-up node: XMC over XMB2 and
        the bias kick, XMNS over the second stage's sink. The first cut of XMNS
        (4/0.5 um) leaked 58 nA at fast_hot, so it became 2/1 um (23 nA, about
-       30 mV at 4 uA in normal operation).
+       30 mV at 4 uA in normal operation; operating points of the pd bench's
+       circuit on schematic leaves).
      - rows pd_supply_current_tt and pd_supply_current; make size adds up
        every power-down path at tt and fast_hot
    * - P2

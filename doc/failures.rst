@@ -373,7 +373,8 @@ Trim sweep with PD left open
 benches/trim.sp drives its own trim pins and does not read pins.sp, so once PD was
 added to the fixture the pin hung on its 1 kohm with nothing behind it. ngspice
 put the part in power-down, and the sweep read Vref between 0 and 0.3 mV at every
-code and corner. The bench now holds PD at VSS through the fixture's resistor, as
+code and corner (trim bench at the three corners, mirror, amplifier and ladder extracted,
+the bias and start-up schematic). The bench now holds PD at VSS through the fixture's resistor, as
 every other bench does. A PD pin left open in an application does the same, which
 the datasheet states.
 
@@ -385,14 +386,16 @@ extraction renames the leaf's own devices. The first copy had its drain on the
 supply. While NB is held at VSS, it leaked more than a tenth of the design current
 at fast_hot, so the held run counted as a hold that did not hold and its settle
 time read 80 us. The copy's drain now follows NB through a controlled source, as
-XMB1's own drain does, and the held run settles in 5.1 us at fast_hot.
+XMB1's own drain does, and the held run settles in 5.1 us at fast_hot (startup
+bench, knit_bias still a schematic).
 
 Bias current against the PTAT law at the corners
 ------------------------------------------------
 
 The first every-corner row on knit_bias took the bias as n vT ln 8 / RB with a
 constant n, carried from the typical band over 0 to 85 C and the rppd corners: 0.374
-to 0.721 uA. The drawn bias and its schematic both gave 0.7314 uA at fast_hot. The
+to 0.721 uA. The drawn bias and its schematic both gave 0.7314 uA at fast_hot
+(the bias bench of knit_bias's own configuration). The
 unit's effective n, V(RS) over vT ln 8, is 1.28 at slow_cold, 1.37 at tt and 1.46
 at fast_hot, because MB1 at 8/2 um moves out of weak inversion as it warms, and
 XMPB sees 1.22 V against 0.33 V on the diode XMPA at 1.32 V, which adds about 1%.

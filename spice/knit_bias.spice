@@ -18,6 +18,7 @@ XMPB NB PB VDD VDD sg13_lv_pmos w=8u l=4u
 
 * own start-up: a weak always-on leaker holds SU high while the bias is dead
 * four long pmos in series keep the leaker at 48 to 88 nA over the corners and supplies
+* the leaker's power-down cut: far stronger than the 0.15/20 um string it heads, so it adds no drop
 XML0 SU0 PD VDD VDD sg13_lv_pmos w=0.5u l=1u
 XML1 SU1 VSS SU0 VDD sg13_lv_pmos w=0.15u l=20u
 XML2 SU2 VSS SU1 VDD sg13_lv_pmos w=0.15u l=20u
@@ -28,13 +29,15 @@ XMS SU NB VSS VSS sg13_lv_nmos w=8u l=2u
 * kick: short and strong, so a high SU drags PB down at once and the mirror starts
 XMK PC SU VSS VSS sg13_lv_nmos w=1u l=1u
 
-* power-down inverter
+* power-down inverter, minimum sizes: it drives only gates, and PD comes through 1 kohm
 XMIP PDB PD VDD VDD sg13_lv_pmos w=1u l=0.5u
 XMIN PDB PD VSS VSS sg13_lv_nmos w=0.5u l=0.5u
 
 * power-down: PB to VDD, NB and SU to VSS, leaker cut at its top (XML0); XMB2 and the
 * kick would leak with the whole supply across them, so a series device cuts both
 XMPU PB PDB VDD VDD sg13_lv_pmos w=1u l=0.5u
+* XMC at 1/1 um drops a few mV at 0.5 uA; at 2/1 um this stack leaked 21 nA at ff, 85 C in power-down,
+* and with 1/1 um the whole leaf leaks 12 nA there
 XMC PB PDB PC VSS sg13_lv_nmos w=1u l=1u
 XMND NB PD VSS VSS sg13_lv_nmos w=1u l=0.5u
 XMSD SU PD VSS VSS sg13_lv_nmos w=0.5u l=0.5u

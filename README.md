@@ -75,7 +75,8 @@ between the leaves is not drawn yet. Corners are tt (1.2 V, 27 C), slow_cold (ss
 85 C, all bcs). Every locked row and every own row is met, the three planted
 faults are caught, and the run ends in SIGNOFF PASS. The stretch row on noise is
 missed and gates nothing. It stays in signoff/pending with the plan's amplifier
-gain budget, which make size holds, and the macro's assembly. The first release's
+gain budget, which make size holds, the macro's assembly and views, and
+rescheck's reading of an rc extraction. The first release's
 column gives the sign-off run of 4a4ee51, with only the npn array, the resistors
 and the pair drawn and no power-down. The datasheet (doc/datasheet.rst) gives
 the same figures as minimum, typical and maximum.
@@ -174,7 +175,11 @@ units also run rescheck. The PNGs are made from the GDS by layout/picture.py.
 
 The leaves cover 83,548 um2 in all. Each passes DRC, LVS and extraction with no
 wide-metal spacing violation (`signoff run signoff/CELL.toml` on commit 6ba4601,
-SIGNOFF PASS for all eight). The configuration of knit_res
+SIGNOFF PASS for all eight), and the rows in the table are those runs' figures on
+the extracted leaf. A row held to the kit's own mismatch figure catches a gross
+slip only: the amplifier's load-offset row still passed with the load mirror at
+half its area on a scratch copy (0.208 against 0.213 mV), and no mismatch row sees
+placement, which the centroid figures that the scripts print stand for. The configuration of knit_res
 carries the layout fault res_unit_lengths (two units of one R3 string drawn 31
 and 33 um long, which signoff's LVS merges into an equal series pair), caught by
 the rescheck row. Those of knit_trim and knit_mirror carry their circuit faults,
@@ -343,7 +348,7 @@ all from the sign-off run of 6ba4601.
 | PD | input | power-down at VDD level, 1 powers the macro down; tie to VSS when unused, because an open PD leaves the macro off or undefined |
 
 VREF has an output resistance of 161 kohm at tt, 176 kohm at slow_cold and 147 kohm at
-fast_hot (psrr bench, rout_kohm at 10 Hz, extracted core, same run as the results above),
+fast_hot (psrr bench, rout_kohm at 10 Hz, every leaf extracted, same run as the results above),
 and may drive up to 5 pF with no DC load. A DC load of 10 nA already moves it by
 1.6 mV, more than the trimmed accuracy, so the ADC reference input and the
 electrode bias must be fed through a buffer outside the macro. Each trim code
