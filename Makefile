@@ -1,7 +1,7 @@
 PYTHON ?= .venv/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists check-netlists venv test model nominal tables size plots layout extract rescheck signoff sim crossings mismatch clean
+.PHONY: all netlists check-netlists venv test model nominal tables size plots layout extract lef rescheck signoff sim crossings mismatch clean
 
 all: netlists
 
@@ -49,18 +49,31 @@ DRAWN := knit_npn knit_res knit_pair knit_mirror knit_amp knit_trim knit_startup
 # the leaves that hold rppd units
 RESISTORS := knit_res knit_amp knit_trim knit_bias
 
-layout: $(DRAWN:%=build/gds/%.gds)
+layout: $(DRAWN:%=build/gds/%.gds) build/gds/knitbandgap.gds
 
 build/gds/%.gds: layout/%.py layout/layers.py layout/drawing.py .venv/bin/python
 	$(PYTHON) $<
 
-# the npn array is simulated from its own extraction, with self-heating off; an empty
-# npn_netlist lets signoff extract run before that netlist exists
-extract: build/knit_npn/knit_npn.spice layout
+# the macro places every leaf as drawn
+build/gds/knitbandgap.gds: $(DRAWN:%=build/gds/%.gds)
 
-build/knit_npn/knit_npn.spice: build/gds/knit_npn.gds layout/knit_npn_extract.py spice/knit_npn.spice
+# the npn array and the whole macro are simulated from their own extractions, with self-heating
+# off; an empty netlist variable lets signoff extract run before that netlist exists
+extract: build/knit_npn/knit_npn.spice build/knitbandgap/knitbandgap.spice layout
+
+build/knit_npn/knit_npn.spice: build/gds/knit_npn.gds layout/npn_selft.py spice/knit_npn.spice
 	signoff extract signoff/knit_npn.toml knit_npn -D npn_netlist=
-	$(PYTHON) layout/knit_npn_extract.py
+	$(PYTHON) layout/npn_selft.py --cell knit_npn
+
+build/knitbandgap/knitbandgap.spice: build/gds/knitbandgap.gds layout/npn_selft.py $(wildcard spice/*.spice)
+	signoff extract signoff/knitbandgap_macro.toml knitbandgap -D macro_netlist=
+	$(PYTHON) layout/npn_selft.py --cell knitbandgap
+
+# the macro's LEF abstract, from the assembled layout
+lef: build/lef/knitbandgap.lef
+
+build/lef/knitbandgap.lef: build/gds/knitbandgap.gds layout/knitbandgap_lef.py layout/layers.py spice/knitbandgap.spice .venv/bin/python
+	$(PYTHON) layout/knitbandgap_lef.py build/gds/knitbandgap.gds $@
 
 # drawn resistor sizes against the schematic; fails on any mismatched or unpaired unit
 rescheck: layout
@@ -68,8 +81,10 @@ rescheck: layout
 	  echo "rescheck $$cell"; \
 	  $(PYTHON) -m knitbandgap.rescheck build/gds/$$cell.gds spice/$$cell.spice || exit 1; \
 	done
+	@echo "rescheck knitbandgap"
+	$(PYTHON) -m knitbandgap.rescheck build/gds/knitbandgap.gds spice/knitbandgap.spice --include $(filter-out spice/knitbandgap.spice,$(wildcard spice/*.spice))
 
-signoff: venv netlists extract model
+signoff: venv netlists extract lef model
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 # one bench at one corner while designing, e.g. make sim BENCH=trim CORNER=slow_cold

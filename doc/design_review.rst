@@ -159,8 +159,8 @@ Cases of the review of the first cut
        returns on the 432 units and on the dummies, which carry no current.
      - stalls operating points
      - knit_npn is simulated from the project's own extraction, written by
-       layout/knit_npn_extract.py from signoff's with selft=0 on every unit.
-     - tests/test_knit_npn_extract.py; the runs' cells.spice holds 520
+       layout/npn_selft.py from signoff's with selft=0 on every unit.
+     - tests/test_npn_selft.py; the runs' cells.spice holds 520
        npn13g2 lines, each with selft=0
    * - C5
      - A fault planted in a drawn leaf moves no simulated figure, or breaks

@@ -36,8 +36,16 @@ def existing(name):
     return path.resolve()
 
 
+def defines(path, cell):
+    return any(line.split()[:2] == [".subckt", cell] for line in path.read_text(errors="replace").splitlines())
+
+
 def deck(title, code, control, elements=()):
-    includes = [ROOT / "benches/pins.sp", ROOT / "benches/fixture.sp", ROOT / "spice/knit_core.spice", ROOT / "spice/knitbandgap.spice"]
+    # the parents' schematics join the leaves, unless the netlist is the extracted macro itself
+    netlist = existing("SIGNOFF_NETLIST")
+    includes = [ROOT / "benches/pins.sp", ROOT / "benches/fixture.sp"]
+    if not defines(netlist, "knitbandgap"):
+        includes += [ROOT / "spice/knit_core.spice", ROOT / "spice/knitbandgap.spice"]
     for path in includes:
         if not path.is_file():
             raise BenchError(f"missing {path}")
@@ -45,7 +53,7 @@ def deck(title, code, control, elements=()):
         f"* knitbandgap {title}",
         f'.include "{existing("SIGNOFF_HEADER")}"',
         f".param vdd={TRIM_VDD}",
-        f'.include "{existing("SIGNOFF_NETLIST")}"',
+        f'.include "{netlist}"',
         f".param code={code}",
         "Vsup vsup 0 {vdd}",
         *(f'.include "{path}"' for path in includes),

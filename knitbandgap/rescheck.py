@@ -15,6 +15,8 @@ LAYERS = {
     "metal3": (30, 0), "nwell": (31, 0), "extblock": (111, 0), "polyres": (128, 0),
 }
 SCALE = {"f": -15, "p": -12, "n": -9, "u": -6, "m": -3, "k": 3, "meg": 6, "g": 9, "t": 12}
+# kit devices that the schematics instance, left unexpanded (rppd is read as a unit)
+KIT_DEVICES = {"sg13_lv_nmos", "sg13_lv_pmos", "npn13g2", "cap_cmim"}
 VALUE = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[fpnumkgt])?", re.IGNORECASE)
 
 
@@ -64,44 +66,119 @@ def logical_lines(text):
     return lines
 
 
-def read_netlist(path, cell, what="schematic"):
+@dataclasses.dataclass
+class Subcircuit:
+    name: str
+    ports: list
+    path: Path
+    instances: list = dataclasses.field(default_factory=list)
+
+
+def read_subcircuits(path, what="schematic"):
     path = Path(path)
     if not path.is_file():
         raise RescheckError(f"no {what} at {path}")
-    found, inside, closed = [], None, False
+    found, global_nets, inside = {}, set(), None
     for number, line in logical_lines(path.read_text(errors="replace")):
         words = line.split()
         if not words or words[0].startswith("*"):
             continue
         keyword = words[0].lower()
         if keyword == ".subckt":
-            if inside is not None or len(words) < 2:
-                raise RescheckError(f"line {number}: a .subckt inside {inside} or without a name")
-            inside = words[1]
+            if inside is not None:
+                raise RescheckError(f"line {number}: a .subckt inside {inside.name}")
+            if len(words) < 2:
+                raise RescheckError(f"line {number}: a .subckt without a name")
+            if words[1].lower() in found:
+                raise RescheckError(f"line {number}: {path} defines the subcircuit {words[1]} twice")
+            inside = Subcircuit(words[1], words[2:], path)
         elif keyword == ".ends":
             if inside is None:
                 raise RescheckError(f"line {number}: .ends outside a subcircuit")
-            closed |= inside == cell
+            found[inside.name.lower()] = inside
             inside = None
         elif keyword == ".end" and inside is None:
             break
         elif keyword == ".global":
-            continue
+            global_nets.update(words[1:])
         elif keyword.startswith("x") and inside is not None:
-            if inside == cell:
-                resistor = read_instance(words, number)
-                if resistor:
-                    found.append(resistor)
+            inside.instances.append((number, words))
         elif keyword[0] in "rcl" and inside is not None and len(words) == 4:
             spice_value(words[3])
         else:
             raise RescheckError(f"line {number}: cannot read {line.strip()!r}")
     if inside is not None:
-        raise RescheckError(f"{path} ends inside {inside}, with no .ends")
-    if not closed:
+        raise RescheckError(f"{path} ends inside {inside.name}, with no .ends")
+    return found, global_nets
+
+
+def read_netlist(path, cell, what="schematic"):
+    """The rppd units written directly inside the cell, as in a flat extraction."""
+    subcircuit = read_subcircuits(path, what)[0].get(cell.lower())
+    if subcircuit is None or subcircuit.name != cell:
         raise RescheckError(f"{path} holds no subcircuit {cell}")
+    found = [resistor for resistor in (read_instance(words, number) for number, words in subcircuit.instances) if resistor]
     if not found:
         raise RescheckError(f"no rppd in the subcircuit {cell} of {path}")
+    return found
+
+
+def read_schematic(paths, cell):
+    """The rppd units of the cell and of every subcircuit instance below it, once per occurrence."""
+    definitions, global_nets = {}, {"0"}
+    for path in paths:
+        subcircuits, named = read_subcircuits(path)
+        global_nets |= named
+        for key, subcircuit in subcircuits.items():
+            if key in definitions:
+                raise RescheckError(f"the subcircuit {subcircuit.name} is defined in both "
+                                    f"{definitions[key].path} and {path}")
+            definitions[key] = subcircuit
+    top = definitions.get(cell.lower())
+    if top is None:
+        raise RescheckError(f"no subcircuit {cell} in {', '.join(map(str, paths))}")
+    found = expand(definitions, global_nets, top, "", {}, (top.name,))
+    if not found:
+        raise RescheckError(f"no rppd in the subcircuit {cell} or below it")
+    return found
+
+
+def expand(definitions, global_nets, subcircuit, prefix, outside, chain):
+    # ports take the parent's nets and inner nets the instance path, so a unit shorted
+    # only by the parent's wiring is seen as shorted, as in a flat extraction
+    def net(name):
+        return outside.get(name, name if name in global_nets else prefix + name)
+
+    found = []
+    for number, words in subcircuit.instances:
+        where = f"{subcircuit.path} line {number}"
+        resistor = read_instance(words, number)
+        if resistor:
+            found.append(Resistor(prefix + resistor.name, resistor.length, resistor.width,
+                                  tuple(map(net, resistor.nets))))
+            continue
+
+        first = next((n for n, word in enumerate(words) if "=" in word), len(words))
+        nodes, child, named = words[1:first - 1], words[first - 1], words[first:]
+        if child.lower() in KIT_DEVICES:
+            continue
+        if child.lower() not in definitions:
+            raise RescheckError(f"{where}: {words[0]} is an instance of {child}, "
+                                f"which no schematic file defines and which is no kit device")
+        if named:
+            # m= or any other parameter would change what the instance holds
+            raise RescheckError(f"{where}: {words[0]} passes {' '.join(named)} to {child}, "
+                                f"and parameters on a subcircuit instance are not read")
+        inner = definitions[child.lower()]
+        if inner.name.lower() in (name.lower() for name in chain):
+            raise RescheckError(f"{where}: instance loop {' -> '.join(chain + (inner.name,))}")
+        if any("=" in port or port.lower() == "params:" for port in inner.ports):
+            raise RescheckError(f"{inner.path}: the subcircuit {inner.name} takes parameters, which are not read")
+        if len(nodes) != len(inner.ports):
+            raise RescheckError(f"{where}: {words[0]} has {len(nodes)} nodes and {inner.name} "
+                                f"{len(inner.ports)} ports")
+        found += expand(definitions, global_nets, inner, f"{prefix}{words[0]}/",
+                        dict(zip(inner.ports, map(net, nodes))), chain + (inner.name,))
     return found
 
 
@@ -237,15 +314,25 @@ def report(result, side, prefix=""):
     print(f"{prefix}unpaired = {len(result['unpaired'])}")
 
 
+USAGE = ("usage: python -m knitbandgap.rescheck [--counts] LAYOUT.gds SCHEMATIC.spice [EXTRACTED.spice] "
+         "[--include CHILD.spice ...]")
+
+
 def main(arguments):
     # --counts prints the counts and leaves them to the sign-off rows; alone, any fault fails
     counts = arguments[:1] == ["--counts"]
     if counts:
         arguments = arguments[1:]
-    if len(arguments) not in (2, 3):
-        raise RescheckError("usage: python -m knitbandgap.rescheck [--counts] LAYOUT.gds SCHEMATIC.spice [EXTRACTED.spice]")
+    includes = []
+    if "--include" in arguments:
+        start = arguments.index("--include")
+        arguments, includes = arguments[:start], arguments[start + 1:]
+        if not includes or any(word.startswith("--") for word in includes):
+            raise RescheckError(USAGE)
+    if len(arguments) not in (2, 3) or any(word.startswith("--") for word in arguments):
+        raise RescheckError(USAGE)
     cell, drawn = read_layout(arguments[0])
-    wanted = read_netlist(arguments[1], cell)
+    wanted = read_schematic([arguments[1], *includes], cell)
     extracted = read_netlist(arguments[2], cell, "extracted netlist") if len(arguments) == 3 else None
     result = compare(drawn, wanted)
     print(f"schematic = {result['schematic']}")

@@ -8,7 +8,8 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "layout"))
+# after the root, since layout/knitbandgap.py would hide the knitbandgap package
+sys.path.append(str(ROOT / "layout"))
 
 # latch-up: farthest point of an active area from its tie
 TIE_DISTANCE_MAX_UM = 20

@@ -36,11 +36,11 @@ def draw_unit(cell, x, width=2.0, length=32.0, shorted=False):
         rect(cell, (8, 0), x + 0.02, -2.9, x + 0.98, -0.43)
 
 
-def layout(tmp_path, units, name="units"):
-    """units: (width, length, shorted) for each unit, placed 4 um apart."""
+def layout(tmp_path, units, name="units", pitch=4.0):
+    """units: (width, length, shorted) for each unit, placed a pitch apart."""
     cell = gdstk.Cell(name)
     for n, (width, length, shorted) in enumerate(units):
-        draw_unit(cell, 4.0 * n, width, length, shorted)
+        draw_unit(cell, pitch * n, width, length, shorted)
     library = gdstk.Library(unit=1e-6, precision=1e-9)
     library.add(cell)
     path = tmp_path / f"{name}.gds"
@@ -219,6 +219,64 @@ def test_bent_body_fails(tmp_path):
         rescheck.read_layout(tmp_path / "bent.gds")
 
 
+# subcircuits below the cell
+
+def tree(*names):
+    return rescheck.read_schematic([CASES / name for name in ("tree.spice", *names)], "tree")
+
+
+def test_hierarchy_counts_every_occurrence():
+    found = tree("twig.spice")
+    sizes = sorted((one.length, one.width, one.shorted) for one in found)
+    assert sizes == [(3150, 4000, False)] * 2 + [(3150, 4000, True)] * 2 + [(16000, 1000, False)] * 2 + [(32000, 2000, False)]
+    assert sorted(one.name for one in found) == [
+        "XR0", "XT1/XL/XD", "XT1/XL/XR0", "XT1/XR0", "XT2/XL/XD", "XT2/XL/XR0", "XT2/XR0"]
+
+
+def test_hierarchy_maps_nets_through_ports():
+    found = {one.name: one for one in tree("twig.spice")}
+    assert found["XT1/XR0"].nets == ("n1", "XT1/m", "VSS")
+    assert found["XT1/XL/XR0"].nets == ("XT1/m", "n2", "VSS")
+
+
+def test_unit_shorted_by_the_parent_is_dropped():
+    found = rescheck.read_schematic([CASES / "tied.spice", CASES / "twig.spice"], "tied")
+    assert sorted(one.name for one in found if one.shorted) == ["XL0/XD", "XL1/XD", "XL1/XR0"]
+
+
+def test_hierarchy_against_flat_extraction():
+    extracted = rescheck.read_netlist(CASES / "tree_extracted.spice", "tree", "extracted netlist")
+    result = rescheck.compare(extracted, tree("twig.spice"))
+    assert (result["schematic"], result["schematic_shorted"], result["pairs"]) == (7, 2, 5)
+    assert (len(result["mismatched"]), len(result["unpaired"])) == (0, 0)
+
+
+@pytest.mark.parametrize("names, message", [
+    ((), "XT1 is an instance of twig"),
+    (("twig.spice", "twig_again.spice"), "twig is defined in both"),
+    (("twig.spice", "twig.spice"), "twig is defined in both"),
+    (("missing.spice",), "no schematic"),
+])
+def test_bad_hierarchy_fails(names, message):
+    with pytest.raises(RescheckError, match=message):
+        tree(*names)
+
+
+def test_multiplier_fails():
+    with pytest.raises(RescheckError, match="XT1 passes m=2 to twig"):
+        rescheck.read_schematic([CASES / "multiplier.spice", CASES / "twig.spice"], "tree")
+
+
+def test_instance_loop_fails():
+    with pytest.raises(RescheckError, match="loop tree -> ring -> knot -> ring"):
+        rescheck.read_schematic([CASES / "loop.spice"], "tree")
+
+
+def test_unknown_device_fails():
+    with pytest.raises(RescheckError, match="nokit"):
+        rescheck.read_schematic([CASES / "nokit.spice"], "tree")
+
+
 # command line
 
 def run(*arguments):
@@ -265,6 +323,29 @@ def test_command_fails_on_a_mismatched_extraction(tmp_path):
     done = run(layout(tmp_path, [(2.0, 32.0, False)] * 4), CASES / "units.spice", CASES / "extracted.spice")
     assert done.returncode == 1
     assert "extracted_mismatched = 2" in done.stdout.splitlines()
+
+
+def tree_layout(tmp_path):
+    units = [(2.0, 32.0, False)] + [(1.0, 16.0, False), (4.0, 3.15, False), (4.0, 3.15, True)] * 2
+    return layout(tmp_path, units, "tree", pitch=6.0)
+
+
+def test_command_reads_included_subcircuits(tmp_path):
+    done = run(tree_layout(tmp_path), CASES / "tree.spice", CASES / "tree_extracted.spice",
+               "--include", CASES / "twig.spice")
+    lines = done.stdout.splitlines()
+    assert done.returncode == 0
+    assert "schematic = 7" in lines and "schematic_shorted = 2" in lines and "drawn_shorted = 2" in lines
+    assert "pairs = 5" in lines and "mismatched = 0" in lines and "extracted_mismatched = 0" in lines
+
+
+@pytest.mark.parametrize("includes", [
+    (), ("--include",), ("--include", CASES / "twig.spice", CASES / "twig_again.spice")])
+def test_command_fails_on_a_bad_include(tmp_path, includes):
+    done = run(tree_layout(tmp_path), CASES / "tree.spice", *includes)
+    assert done.returncode == 2
+    assert done.stdout == ""
+    assert len(done.stderr.strip().splitlines()) == 1
 
 
 # the simulated extraction

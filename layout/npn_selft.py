@@ -4,8 +4,6 @@ import re
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-SOURCE = ROOT / "build/extracted/knit_npn.spice"
-TARGET = ROOT / "build/knit_npn/knit_npn.spice"
 MODEL = "npn13g2"
 PARAMETER = re.compile(r"^[A-Za-z_]\w*=\S+$")
 
@@ -76,7 +74,7 @@ def rewrite(text, cell="knit_npn"):
             # dummies with every terminal on one net are dropped, as an lvs match drops them:
             # they carry no current, and at zero bias they took most of the solver's time
             out.append(f"* selft=0 on all {len(instances)} {MODEL} units, {len(dummies)} shorted dummies "
-                       "dropped, written by layout/knit_npn_extract.py")
+                       "dropped, written by layout/npn_selft.py")
         if index in dummies:
             continue
         if index in instances:
@@ -87,19 +85,22 @@ def rewrite(text, cell="knit_npn"):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="knit_npn extraction with self-heating off")
-    parser.add_argument("source", nargs="?", type=pathlib.Path, default=SOURCE)
-    parser.add_argument("target", nargs="?", type=pathlib.Path, default=TARGET)
+    parser = argparse.ArgumentParser(description="an extraction with self-heating off on every npn13g2")
+    parser.add_argument("--cell", default="knit_npn")
+    parser.add_argument("source", nargs="?", type=pathlib.Path)
+    parser.add_argument("target", nargs="?", type=pathlib.Path)
     arguments = parser.parse_args(argv)
+    source = arguments.source or ROOT / "build" / "extracted" / f"{arguments.cell}.spice"
+    target = arguments.target or ROOT / "build" / arguments.cell / f"{arguments.cell}.spice"
     try:
-        text = arguments.source.read_text()
-        result = rewrite(text)
+        text = source.read_text()
+        result = rewrite(text, arguments.cell)
     except (OSError, ExtractError) as error:
-        print(f"knit_npn_extract: {error}", file=sys.stderr)
+        print(f"npn_selft: {error}", file=sys.stderr)
         return 1
-    arguments.target.parent.mkdir(parents=True, exist_ok=True)
-    arguments.target.write_text(result)
-    print(f"wrote {arguments.target}")
+    target.parent.mkdir(parents=True, exist_ok=True)
+    target.write_text(result)
+    print(f"wrote {target}")
     return 0
 
 

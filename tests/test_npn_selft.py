@@ -6,7 +6,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases" / "knit_npn"
 
-spec = importlib.util.spec_from_file_location("knit_npn_extract", ROOT / "layout" / "knit_npn_extract.py")
+spec = importlib.util.spec_from_file_location("npn_selft", ROOT / "layout" / "npn_selft.py")
 extract = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(extract)
 
@@ -46,7 +46,7 @@ def test_shorted_dummy_dropped():
     out = extract.rewrite(case("extracted.spice")).splitlines()
     assert not [line for line in out if line.startswith("X2 ")]
     assert [line for line in out if line.startswith("* selft=0")] == [
-        "* selft=0 on all 4 npn13g2 units, 1 shorted dummies dropped, written by layout/knit_npn_extract.py"]
+        "* selft=0 on all 4 npn13g2 units, 1 shorted dummies dropped, written by layout/npn_selft.py"]
 
 
 def test_unit_with_one_open_terminal_kept():
