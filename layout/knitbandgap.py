@@ -20,7 +20,7 @@ ROOT = Path(__file__).resolve().parent.parent
 GDS = ROOT / "build" / "gds"
 OUT = GDS / "knitbandgap.gds"
 
-WIDTH = 372.0
+WIDTH = 384.0
 HEIGHT = 382.0
 
 # origin, quarter turns and reflection about the x axis, applied as reflection, turn, shift
@@ -120,7 +120,7 @@ PD_TAP = ("knit_bias", 44.0, 36.0, M2)
 TRIM_TAPS = [(f"TRIM{bit}", x) for bit, x in enumerate((77.46, 83.48, 98.99, 109.25, 129.25, 133.5))]
 TRIM_TAP_Y = 23.3
 TRIM_COLUMN_X = 359.0
-TRIM_PITCH = 1.2
+TRIM_PITCH = 4.0
 
 # the diodes' buses are Metal4 along the array's lower edge, VA below VQ2
 NPN_VA_X = -1.2

@@ -10,7 +10,9 @@ PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 LAYER_PROPERTIES = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "klayout" / "tech" / "sg13g2.lyp"
 
 WIDTH = 800
-MAX_BYTES = 200_000
+MAX_BYTES = 250_000
+# the macro's pins stand 4 um apart, which its picture resolves at this width
+ASSEMBLY_WIDTH = 1200
 
 # kit markers that only crowd the picture: TEXT and HeatTrans
 HIDDEN = {(63, 0), (51, 0)}
@@ -23,7 +25,7 @@ def render(cell_name, width=WIDTH):
     if not LAYER_PROPERTIES.is_file():
         raise SystemExit(f"picture: {LAYER_PROPERTIES} not found")
 
-    view = lay.LayoutView()
+    view = lay.LayoutView(True)
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.set_config("text-font", "0")
@@ -38,6 +40,22 @@ def render(cell_name, width=WIDTH):
     if top is None:
         raise SystemExit(f"picture: {gds} has no cell {cell_name}")
     view.select_cell(top.cell_index(), 0)
+
+    # an assembly shows its own pins only, those on the lower edge printed along their wires
+    if not top.is_leaf():
+        for index in layout.layer_indexes():
+            for cell in layout.each_cell():
+                if cell.cell_index() != top.cell_index():
+                    for shape in list(cell.shapes(index).each(db.Shapes.STexts)):
+                        cell.shapes(index).erase(shape)
+            bottom = top.bbox().bottom
+            for shape in list(top.shapes(index).each(db.Shapes.STexts)):
+                text = shape.text
+                if text.y - bottom < 1000:
+                    shape.text = db.Text(text.string, db.Trans(1, False, text.x, text.y + 1500))
+        view.set_config("apply-text-trans", "true")
+        view.set_config("text-font", "1")
+        view.set_config("default-text-size", "3.2")
     view.max_hier()
 
     # layers in use only
@@ -67,7 +85,7 @@ def main(arguments):
     if len(arguments) != 1:
         print("usage: picture.py CELL", file=sys.stderr)
         return 2
-    width = WIDTH
+    width = ASSEMBLY_WIDTH if arguments[0] == "knitbandgap" else WIDTH
     while True:
         out = render(arguments[0], width)
         size = out.stat().st_size
