@@ -245,7 +245,10 @@ def abstract(gds, netlist=NETLIST, tech_lef=None, cell=CELL):
                 right, top = snap_down(box.right, grid), snap_down(box.top, grid)
                 if right <= left or top <= bottom:
                     raise LefError(f"pin box of {port} on {name} is narrower than the grid")
-                rects.append((name, db.Box(left, bottom, right, top).transformed(origin)))
+                rect = (name, db.Box(left, bottom, right, top).transformed(origin))
+                # both ends of a rail find the same whole rail
+                if rect not in rects:
+                    rects.append(rect)
         pin_rects[port] = rects
 
     # everything else is an obstruction

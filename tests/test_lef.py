@@ -173,7 +173,8 @@ def test_pins_are_the_netlist_ports_in_order(written):
     _, text = written
     pins, _ = sections(text)
     assert list(pins) == lef.read_ports(NETLIST) == ["VDD", "VSS", "VREF", "TRIM0", "PD"]
-    assert [layer for layer, _ in pins["VDD"]] == ["Metal5", "Metal5"]
+    # the two pin boxes at the ends of a rail give the one rail
+    assert [layer for layer, _ in pins["VDD"]] == ["Metal5"]
     # each pin is its wire from the edge to where other metal joins it
     assert pins["VREF"] == [("Metal4", db.Box(20000, 0, 21000, 30000))]
     assert pins["TRIM0"][0][0] == "Metal4" and pins["TRIM0"][0][1].left == 0
@@ -216,7 +217,7 @@ def test_every_port_of_the_macro_netlist_has_a_direction():
 def test_no_obstruction_overlaps_a_pin(written):
     result, text = written
     found = figures(result)
-    assert (found["pins"], found["pin_rects"], found["pins_overlapping_obs"]) == (5, 7, 0)
+    assert (found["pins"], found["pin_rects"], found["pins_overlapping_obs"]) == (5, 5, 0)
     assert found["obs_rects"] > 0
     pins, obstructions = sections(text)
     for rects in pins.values():
