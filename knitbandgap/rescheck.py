@@ -17,6 +17,9 @@ LAYERS = {
 SCALE = {"f": -15, "p": -12, "n": -9, "u": -6, "m": -3, "k": 3, "meg": 6, "g": 9, "t": 12}
 # kit devices that the schematics instance, left unexpanded (rppd is read as a unit)
 KIT_DEVICES = {"sg13_lv_nmos", "sg13_lv_pmos", "npn13g2", "cap_cmim"}
+# rppd parameters that leave W and L alone: signoff's rc extraction writes postsim=1 on a unit
+# whose contacts its wires already hold
+IGNORED_PARAMETERS = {"postsim"}
 VALUE = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[fpnumkgt])?", re.IGNORECASE)
 
 
@@ -120,7 +123,11 @@ def read_netlist(path, cell, what="schematic"):
     found = [resistor for resistor in (read_instance(words, number) for number, words in subcircuit.instances) if resistor]
     if not found:
         raise RescheckError(f"no rppd in the subcircuit {cell} of {path}")
-    return found
+    if what == "schematic":
+        return found
+    # an rc extraction names each piece of a net NET__PIECE, so a dummy's two heads on one
+    # net read as two nets until the pieces are joined again
+    return [dataclasses.replace(resistor, nets=tuple(net.split("__")[0] for net in resistor.nets)) for resistor in found]
 
 
 def read_schematic(paths, cell):
@@ -197,9 +204,12 @@ def read_instance(words, number):
         if "=" not in word or not key or not value or key.lower() in parameters:
             raise RescheckError(f"line {number}: cannot read the parameter {word!r}")
         parameters[key.lower()] = spice_value(value)
+    unknown = sorted(set(parameters) - {"w", "l"} - IGNORED_PARAMETERS)
+    if unknown:
+        raise RescheckError(f"line {number}: unknown rppd parameter {', '.join(unknown)} in {' '.join(words)!r}")
     nodes = positional[1:-1]
-    if len(nodes) != 3 or set(parameters) != {"w", "l"}:
-        raise RescheckError(f"line {number}: an rppd needs three nodes and exactly w and l")
+    if len(nodes) != 3 or not {"w", "l"} <= set(parameters):
+        raise RescheckError(f"line {number}: an rppd needs three nodes, w and l")
     return Resistor(words[0], nanometres(parameters["l"]), nanometres(parameters["w"]), tuple(nodes))
 
 

@@ -3,7 +3,19 @@ import copy
 import gdstk
 import numpy as np
 
+from layers import CONT, CUT, CUT_PITCH, EXTBLOCK, GATPOLY, HEATRES, METAL1, POLYRES, PSD, SALBLOCK
+
 GRID = 0.005
+
+# rppd with bar 0, as the kit's rppd cell draws it (um)
+RPPD_HEAD = 0.43
+RPPD_CUT_FROM_END = 0.07
+RPPD_CUT_FROM_SIDE = 0.07
+RPPD_MARK_PAST_SIDE = 0.18
+RPPD_MARK_PAST_END = 0.61
+RPPD_BLOCK_PAST_SIDE = 0.2
+RPPD_M1_FROM_SIDE = 0.02
+RPPD_M1_FROM_BODY = 0.13
 
 
 def snap(value):
@@ -35,6 +47,38 @@ class Drawing:
     def via(self, layer, x, y, size=None):
         half = (self.via_size if size is None else size) / 2
         self.box(layer, x - half, y - half, x + half, y + half)
+
+    def rppd(self, x, y, width, length, along="y"):
+        """One straight rppd unit, the body's corner at (x, y) and its length along x or y; returns the two pad centres on that axis."""
+        if along not in ("x", "y"):
+            raise ValueError(f"an rppd unit runs along x or y, not {along!r}")
+
+        def corners(side0, end0, side1, end1):
+            if along == "y":
+                return x + side0, y + end0, x + side1, y + end1
+            return x + end0, y + side0, x + end1, y + side1
+
+        def box(layer, *edges):
+            self.box(layer, *corners(*edges))
+
+        # body and marks
+        box(POLYRES, 0, 0, width, length)
+        box(HEATRES, 0, 0, width, length)
+        box(PSD, -RPPD_MARK_PAST_SIDE, -RPPD_MARK_PAST_END, width + RPPD_MARK_PAST_SIDE, length + RPPD_MARK_PAST_END)
+        box(EXTBLOCK, -RPPD_MARK_PAST_SIDE, -RPPD_MARK_PAST_END, width + RPPD_MARK_PAST_SIDE, 0)
+        box(EXTBLOCK, -RPPD_BLOCK_PAST_SIDE, 0, width + RPPD_BLOCK_PAST_SIDE, length)
+        box(EXTBLOCK, -RPPD_MARK_PAST_SIDE, length, width + RPPD_MARK_PAST_SIDE, length + RPPD_MARK_PAST_END)
+        box(SALBLOCK, -RPPD_BLOCK_PAST_SIDE, 0, width + RPPD_BLOCK_PAST_SIDE, length)
+
+        # heads, each a row of cuts across the body
+        for outer, inward in ((-RPPD_HEAD, 1), (length + RPPD_HEAD, -1)):
+            box(GATPOLY, 0, outer, width, outer + inward * RPPD_HEAD)
+            first, last = sorted((outer + inward * RPPD_CUT_FROM_END, outer + inward * (RPPD_CUT_FROM_END + CUT)))
+            self.cuts(CONT, *corners(0, first, width, last), CUT, CUT_PITCH, RPPD_CUT_FROM_SIDE)
+            box(METAL1, RPPD_M1_FROM_SIDE, outer, width - RPPD_M1_FROM_SIDE, outer + inward * (RPPD_HEAD - RPPD_M1_FROM_BODY))
+        pad = (RPPD_HEAD + RPPD_M1_FROM_BODY) / 2
+        start = y if along == "y" else x
+        return start - pad, start + length + pad
 
     def cuts(self, layer, x0, y0, x1, y1, size=None, pitch=None, inset=None):
         """An array of square cuts centred in the box, as many as fit inside the inset."""

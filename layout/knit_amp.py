@@ -6,9 +6,9 @@ import numpy as np
 
 from drawing import Drawing, farthest_from_ties, label, snap
 from layers import (ACTIV, CONT, CUT, CUT_IN_ACTIV, CUT_M1_END, CUT_PITCH, CUT_TO_GATE, EDGE_STRIP, EXTBLOCK,
-                    GATE_END, GATPOLY, HEATRES, INNER_STRIP, METAL1, METAL1_PIN, METAL1_TEXT, METAL2,
-                    METAL2_PIN, METAL2_TEXT, METAL3, METAL3_PIN, METAL3_TEXT, METAL4, METAL5, MIM, NWELL,
-                    POLYRES, PSD, SALBLOCK, STRIP_M1, TOPMETAL1, TOPVIA1, VIA, VIA1, VIA2, VIA3, VIA4, VMIM)
+                    GATE_END, GATPOLY, INNER_STRIP, METAL1, METAL1_PIN, METAL1_TEXT, METAL2, METAL2_PIN,
+                    METAL2_TEXT, METAL3, METAL3_PIN, METAL3_TEXT, METAL4, METAL5, MIM, NWELL, PSD, SALBLOCK,
+                    STRIP_M1, TOPMETAL1, TOPVIA1, VIA, VIA1, VIA2, VIA3, VIA4, VMIM)
 
 ROOT = Path(__file__).resolve().parent.parent
 OUT = ROOT / "build" / "gds" / "knit_amp.gds"
@@ -234,34 +234,10 @@ def nmos_band(drawing):
     return n_areas, rail, (g0 + g1) / 2, head + 1.2
 
 
-def rppd(drawing, x, y):
-    """One rppd unit along x with bar 0, from the kit's rppd cell turned by 90 degrees; returns its pad centres."""
-    length, width = RZ_LENGTH, RZ_WIDTH
-    end = 0.43
-    drawing.box(POLYRES, x, y, x + length, y + width)
-    drawing.box(HEATRES, x, y, x + length, y + width)
-    drawing.box(GATPOLY, x - end, y, x, y + width)
-    drawing.box(GATPOLY, x + length, y, x + length + end, y + width)
-    drawing.box(PSD, x - 0.61, y - 0.18, x + length + 0.61, y + width + 0.18)
-    drawing.box(EXTBLOCK, x - 0.61, y - 0.18, x, y + width + 0.18)
-    drawing.box(EXTBLOCK, x, y - 0.2, x + length, y + width + 0.2)
-    drawing.box(EXTBLOCK, x + length, y - 0.18, x + length + 0.61, y + width + 0.18)
-    drawing.box(SALBLOCK, x, y - 0.2, x + length, y + width + 0.2)
-    count = max(1, math.floor((width - 0.14 + 0.18) / 0.34 + 1e-6))
-    inset = round((width - 0.14 - count * 0.34 + 0.18) / 2 / 0.005) * 0.005
-    for n in range(count):
-        bottom = y + 0.07 + inset + n * 0.34
-        drawing.box(CONT, x - 0.36, bottom, x - 0.2, bottom + 0.16)
-        drawing.box(CONT, x + length + 0.2, bottom, x + length + 0.36, bottom + 0.16)
-    drawing.box(METAL1, x - 0.43, y + 0.02, x - 0.13, y + width - 0.02)
-    drawing.box(METAL1, x + length + 0.13, y + 0.02, x + length + 0.43, y + width - 0.02)
-    return x - 0.28, x + length + 0.28
-
-
 def nulling_resistor(drawing):
     pads = []
     for n in range(RZ_UNITS + 2):
-        pads.append(rppd(drawing, RZ_X, RZ_Y + n * RZ_PITCH))
+        pads.append(drawing.rppd(RZ_X, RZ_Y + n * RZ_PITCH, RZ_WIDTH, RZ_LENGTH, along="x"))
     ys = [RZ_Y + n * RZ_PITCH for n in range(RZ_UNITS + 2)]
     pad = 0.3
 

@@ -6,8 +6,8 @@ import numpy as np
 
 from drawing import Drawing, farthest_from_ties, label
 from layers import (ACTIV, CONT, CUT, CUT_IN_ACTIV, CUT_M1_END, CUT_PITCH, CUT_SPACE, CUT_TO_GATE,
-                    EDGE_STRIP, EXTBLOCK, GATE_END, GATPOLY, HEATRES, METAL1, METAL1_PIN, METAL1_TEXT,
-                    METAL2, METAL2_PIN, METAL2_TEXT, NWELL, POLYRES, PSD, SALBLOCK, STRIP_M1, VIA, VIA1)
+                    EDGE_STRIP, EXTBLOCK, GATE_END, GATPOLY, METAL1, METAL1_PIN, METAL1_TEXT, METAL2,
+                    METAL2_PIN, METAL2_TEXT, NWELL, PSD, SALBLOCK, STRIP_M1, VIA, VIA1)
 
 ROOT = Path(__file__).resolve().parent.parent
 OUT = ROOT / "build" / "gds" / "knit_bias.gds"
@@ -141,33 +141,9 @@ def tie(drawing, x0, x1, y0, substrate):
     return (x0, y0, x1, y0 + TIE)
 
 
-def rppd(drawing, x, y):
-    """One rppd unit along x with bar 0, as the kit's rppd cell draws it turned by 90 degrees. Returns its pad centres."""
-    length, width = RB_LENGTH, RB_WIDTH
-    end = 0.43
-    drawing.box(POLYRES, x, y, x + length, y + width)
-    drawing.box(HEATRES, x, y, x + length, y + width)
-    drawing.box(GATPOLY, x - end, y, x, y + width)
-    drawing.box(GATPOLY, x + length, y, x + length + end, y + width)
-    drawing.box(PSD, x - 0.61, y - 0.18, x + length + 0.61, y + width + 0.18)
-    drawing.box(EXTBLOCK, x - 0.61, y - 0.18, x, y + width + 0.18)
-    drawing.box(EXTBLOCK, x, y - 0.2, x + length, y + width + 0.2)
-    drawing.box(EXTBLOCK, x + length, y - 0.18, x + length + 0.61, y + width + 0.18)
-    drawing.box(SALBLOCK, x, y - 0.2, x + length, y + width + 0.2)
-    count = max(1, math.floor((width - 0.14 + 0.18) / 0.34 + 1e-6))
-    inset = round((width - 0.14 - count * 0.34 + 0.18) / 2 / 0.005) * 0.005
-    for n in range(count):
-        bottom = y + 0.07 + inset + n * 0.34
-        drawing.box(CONT, x - 0.36, bottom, x - 0.2, bottom + 0.16)
-        drawing.box(CONT, x + length + 0.2, bottom, x + length + 0.36, bottom + 0.16)
-    drawing.box(METAL1, x - 0.43, y + 0.02, x - 0.13, y + width - 0.02)
-    drawing.box(METAL1, x + length + 0.13, y + 0.02, x + length + 0.43, y + width - 0.02)
-    return x - 0.28, x + length + 0.28
-
-
 def resistor(drawing, ring_top):
     ys = [RB_Y + n * RB_PITCH for n in range(RB_UNITS + 2)]
-    pads = [rppd(drawing, RB_X, y) for y in ys]
+    pads = [drawing.rppd(RB_X, y, RB_WIDTH, RB_LENGTH, along="x") for y in ys]
     pad = 0.3
 
     # dummies down to the ring and up to the rail

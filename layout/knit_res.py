@@ -3,7 +3,8 @@ import pathlib
 
 import gdstk
 
-from layers import ACTIV, CONT, EXTBLOCK, GATPOLY, HEATRES, METAL1, METAL1_PIN, METAL1_TEXT, METAL2, POLYRES, PSD, SALBLOCK, VIA1
+from drawing import Drawing
+from layers import ACTIV, CONT, METAL1, METAL1_PIN, METAL1_TEXT, METAL2, PSD, VIA1
 
 
 UNIT_WIDTH = 2.0
@@ -68,26 +69,11 @@ def via(cell, x, y):
 
 
 def unit(cell, x, y, length=UNIT_LENGTH, width=UNIT_WIDTH):
-    """An rppd unit with bar 0, body from (x, y); layers and sizes as the kit's rppd cell draws them."""
-    head = 0.43
-    rect(cell, POLYRES, x, y, x + width, y + length)
-    rect(cell, HEATRES, x, y, x + width, y + length)
-    rect(cell, GATPOLY, x, y - head, x + width, y)
-    rect(cell, GATPOLY, x, y + length, x + width, y + length + head)
-    rect(cell, PSD, x - 0.18, y - 0.61, x + width + 0.18, y + length + 0.61)
-    rect(cell, EXTBLOCK, x - 0.18, y - 0.61, x + width + 0.18, y)
-    rect(cell, EXTBLOCK, x - 0.2, y, x + width + 0.2, y + length)
-    rect(cell, EXTBLOCK, x - 0.18, y + length, x + width + 0.18, y + length + 0.61)
-    rect(cell, SALBLOCK, x - 0.2, y, x + width + 0.2, y + length)
-    count = max(1, math.floor((width - 0.14 + 0.18) / 0.34 + 1e-6))
-    inset = round((width - 0.14 - count * 0.34 + 0.18) / 2 / 0.005) * 0.005
-    for n in range(count):
-        left = x + 0.07 + inset + n * 0.34
-        rect(cell, CONT, left, y - 0.36, left + 0.16, y - 0.2)
-        rect(cell, CONT, left, y + length + 0.2, left + 0.16, y + length + 0.36)
-    rect(cell, METAL1, x + 0.02, y - 0.43, x + width - 0.02, y - 0.13)
-    rect(cell, METAL1, x + 0.02, y + length + 0.13, x + width - 0.02, y + length + 0.43)
-    return {"B": y - 0.28, "T": y + length + 0.28}
+    """An rppd unit with its body from (x, y); returns the y of its two pads."""
+    drawing = Drawing()
+    low, high = drawing.rppd(x, y, width, length)
+    drawing.write(cell, set())
+    return {"B": low, "T": high}
 
 
 def tap_strip(cell, x1, x2, y):

@@ -20,10 +20,10 @@ from pathlib import Path
 
 import gdstk
 
-from drawing import GRID, Drawing, farthest_from_ties, label, snap
-from layers import (ACTIV, CONT, CUT, CUT_IN_ACTIV, CUT_PITCH, CUT_TO_GATE, EXTBLOCK, GATPOLY, HEATRES,
-                    METAL1, METAL1_PIN, METAL1_TEXT, METAL2, METAL2_PIN, METAL2_TEXT, METAL3, METAL3_PIN,
-                    METAL3_TEXT, POLYRES, PSD, SALBLOCK, STRIP_M1, VIA, VIA1, VIA2, VIA_SPACE)
+from drawing import Drawing, farthest_from_ties, label, snap
+from layers import (ACTIV, CONT, CUT, CUT_IN_ACTIV, CUT_PITCH, CUT_TO_GATE, EXTBLOCK, GATPOLY, METAL1,
+                    METAL1_PIN, METAL1_TEXT, METAL2, METAL2_PIN, METAL2_TEXT, METAL3, METAL3_PIN, METAL3_TEXT,
+                    PSD, SALBLOCK, STRIP_M1, VIA, VIA1, VIA2, VIA_SPACE)
 
 ROOT = Path(__file__).resolve().parent.parent
 OUT = ROOT / "build" / "gds" / "knit_trim.gds"
@@ -87,30 +87,6 @@ def column_x(column):
 
 def body_bottom(row):
     return LOW_BODY if row == "L" else HIGH_BODY
-
-
-def unit(drawing, column, row):
-    """An rppd unit with bar 0, as the kit's rppd cell draws it, centred on its column."""
-    x = column_x(column) - UNIT_WIDTH / 2
-    y = body_bottom(row)
-    width, length, head = UNIT_WIDTH, UNIT_LENGTH, 0.43
-    drawing.box(POLYRES, x, y, x + width, y + length)
-    drawing.box(HEATRES, x, y, x + width, y + length)
-    drawing.box(GATPOLY, x, y - head, x + width, y)
-    drawing.box(GATPOLY, x, y + length, x + width, y + length + head)
-    drawing.box(PSD, x - 0.18, y - 0.61, x + width + 0.18, y + length + 0.61)
-    drawing.box(EXTBLOCK, x - 0.18, y - 0.61, x + width + 0.18, y)
-    drawing.box(EXTBLOCK, x - 0.2, y, x + width + 0.2, y + length)
-    drawing.box(EXTBLOCK, x - 0.18, y + length, x + width + 0.18, y + length + 0.61)
-    drawing.box(SALBLOCK, x - 0.2, y, x + width + 0.2, y + length)
-    count = max(1, math.floor((width - 0.14 + 0.18) / 0.34 + 1e-6))
-    inset = round((width - 0.14 - count * 0.34 + 0.18) / 2 / GRID) * GRID
-    for n in range(count):
-        left = x + 0.07 + inset + n * 0.34
-        drawing.box(CONT, left, y - 0.36, left + 0.16, y - 0.2)
-        drawing.box(CONT, left, y + length + 0.2, left + 0.16, y + length + 0.36)
-    drawing.box(METAL1, x + 0.02, y - 0.43, x + width - 0.02, y - 0.13)
-    drawing.box(METAL1, x + 0.02, y + length + 0.13, x + width - 0.02, y + length + 0.43)
 
 
 def head_band(row, side):
@@ -252,7 +228,7 @@ def draw():
     # units, with dummies at both row ends
     for row in ("L", "U"):
         for column in range(-1, COLUMNS + 1):
-            unit(drawing, column, row)
+            drawing.rppd(column_x(column) - UNIT_WIDTH / 2, body_bottom(row), UNIT_WIDTH, UNIT_LENGTH)
     for row, column, entry, exit_side, _, _ in walked:
         band(drawing, row, column, entry)
         band(drawing, row, column, exit_side)

@@ -17,6 +17,47 @@ ASSEMBLY_WIDTH = 1200
 # kit markers that only crowd the picture: TEXT and HeatTrans
 HIDDEN = {(63, 0), (51, 0)}
 
+# font 0 draws a text at a fixed size in pixels, whatever the scale: advance of a character, and a line with its gap
+CHARACTER_PX = 7.7
+LINE_PX = 11
+
+
+def spread_labels(layout, top, box, width):
+    """Moves a leaf's texts apart in the view's copy, each away from the cell's middle, until none overlap; returns the box grown to hold them."""
+    scale = width / box.width()
+    middle = top.bbox().center().y
+    shapes = [shape for index in layout.layer_indexes()
+              if (layout.get_info(index).layer, layout.get_info(index).datatype) not in HIDDEN
+              for shape in top.shapes(index).each(db.Shapes.STexts)]
+
+    # the upper texts from the bottom up, then the lower ones from the top down
+    def order(shape):
+        upward = shape.text.y >= middle
+        return (not upward, shape.text.y if upward else -shape.text.y, shape.text.x)
+
+    placed = []
+    for shape in sorted(shapes, key=order):
+        text = shape.text
+        upward = text.y >= middle
+        x, y = text.x * layout.dbu * scale, text.y * layout.dbu * scale
+        half = CHARACTER_PX * len(text.string) / 2 + 1
+        while True:
+            clashes = [other_y for other_x, other_half, other_y in placed
+                       if abs(other_x - x) < other_half + half and abs(other_y - y) < LINE_PX]
+            if not clashes:
+                break
+            y = max(clashes) + LINE_PX if upward else min(clashes) - LINE_PX
+        placed.append((x, half, y))
+        shift = round(y / scale / layout.dbu) - text.y
+        if shift:
+            shape.text = text.moved(db.Vector(0, shift))
+
+    if not placed:
+        return box
+    low = min(y for _, _, y in placed) / scale - LINE_PX / scale
+    high = max(y for _, _, y in placed) / scale + LINE_PX / scale
+    return db.DBox(box.left, min(box.bottom, low), box.right, max(box.top, high))
+
 
 def render(cell_name, width=WIDTH):
     gds = ROOT / "build" / "gds" / f"{cell_name}.gds"
@@ -58,6 +99,14 @@ def render(cell_name, width=WIDTH):
         view.set_config("default-text-size", "3.2")
     view.max_hier()
 
+    box = top.dbbox()
+    margin = 0.03 * max(box.width(), box.height())
+    box = box.enlarged(margin, margin)
+
+    # pins closer than their texts are long, such as TRIM0 and TRIM1, get their texts spread
+    if top.is_leaf():
+        box = spread_labels(layout, top, box, width)
+
     # layers in use only
     used = {(info.layer, info.datatype) for info in (layout.get_info(i) for i in layout.layer_indexes())
             if not top.bbox_per_layer(layout.layer(info)).empty()}
@@ -69,9 +118,6 @@ def render(cell_name, width=WIDTH):
         view.set_layer_properties(iterator, node)
         iterator.next()
 
-    box = top.dbbox()
-    margin = 0.03 * max(box.width(), box.height())
-    box = box.enlarged(margin, margin)
     height = max(1, round(width * box.height() / box.width()))
     view.zoom_box(box)
 

@@ -5,11 +5,16 @@ import subprocess
 import sys
 from pathlib import Path
 
+import klayout.db as db
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 # after the root, since layout/knitbandgap.py would hide the knitbandgap package
 sys.path.append(str(ROOT / "layout"))
+
+import picture  # noqa: E402
+from drawing import Drawing  # noqa: E402
+from layers import CONT  # noqa: E402
 
 # latch-up: farthest point of an active area from its tie
 TIE_DISTANCE_MAX_UM = 20
@@ -124,3 +129,37 @@ def test_mirror_drain_buses_congruent(mirror_row):
         vias = [box for box in drawing.shapes[mirror.VIA1] if y0 <= box[1] and box[3] <= y1]
         buses[net] = (bus[0], bus[2], bus[3] - bus[1], len(vias))
     assert buses["VA"] == buses["VB"] == buses["VREF"]
+
+
+# the shared rppd unit
+
+def test_rppd_along_x_is_the_unit_along_y_transposed():
+    upright, lying = Drawing(), Drawing()
+    assert upright.rppd(1.0, 2.0, 2.0, 32.0) == pytest.approx((1.72, 34.28))
+    assert lying.rppd(2.0, 1.0, 2.0, 32.0, along="x") == pytest.approx((1.72, 34.28))
+    assert upright.shapes.keys() == lying.shapes.keys()
+    for layer, boxes in upright.shapes.items():
+        assert sorted((y0, x0, y1, x1) for x0, y0, x1, y1 in boxes) == sorted(lying.shapes[layer])
+    assert len(upright.shapes[CONT]) == 12
+
+
+# pin texts in the pictures
+
+def test_close_pin_texts_spread_apart():
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("leaf")
+    top.shapes(layout.layer(8, 0)).insert(db.Box(0, 0, 100000, 20000))
+    texts = layout.layer(30, 25)
+    for bit, x in enumerate((40000, 45000, 70000)):
+        top.shapes(texts).insert(db.Text(f"TRIM{bit}", db.Trans(x, 19600)))
+    box = db.DBox(-3, -3, 103, 23)
+
+    # at 400 px the pins stand 19 px apart and a text is 38 px long
+    grown = picture.spread_labels(layout, top, box, 400)
+    placed = {shape.text.string: (shape.text.x, shape.text.y) for shape in top.shapes(texts).each()}
+    scale = 400 / box.width()
+    assert placed["TRIM0"] == (40000, 19600) and placed["TRIM2"] == (70000, 19600)
+    assert placed["TRIM1"][0] == 45000
+    assert (placed["TRIM1"][1] - 19600) * layout.dbu * scale >= picture.LINE_PX
+    assert grown.bottom == box.bottom and grown.top > box.top

@@ -357,6 +357,32 @@ def test_extracted_netlist_read_with_its_wiring():
     assert (result["drawn_shorted"], len(result["mismatched"]), len(result["unpaired"])) == (1, 2, 0)
 
 
+def test_rc_extraction_read_past_postsim():
+    found = rescheck.read_netlist(CASES / "rc_extracted.spice", "units", "extracted netlist")
+    assert sorted((one.length, one.width) for one in found) == [(31000, 2000), (32000, 2000), (32000, 2000), (33000, 2000)]
+    # the pieces of a net are joined again
+    assert {one.name: one.nets for one in found}["X1"] == ("n1", "n2", "VSS")
+    result = rescheck.compare(found, rescheck.read_netlist(CASES / "units.spice", "units"))
+    assert (result["pairs"], len(result["mismatched"]), len(result["unpaired"])) == (4, 2, 0)
+
+
+def test_rc_extraction_dummy_with_heads_on_two_pieces_is_shorted(tmp_path):
+    netlist = tmp_path / "dummy.spice"
+    netlist.write_text((CASES / "rc_extracted.spice").read_text().replace(
+        ".ends units", "X4 VSS__label2xt5 VSS__a_0_0t3 VSS__label2xt6 rppd l=32u w=2u postsim=1\n.ends units"))
+    found = rescheck.read_netlist(netlist, "units", "extracted netlist")
+    assert [one.shorted for one in found] == [False, False, False, False, True]
+    result = rescheck.compare(found, rescheck.read_netlist(CASES / "units.spice", "units"))
+    assert (result["drawn_shorted"], result["pairs"], len(result["unpaired"])) == (1, 4, 0)
+
+
+def test_command_reads_rc_extraction(tmp_path):
+    done = run(layout(tmp_path, [(2.0, 32.0, False)] * 4), CASES / "units.spice", CASES / "rc_extracted.spice")
+    lines = done.stdout.splitlines()
+    assert done.returncode == 1
+    assert "mismatched = 0" in lines and "extracted_pairs = 4" in lines and "extracted_mismatched = 2" in lines
+
+
 def test_unknown_line_fails():
     with pytest.raises(RescheckError, match="line 5"):
         rescheck.read_netlist(CASES / "unknown_line.spice", "units")
@@ -367,6 +393,23 @@ def test_command_reads_extracted_netlist(tmp_path):
     lines = done.stdout.splitlines()
     assert done.returncode == 0
     assert "mismatched = 0" in lines and "extracted_mismatched = 2" in lines and "extracted_shorted = 1" in lines
+
+
+def test_postsim_is_passed_over():
+    plain = rescheck.read_instance("X12 a b VSS rppd w=2u l=32u".split(), 3)
+    rc = rescheck.read_instance("X12 a b VSS rppd w=2u l=32u postsim=1".split(), 3)
+    assert rc == plain == Resistor("X12", 32000, 2000, ("a", "b", "VSS"))
+
+
+@pytest.mark.parametrize("line, message", [
+    ("XR0 A n1 VSS rppd w=2u l=32u m=2", "unknown rppd parameter m"),
+    ("XR0 A n1 VSS rppd w=2u l=32u postsim=1 b=1", "unknown rppd parameter b"),
+    ("XR0 A n1 VSS rppd w=2u l=32u postsim=1 postsim=1", "cannot read the parameter"),
+    ("XR0 A n1 VSS rppd w=2u postsim=1", "an rppd needs three nodes, w and l"),
+])
+def test_rc_rppd_line_fails(line, message):
+    with pytest.raises(RescheckError, match=f"line 3: {message}"):
+        rescheck.read_instance(line.split(), 3)
 
 
 @pytest.mark.parametrize("line", [
