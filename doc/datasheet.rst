@@ -10,15 +10,24 @@ ladder at the foot of R3, switched by sg13_lv NMOS devices whose gates are the
 pins TRIM0 to TRIM5, scales Vref in steps of about 0.79 mV without touching the
 balance of R2 against R1. One trim at 27 C brings every part within 1.5 mV of
 600 mV. The PD pin powers the macro down to a few nanoamperes, and it wakes
-within 11 us of PD's release.
+within 11 us of PD's release. The hard macro measures 384 x 382 um, with its
+signal pins on the lower edge and its supply rails reaching the left and right
+edges.
 
-Unless stated otherwise, every figure below comes from the sign-off run of
-commit 6ba4601 (``signoff run signoff/knitbandgap.toml``), which simulates every
-leaf of the macro from its extracted layout: the npn array from the project's
-own extraction with self-heating off, the other seven leaves from signoff's. Only
-the wiring between the leaves is not drawn yet. The corners are tt
-(1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, resistors, capacitors and bipolars
-wcs) and fast_hot (ff, 1.32 V, 85 C, all bcs).
+Every figure is simulated on extracted layout. Two sign-off runs give them. The
+run of the macro's own configuration (``signoff run signoff/knitbandgap_macro.toml``,
+commit 4400e13) simulates the drawn macro whole, from the flat extraction of its
+GDS with every wire between the leaves, and gives the stability, supply
+rejection, start-up, power-down and nominal trimmed figures. The run of
+``signoff run signoff/knitbandgap.toml`` (commit 707a55c) simulates each of the
+eight leaves from its own extraction, joined by the schematic's wiring, and gives
+the trim, temperature, envelope, mismatch, noise and model figures. In both the
+npn array carries selft=0 on every unit, set by the project's own rewrite of
+signoff's extraction. Signoff extracts capacitance only, so the wiring between
+the leaves cannot move a DC figure, and the rows that both runs hold agree within
+1.4 deg of phase margin, 0.3 dB of supply rejection and 1.4 us of settling. The
+corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, resistors, capacitors
+and bipolars wcs) and fast_hot (ff, 1.32 V, 85 C, all bcs).
 
 Pins
 ----
@@ -50,6 +59,57 @@ Pins
        R3 and the ladder; at VSS it runs. PD drives the gates of two small
        devices and draws no DC current. It must be tied to VSS when unused,
        because an open PD leaves the macro off or in an undefined state.
+
+Outline and pin placement
+-------------------------
+
+.. image:: layout_knitbandgap.png
+
+The macro is 384 x 382 um (146,688 um2) with its origin at the lower left
+corner, and it is delivered as GDS with a LEF abstract (CLASS BLOCK) and a
+SystemVerilog module for SoC netlists. Every signal pin is on the lower edge, on
+Metal4, 0.38 um wide, as the end of a straight Metal4 run from the circuit. VDD and
+VSS are 3 um Metal5 rails that cross the macro and end on its left and right
+edges, so either end can be strapped. Each pin's run is cut out of the LEF
+obstructions on its metal with one routing pitch around it. The obstructions
+cover Metal1 to Metal5 and TopMetal1 elsewhere.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 16 14 52
+
+   * - Pin
+     - Edge
+     - Layer
+     - Position (um)
+   * - VDD
+     - left and right
+     - Metal5
+     - y = 134.0 to 137.0
+   * - VSS
+     - left and right
+     - Metal5
+     - y = 3.5 to 6.5
+   * - PD
+     - lower
+     - Metal4
+     - x = 49.91 to 50.29
+   * - VREF
+     - lower
+     - Metal4
+     - x = 243.81 to 244.19
+   * - TRIM0
+     - lower
+     - Metal4
+     - x = 358.81 to 359.19
+   * - TRIM1 to TRIM5
+     - lower
+     - Metal4
+     - each 4.00 um to the right of the one before, TRIM5 at x = 378.81 to 379.19
+
+A substrate ring tied to VSS runs inside the outline. The wiring between the
+leaves adds about 380 fF to the 4,500 fF inside them (4,878 fF for the whole
+macro in signoff's extraction of commit 4400e13).
 
 Operating conditions
 --------------------
@@ -89,12 +149,8 @@ Operating conditions
      - VDD
      -
 
-VREF has no buffer. Its output resistance is that of R3 and the ladder, 161 kohm
-at tt, 176 kohm at slow_cold and 147 kohm at fast_hot (psrr bench, rout_kohm at
-10 Hz). A DC load of 10 nA moves Vref by about 1.6 mV, more than the trimmed
-accuracy, so the ADC reference and the electrode bias must each be fed through a
-buffer outside the macro, whose input capacitance and wiring stay within 5 pF.
-The loop's phase margin was verified with exactly that 5 pF.
+VREF has no buffer. Its output resistance is that of R3 and the ladder, and the
+section on integration gives what it may drive.
 
 Electrical characteristics
 --------------------------
@@ -281,7 +337,8 @@ VREF falls to VSS through R3 and the ladder. Trim pins may stay at their code in
 power-down, because the ladder carries no current. The pd bench holds PD through
 a 10 us supply ramp, takes the supply current as the mean of the settled
 transient over the 20 us before the release, then releases PD with a 1 ns edge
-through 1 kohm and measures the wake time to within 1% of the final Vref.
+through 1 kohm and measures the wake time to within 1% of the final Vref. The
+figures are those of the extracted macro (run of commit 4400e13).
 
 .. list-table::
    :header-rows: 1
@@ -293,19 +350,19 @@ through 1 kohm and measures the wake time to within 1% of the final Vref.
      - fast_hot
      - Unit
    * - Supply current in power-down (limit 10 nA at tt, 200 nA at every corner)
-     - 0.42
-     - 4.63
+     - 0.31
+     - 4.62
      - 118.1
      - nA
-   * - Vref in power-down, largest over the held 20 us
+   * - Vref in power-down, over the held 20 us
      - 0.001
      - 0.005
      - 0.11
      - mV
    * - Wake time from PD's falling edge (limit 50 us)
      - 9.5
-     - 9.8
-     - 6.5
+     - 8.5
+     - 6.3
      - us
    * - Vref at the end of the wake run
      - 601.71
@@ -313,7 +370,7 @@ through 1 kohm and measures the wake time to within 1% of the final Vref.
      - 596.43
      - mV
 
-The mode changes recover within the same time (pd_cases bench):
+The mode changes recover within the same time (pd_cases bench, extracted macro):
 
 .. list-table::
    :header-rows: 1
@@ -326,27 +383,60 @@ The mode changes recover within the same time (pd_cases bench):
      - Unit
    * - PD asserted through the supply ramp, released 20 us after it
      - 9.6
-     - 9.9
-     - 6.6
+     - 8.6
+     - 6.3
      - us
    * - a 200 ns PD pulse on a running part, from its falling edge
-     - 5.9
-     - 4.8
-     - 4.7
+     - 6.0
+     - 4.9
+     - 4.4
      - us
    * - PD held for 1 ms at 1.08 V, then released
      - 9.7
-     - 10.5
-     - 6.2
+     - 9.3
+     - 5.9
      - us
 
 Every run ends within 595.9 to 601.8 mV. A PD pulse as short as 200 ns is a full
 power-down: the core's current stops, and the part restarts through its bias and
-start-up, so any PD pulse costs a wake time of about 5 to 11 us. A part held in
-power-down while the supply ramps starts only when PD is released. PD must never
-be left open. Power-down leakage in the Verilog-A model is a fit to
-a block simulation with the core's nodes at VSS, 5.45 nA at tt, 27 C and 1.2 V
-against 4.55 nA on the transistors (model bench at tt on commit b42a4ba).
+start-up, so any PD pulse costs a wake time of about 4 to 10 us. A part held in
+power-down while the supply ramps draws its power-down current and starts only
+when PD is released, so PD can be held asserted from power-on until the supply
+has settled. PD must never be left open. Power-down leakage in the Verilog-A
+model is a fit to a block simulation with the core's nodes at VSS, 5.45 nA at tt,
+27 C and 1.2 V against 4.55 nA on the transistors (model bench at tt on commit
+b42a4ba).
+
+Integration
+-----------
+
+VREF is the unbuffered top of R3, with an output resistance of 161 kohm at tt,
+176 kohm at slow_cold and 147 kohm at fast_hot (psrr bench at 10 Hz, extracted
+macro, run of commit 4400e13). It may
+drive up to 5 pF and no DC load: 10 nA drawn from it moves Vref by 1.6 mV, more
+than the trimmed accuracy. The ADC reference input and the electrode bias must
+therefore be fed through a buffer outside the macro, whose input draws well
+under 1 nA (a CMOS input) and whose own offset and drift are budgeted with the
+envelope. The buffer's input capacitance and its wiring count against the 5 pF
+with which the phase margin, the start-up and the wake time were simulated. VREF
+hangs outside the core's loop, on M3's drain, so more capacitance would slow its
+settling (161 kohm with 5 pF is 0.8 us) rather than move the loop, but no larger
+load has been simulated.
+
+TRIM0 to TRIM5 and PD are static CMOS levels of the macro's own supply: a 1 is
+VDD and a 0 is VSS. Each is a gate only and draws no DC current, and a level
+between the rails makes the ladder's steps wrong and may leave the core in an
+undefined state, so the pins must be driven by logic on the same VDD, from a
+register or from tie cells. The trim code may stay applied in power-down. PD must
+be tied to VSS when power-down is not used.
+
+VDD and VSS can be strapped at either end of their rails. The supply current is
+about 19 uA, so a strap of any width meets IR drop. The rails carry no
+decoupling of their own, and supply rejection is about 57 dB at 1 kHz, so a
+noisy digital supply should be filtered before it reaches VDD. The LEF
+obstructions leave TopMetal2 free above the macro. A wire there passes over the
+Miller capacitor of the amplifier in the lower right corner, so only quiet nets
+or none should be routed across it.
 
 Production trim procedure
 -------------------------
@@ -440,8 +530,10 @@ but not that of the start-up circuit. It has no noise and no dynamics.
 Area
 ----
 
-Every leaf is drawn, 83,548 um2 in all: the npn array 27,478 um2 (178.2 x
-154.2 um), the unit resistors 28,496 um2 (127.5 x 223.5 um), the amplifier 9,506
-um2, the trim ladder 5,766 um2, the input pair 4,137 um2, the bias 3,838 um2, the
-mirror 3,164 um2 and the start-up 1,163 um2. The leaves are not assembled yet, so
-the macro's outline and the wiring between the leaves are not fixed.
+The macro is 384 x 382 um, 146,688 um2. Its leaves fill 83,548 um2: the npn
+array 27,478 um2 (178.2 x 154.2 um), the unit resistors 28,496 um2 (127.5 x
+223.5 um), the amplifier 9,506 um2, the trim ladder 5,766 um2, the input pair
+4,137 um2, the bias 3,838 um2, the mirror 3,164 um2 and the start-up 1,163 um2.
+The rest holds the channel of Metal5 trunks between the diodes and resistors and
+the lower leaves, the columns of the signal pins, the rails and the substrate
+ring.

@@ -290,9 +290,10 @@ Cases of the review of the second release's plan
      - an uncatchable fault
      - trim_switches_one_width and mirror_m3_length patch the leaf's layout
        script too, with a build step that redraws it. The power-down fault
-       sits in the parent's wiring, which is not drawn yet.
-     - the faults check of signoff/knitbandgap.toml, signoff/knit_trim.toml and
-       signoff/knit_mirror.toml
+       startup_kick_phase patches the parent's schematic and the macro's layout
+       script alike, and its build draws and extracts the macro again.
+     - the faults check of signoff/knitbandgap.toml, signoff/knitbandgap_macro.toml,
+       signoff/knit_trim.toml and signoff/knit_mirror.toml
    * - P4
      - The start-up bench read @n.xdut.xbias.xmb1, which extraction renames.
      - every start-up row fails
@@ -302,5 +303,9 @@ Cases of the review of the second release's plan
    * - P5
      - LEF obstructions over a pin's own layer leave a router no access.
      - an unroutable macro
-     - Taken with the assembled macro and its LEF.
-     - listed in signoff/pending until the macro is assembled
+     - Each pin's port is the pin and its straight run to the edge, and that
+       run is cut out of the obstructions on its metal, bloated by one routing
+       pitch. A rail that nothing else joins on its metal is a port whole.
+     - tests/test_lef.py (no obstruction overlaps a pin on its layer, the runs
+       cut out and the rest covered); the lef check of
+       signoff/knitbandgap_macro.toml

@@ -420,3 +420,31 @@ deck whose start-up stopped this way again at 50 ns and then 20 ns, with a note
 on stderr. Any other failure still fails the bench, and every figure still
 comes from a start-up that finished. Figures of a converged point move by under
 0.1 uV between these steps (seed 1 of the trimmed bench, code 32).
+
+Assembling the macro
+--------------------
+
+The first drawing of the macro failed DRC at the corners of its substrate ring.
+The four sides were drawn as overlapping boxes, each with its own contact array,
+so the arrays overlapped at the corners and read as contact bars (CntB.a1, CntB.b,
+CntB.b2). The contacts now run along each side between the corners, and the
+Activ, pSD and Metal1 of the sides still overlap there.
+
+The same drawing shorted TRIM0 to TRIM5 together, which LVS reported as shorted
+ports. The taps on the ladder's trim bars were given with the leaf's x and y
+swapped, so every tap landed off its bar and the six Metal3 runs to the pin
+columns crossed at one place. The taps are now given in the leaf's own
+coordinates, on each bar's upper end.
+
+The first LEF abstract cut each pin's run to the edge out of the obstructions but
+listed only the pin box in the port, so 2,957 um2 of metal (the VREF, PD and trim
+wires and both rails) lay under neither PIN nor OBS. Each port is now the pin with
+its run. The runs of PD and the trim bits then stopped one pad short of their via
+stacks, because a pad 0.38 um wide stands out of a 0.36 um wire and reads as
+metal joining from the side, which left 1.0 um2 uncovered. The pin wires are now
+as wide as the pads, and the abstract leaves no metal uncovered.
+
+With layout/knitbandgap.py on Python's path ahead of the project's root, the layout
+tests imported the macro's drawing script in place of the knitbandgap package, and
+the rescheck tests failed to import. The tests now add the layout folder after the
+root.

@@ -5,8 +5,11 @@ hard macro. It supplies the ADC reference and the electrode bias of a wearable
 biopotential chip from a 1.08 to 1.32 V supply over 0 to 85 C. After one trim at
 room temperature, Vref lies within 1.5 mV of 600 mV at 27 C and within 4 mV over
 supply and temperature. A power-down pin switches it off to a few nanoamperes and
-back on within 11 us. The circuits are hand-written SPICE on the kit's own
-devices, and the benches are plain ngspice decks.
+back on within 11 us. The macro measures 384 by 382 um, with VREF, TRIM0 to TRIM5
+and PD on its lower edge and VDD and VSS rails reaching its left and right edges,
+and comes with a LEF abstract and a SystemVerilog module. The circuits are
+hand-written SPICE on the kit's own devices, and the benches are plain ngspice
+decks.
 
 ## Design
 
@@ -42,7 +45,8 @@ R3, so a code scales Vref without touching the balance of R2 against R1.
 | knit_startup | spice/knit_startup.spice, layout/knit_startup.py | lifts VA while the voltage across R1 is below n VT ln 2; detector pair MA : MB = 1 : 2 side by side |
 | knit_trim | spice/knit_trim.spice, layout/knit_trim.py | 6-bit rppd ladder with sg13_lv switches (typed out by spice/knit_trim.py), 68 units of one orientation in two rows, each switch at its segment |
 | knit_core | spice/knit_core.spice | mirrors, diodes and resistors, wiring only |
-| knitbandgap | spice/knitbandgap.spice | the macro, wiring only |
+| knitbandgap | spice/knitbandgap.spice, layout/knitbandgap.py | the macro: the eight leaves placed, VDD and VSS rails, a substrate ring and straight Metal4 and Metal5 wires |
+| views | layout/knitbandgap_lef.py, verilog/knitbandgap.sv | the LEF abstract, written from the GDS, and the module for SoC netlists |
 
 ### Power-down
 
@@ -65,18 +69,19 @@ budgets of 10 and 200 nA.
 ## Results
 
 The figures below come from the sign-off run `signoff run signoff/knitbandgap.toml`
-of commit 6ba4601. Every row simulates all eight leaves from their extracted
+of commit 707a55c. Every row simulates all eight leaves from their extracted
 layouts: knit_npn from the project's own extraction (signoff's, with self-heating
 off and the shorted dummies dropped) and the other seven from signoff's Magic
 extraction. A run's cells.spice holds the eight extracted subcircuits, no
-estimated wire load, and 432 npn13G2 units, each with selft=0. Only the wiring
-between the leaves is not drawn yet. Corners are tt (1.2 V, 27 C), slow_cold (ss,
+estimated wire load, and 432 npn13G2 units, each with selft=0. The leaves are
+joined by the schematic's wiring here, and the drawn macro, wires included, is
+simulated whole in its own configuration (see "The macro extracted whole" below).
+Corners are tt (1.2 V, 27 C), slow_cold (ss,
 1.08 V, 0 C, resistors, capacitors and bipolars wcs) and fast_hot (ff, 1.32 V,
 85 C, all bcs). Every locked row and every own row is met, the three planted
 faults are caught, and the run ends in SIGNOFF PASS. The stretch row on noise is
 missed and gates nothing. It stays in signoff/pending with the plan's amplifier
-gain budget, which make size holds, the macro's assembly and views, and
-rescheck's reading of an rc extraction. The first release's
+gain budget, which make size holds. The first release's
 column gives the sign-off run of 4a4ee51, with only the npn array, the resistors
 and the pair drawn and no power-down. The datasheet (doc/datasheet.rst) gives
 the same figures as minimum, typical and maximum.
@@ -150,6 +155,44 @@ the wake row).
 Runs outside CI are recorded in doc/failures.rst (mismatch on seeds outside the
 CI's set, `make mismatch`) and doc/crossings.rst (the crossings of the ranges,
 `make crossings`).
+
+### The macro extracted whole
+
+The macro's own configuration (`signoff run signoff/knitbandgap_macro.toml`, run of
+commit 4400e13, SIGNOFF PASS) passes the kit's DRC, signoff's LVS of the drawn
+macro against spice/knitbandgap.spice and every leaf, extraction, the LEF check,
+the project's rule script and rescheck of all 261 rppd units (283 drawn, 22 of
+them shorted dummies). Its rows simulate the flat extraction of the whole macro,
+wires and rails included, with selft=0 on all 432 npn13G2 units (written by
+layout/npn_selft.py from signoff's extraction). The extraction is capacitance
+only, so the DC rows (trim steps and span, temperature coefficient, envelope)
+equal those of the leaves joined by the schematic's wiring, and the rows that the
+wiring can move are run again here.
+
+| Row | Limit | tt | slow_cold | fast_hot | Leaves joined by the schematic (tt / slow_cold / fast_hot) |
+|---|---|---|---|---|---|
+| phase margin, 5 pF on VREF (deg) | at least 55 | 79.1 | 79.4 | 76.7 | 78.6 / 79.2 / 75.4 |
+| supply rejection at 1 kHz (dB) | at least 45 | 58.2 | 57.6 | 57.3 | 58.3 / 57.3 / 57.6 |
+| start-up settling, worst of ramp and held start (us) | at most 50 | 12.56 | 16.76 | 10.80 | 12.59 / 16.65 / 10.95 |
+| bias start-up settling (us) | at most 50 | 10.23 | 10.24 | 10.21 | 10.21 / 10.21 / 10.19 |
+| Vref at the end of each start-up (mV) | 580 to 620 | 598.9 | 601.7 | 596.4 | 598.9 / 601.7 / 596.4 |
+| supply current (uA) | at most 24 | 18.64 | | | 18.64 |
+| supply current in power-down (nA) | at most 10 at tt, 200 at every corner | 4.62 | 0.31 | 118.1 | 4.63 / 0.42 / 118.1 |
+| wake time from PD's falling edge (us) | at most 50 | 8.55 | 9.52 | 6.28 | 9.84 / 9.51 / 6.48 |
+| PD through the supply ramp, released 20 us after it (us) | at most 50 | 8.64 | 9.60 | 6.34 | 9.95 / 9.60 / 6.57 |
+| 200 ns PD pulse on a running part (us) | at most 50 | 4.90 | 6.00 | 4.44 | 4.85 / 5.87 / 4.66 |
+| PD held 1 ms at 1.08 V, then released (us) | at most 50 | 9.33 | 9.65 | 5.91 | 10.49 / 9.67 / 6.20 |
+| Vref at the end of each mode change (mV) | 580 to 620 | 598.8 to 598.9 | 601.7 | 596.0 to 596.4 | 598.8 to 598.9 / 601.7 / 596.0 to 596.4 |
+| trimmed Vref, nominal (mV) | 598.5 to 601.5 | 600.37 (code 30) | | | 600.37 (code 30) |
+
+The loop bench of the macro (knitbandgap.macro_loop) cuts the flat netlist at the
+amplifier's output: the 21 devices that touch VG and also DP or a net inside
+knit_amp (the second stage's 16 fingers, its power-down series device and the four
+Miller plates) move that terminal onto VGO, and the seven mirror fingers and the
+PD pull-up stay on VG, as in the schematic's loop bench. The start-up phase fault
+(startup_kick_phase) patches the macro's layout script as well as its schematic,
+and its build draws and extracts the macro again: on the extracted macro the core
+then never wakes at two corners (80 us against 50).
 
 ## Layout
 
@@ -240,6 +283,44 @@ at each row end, the LSB segment on VSS, and each switch in the channel between
 the rows at its own segment's two ends. TRIM0 to TRIM5 are labelled in order on
 the upper edge.
 
+### The assembled macro
+
+![knitbandgap](doc/layout_knitbandgap.png)
+
+layout/knitbandgap.py places the eight leaves' GDS and lays every wire between
+them as a straight piece. The diodes (mirrored, so their VA and VQ2 buses face the
+channel), the resistors and the trim ladder (turned upright, LAD facing R3) fill
+the upper part; the bias, the start-up, the input pair, the mirror and the
+amplifier the lower part. Each leaf port rises on a via stack to a Metal4 branch,
+and the branches of one net meet on a Metal5 trunk in the channel between the two
+parts, where VA, VB and VQ2 run side by side next to VREF. VREF and PD leave on
+Metal4 to the lower edge on their own columns, far from each other and from the
+trim bits, which come down on six columns 4 um apart beside the ladder. VDD is a
+3 um Metal5 rail under the trunks and VSS a 3 um Metal5 rail along the lower
+edge; both reach the left and right edges, and a Metal5 VSS trunk and two Metal4
+straps over a substrate ring join VSS around the macro. knit_mirror's substrate
+ring is tied through the substrate to the macro's ring.
+
+The outline is 384 x 382 um (146,688 um2, of which the leaves fill 83,548 um2).
+Signoff's extraction gives 4,878 fF of wiring capacitance for the whole macro,
+of which about 380 fF is the wiring between the leaves. The farthest N+ area lies
+12.95 um from its substrate tie, and no wide-metal spacing is violated.
+
+| Pin | Edge | Layer | Position (um, from the lower left corner) |
+|---|---|---|---|
+| VDD | left and right | Metal5 | rail from y = 134.0 to 137.0 |
+| VSS | left and right | Metal5 | rail from y = 3.5 to 6.5 |
+| PD | lower | Metal4 | x = 50.10, 0.38 um wide |
+| VREF | lower | Metal4 | x = 244.00, 0.38 um wide |
+| TRIM0 to TRIM5 | lower | Metal4 | x = 359.00 to 379.00 in steps of 4, TRIM0 first, 0.38 um wide |
+
+`make lef` writes build/lef/knitbandgap.lef from the GDS (layout/knitbandgap_lef.py).
+Each pin's port is its pin and its straight run to the edge, cut out of the
+obstructions on its metal with one routing pitch around it, so a router reaches
+every pin; a rail is a port whole. The obstructions cover every other piece of
+metal. verilog/knitbandgap.sv declares the module with the macro's ports for SoC
+netlists; yosys reads it with read_slang in the tests.
+
 ## Use
 
 The project needs the `signoff` command, the project's sign-off tool, on the
@@ -247,9 +328,10 @@ PATH, with ngspice, OpenVAF and the ihp-sg13g2 kit under PDK_ROOT. Only a run
 whose last line reads SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN
 has failed only on the open items listed in signoff/pending.
 
-    make layout      # every leaf, build/gds/CELL.gds, each from its own script
-    make extract     # the project's own extraction of knit_npn, from signoff's
-    make rescheck    # W and L of every drawn rppd unit against the schematic, in every leaf that has them
+    make layout      # every leaf and the macro, build/gds/CELL.gds, each from its own script
+    make extract     # the project's own extractions of knit_npn and of the macro, from signoff's
+    make lef         # the macro's LEF abstract, build/lef/knitbandgap.lef
+    make rescheck    # W and L of every drawn rppd unit against the schematic, in every leaf and the macro
     make model       # the Verilog-A model, build/model/knitbandgap.osdi (OpenVAF)
     make tables      # gm/ID, gm/gds and fT of sg13_lv nmos and pmos at three corners, build/tables/
     make size        # branch currents, gm1, gain and phase-margin demands and widths against the netlists
@@ -271,7 +353,14 @@ W and L once to integer nanometres, pairs drawn and schematic units in the exact
 order of (L, W), and holds each pair to 10 nm. It prints the mismatched and
 unpaired counts, exits 1 on any mismatched or unpaired unit, and exits 2 on
 anything it cannot read. The sign-off benches run it with --counts, which prints
-the counts and leaves them to the rows.
+the counts and leaves them to the rows. For the macro it reads the schematic's
+whole hierarchy (the files of the children given after --include), each
+subcircuit once per instance. An extracted netlist is read as well: signoff's
+capacitance extraction, or its rc extraction, whose rppd lines carry postsim=1 and
+whose nets are split into NET__PIECE nodes that rescheck joins again. On scratch
+rc extractions of knit_res, knit_trim, knit_amp and knit_bias it paired 181, 68,
+4 and 8 units with none mismatched or unpaired. The leaves are still signed off
+on the capacitance extraction.
 
 make size starts from the 0.5 uA bias unit, assigns every branch current by KCL
 from the netlists' mirror ratios, derives gm1 = 2 pi GBW Cc, checks the gain,
