@@ -10,6 +10,7 @@ netlists:
 	python3 spice/knit_npn.py
 	python3 spice/knit_res.py
 	python3 spice/knit_trim.py
+	python3 spice/knit_slope.py
 
 check-netlists: netlists
 	git diff --exit-code -- spice/
@@ -45,9 +46,9 @@ size: tables
 	$(PYTHON) -m knitbandgap.size
 
 # the drawn leaves under build/gds, each from its own script
-DRAWN := knit_npn knit_res knit_pair knit_mirror knit_amp knit_trim knit_startup knit_bias
+DRAWN := knit_npn knit_res knit_pair knit_mirror knit_amp knit_trim knit_startup knit_bias knit_slope
 # the leaves that hold rppd units
-RESISTORS := knit_res knit_amp knit_trim knit_bias
+RESISTORS := knit_res knit_amp knit_trim knit_bias knit_slope
 
 layout: $(DRAWN:%=build/gds/%.gds) build/gds/knitbandgap.gds
 

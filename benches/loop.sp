@@ -1,5 +1,5 @@
 knitbandgap core loop gain by double injection at VG, 5 pF on VREF
-.param code=32
+.param code=32 slope=16
 Vsup vsup 0 {vdd}
 .include ../spice/knit_core.spice
 
@@ -13,16 +13,22 @@ Rt2 t2 TRIM2 1k
 Rt3 t3 TRIM3 1k
 Rt4 t4 TRIM4 1k
 Rt5 t5 TRIM5 1k
+Rs0 s0 SLOPE0 1k
+Rs1 s1 SLOPE1 1k
+Rs2 s2 SLOPE2 1k
+Rs3 s3 SLOPE3 1k
+Rs4 s4 SLOPE4 1k
 Rpd tpd PD 1k
 Cload VREF VSS 5p
 
 * knitbandgap with the amplifier output cut from VG
-XCORE VDD VSS VG VA VB VQ2 VREF LAD PDB knit_core
+XCORE VDD VSS VG VA VB VQ2 VREF LAD PDB R2A R2B knit_core
 XPAIR VB VA DP DN TAIL VSS knit_pair
 XAMP VDD VSS DP DN TAIL VGO NB PDB knit_amp
 XBIAS VDD VSS NB SU PD PDB knit_bias
 XSTART VDD VSS VA VB VQ2 NB SU PDB knit_startup
-XTRIM LAD VSS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 knit_trim
+XTRIM LAD FOOT VSS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 knit_trim
+XSLOPE R2A R2B FOOT VSS SLOPE0 SLOPE1 SLOPE2 SLOPE3 SLOPE4 knit_slope
 
 * injection, v(vg) = v(vgo) + v(vinj)
 Vinj VG VGO dc 0 ac 0

@@ -1,7 +1,7 @@
 knitbandgap extracted macro, loop gain by double injection at VG, 5 pF on VREF
 * the command knitbandgap.macro_loop writes this deck into the run folder, after the kit header
 * and the macro's extraction with the amplifier's output devices moved from VG onto VGO
-.param code=32
+.param code=32 slope=16
 Vsup vsup 0 {vdd}
 
 * supply, trim pins and load as in fixture.sp
@@ -14,10 +14,15 @@ Rt2 t2 TRIM2 1k
 Rt3 t3 TRIM3 1k
 Rt4 t4 TRIM4 1k
 Rt5 t5 TRIM5 1k
+Rs0 s0 SLOPE0 1k
+Rs1 s1 SLOPE1 1k
+Rs2 s2 SLOPE2 1k
+Rs3 s3 SLOPE3 1k
+Rs4 s4 SLOPE4 1k
 Rpd tpd PD 1k
 Cload VREF VSS 5p
 
-XDUT VDD VSS VREF TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 PD VG VGO knitbandgap_cut
+XDUT VDD VSS VREF TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 SLOPE0 SLOPE1 SLOPE2 SLOPE3 SLOPE4 PD VG VGO knitbandgap_cut
 
 * injection, v(vg) = v(vgo) + v(vinj)
 Vinj VG VGO dc 0 ac 0

@@ -1,5 +1,5 @@
 knitbandgap output noise at code 32
-.param code=32
+.param code=32 slope=16
 Vsup vsup 0 dc {vdd} ac 1
 .include pins.sp
 .include fixture.sp

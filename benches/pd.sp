@@ -1,5 +1,5 @@
 knitbandgap power-down: supply current held down, then the wake from a release, code 32
-.param code=32
+.param code=32 slope=16
 Vsup vsup 0 PWL(0 0 10u {vdd})
 .include pins.sp
 .include fixture.sp

@@ -1,5 +1,5 @@
 knitbandgap power-down mode changes: released after the ramp, a short pulse, a late release at 1.08 V
-.param code=32
+.param code=32 slope=16
 .param low=0
 Vsup vsup 0 PWL(0 0 10u {vdd + low * (1.08 - vdd)})
 .include pins.sp

@@ -12,6 +12,18 @@ Et3 t3 0 vsup 0 {bit3}
 Et4 t4 0 vsup 0 {bit4}
 Et5 t5 0 vsup 0 {bit5}
 
+* bit i of the slope parameter on pin SLOPEi
+.param sbit0 = {floor(slope/1) - 2*floor(slope/2)}
+.param sbit1 = {floor(slope/2) - 2*floor(slope/4)}
+.param sbit2 = {floor(slope/4) - 2*floor(slope/8)}
+.param sbit3 = {floor(slope/8) - 2*floor(slope/16)}
+.param sbit4 = {floor(slope/16) - 2*floor(slope/32)}
+Es0 s0 0 vsup 0 {sbit0}
+Es1 s1 0 vsup 0 {sbit1}
+Es2 s2 0 vsup 0 {sbit2}
+Es3 s3 0 vsup 0 {sbit3}
+Es4 s4 0 vsup 0 {sbit4}
+
 * PD follows the supply: pd_level until pd_rise, asserted until pd_fall, then low, with 1 ns edges;
 * low throughout unless a bench moves them
 .param pd_level=0 pd_rise=1 pd_fall=2

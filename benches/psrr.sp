@@ -1,5 +1,5 @@
 knitbandgap supply rejection and output resistance at code 32
-.param code=32
+.param code=32 slope=16
 Vsup vsup 0 dc {vdd} ac 1
 Iout 0 vref dc 0 ac 0
 .include pins.sp

@@ -1,5 +1,5 @@
 knitbandgap start-up from a supply ramp and from a held-off core, code 32
-.param code=32
+.param code=32 slope=16
 .param ramp=0 held=0
 Vsup vsup 0 PWL(0 {(1-ramp)*vdd} 10u {vdd})
 .include pins.sp

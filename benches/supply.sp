@@ -1,5 +1,5 @@
 knitbandgap settled supply current at code 32
-.param code=32
+.param code=32 slope=16
 Vsup vsup 0 {vdd}
 .include pins.sp
 .include fixture.sp

@@ -15,6 +15,14 @@ Vt3 t3 0 PULSE(0 {vdd} {8*hold} {edge} {edge} {8*hold-edge} {16*hold})
 Vt4 t4 0 PULSE(0 {vdd} {16*hold} {edge} {edge} {16*hold-edge} {32*hold})
 Vt5 t5 0 PULSE(0 {vdd} {32*hold} {edge} {edge} {32*hold-edge} {64*hold})
 
+* the slope code, 16 where production reads
+.param slope=16
+Vs0 s0 0 {vdd*(floor(slope/1) - 2*floor(slope/2))}
+Vs1 s1 0 {vdd*(floor(slope/2) - 2*floor(slope/4))}
+Vs2 s2 0 {vdd*(floor(slope/4) - 2*floor(slope/8))}
+Vs3 s3 0 {vdd*(floor(slope/8) - 2*floor(slope/16))}
+Vs4 s4 0 {vdd*(floor(slope/16) - 2*floor(slope/32))}
+
 .control
 * the sweep starts from a start-up at code 0 and steps the code in time: a dc sweep needs
 * source stepping for its first point, which failed on the extracted core and can land in

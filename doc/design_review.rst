@@ -309,3 +309,51 @@ Cases of the review of the second release's plan
      - tests/test_lef.py (no obstruction overlaps a pin on its layer, the runs
        cut out and the rest covered); the lef check of
        signoff/knitbandgap_macro.toml
+
+Cases of the review of the third release's plan
+-----------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - A 4-bit slope ladder about code 8 reaches +44.2 and -39.6 ppm/C, and a
+       part three sigma off a corner whose nominal slope lies 20 ppm/C from tt's
+       is left about 20 ppm/C off.
+     - blocks the two-temperature rows at the corners
+     - Five bits, a step of about 0.28% of R2, code 16 untrimmed, and a span of
+       at least +-60 ppm/C at every corner; three parts at each process corner in
+       the two-temperature bench.
+     - rows slope_span_up and slope_span_down at every corner,
+       two_temperature_*_corner_parts
+   * - S2
+     - A slope code moves the core's current and so the room trim's step: at
+       the slope codes' ends the step and span leave the room trim's limits.
+     - locked trim rows fail off code 16
+     - The locked trim rows are judged at slope code 16, where production reads.
+       The trim bench runs again at slope codes 0 and 31, whose rows stand in
+       signoff/pending where they miss. The trim tool takes the room step at its
+       slope code from the model.
+     - rows trim_*_slope_ends; tests/test_trim.py (a textbook part with a known
+       slope error gets its slope code, one with an npn mismatch the level code)
+   * - S3
+     - Readings known to +-50 uV each and a chuck at +-0.5 C put the slope
+       estimate 0.66 of a step off.
+     - a wrong slope code
+     - The difference of the two readings is held to +-25 uV and the chuck to
+       +-0.25 C, and the tool adds that tester error to its predicted envelope.
+     - tests/test_trim.py (the tester error of a level part, and its growth with
+       the part's slope); the production procedure in the datasheet
+   * - S4
+     - With ports LAD FOOT TRIM0..TRIM5 the trim switches' bulk and the units'
+       substrate are left on a local node that the top never joins to VSS.
+     - the macro's LVS fails or its ties float
+     - knit_trim keeps VSS for bulk and substrate and gains FOOT for the ladder's
+       bottom.
+     - lvs of signoff/knit_trim.toml and signoff/knitbandgap_macro.toml

@@ -448,3 +448,32 @@ With layout/knitbandgap.py on Python's path ahead of the project's root, the lay
 tests imported the macro's drawing script in place of the knitbandgap package, and
 the rescheck tests failed to import. The tests now add the layout folder after the
 root.
+
+The slope trim's foot ladder lifted Vref
+----------------------------------------
+
+With knit_slope wired in, Vref at trim code 32 rose from 598.87 to 613.05 mV at tt
+(supply bench on the schematic). The foot ladder holds 15 units of 247.6 ohm and a
+closed switch over its 16-unit segment at slope code 16, about 3.83 kohm, and it
+sits in series with R3. R3's fixed part now has 36 units, the centre site of the
+resistor array becoming a dummy so every centroid stays on the axis, and Vref at
+code 32 is 597.80 mV (same bench). R2a and R2b lost three units each for their
+ladders' 12.36 kohm at code 16, which changed Vref by under 0.1 mV.
+
+Wiring the slope trim into the macro
+------------------------------------
+
+The first macro with knit_slope failed LVS with VG shorted to FOOT and the
+ladder's lower nodes. The via stack on the trim ladder's FOOT plate, and its
+Metal4 branch, stood at the same x as the amplifier's output branch. The stack
+now sits 2.5 um further along the plate, clear of both the output branch and the
+ladder's VSS branch.
+
+The slope leaf's substrate ring was first joined to VSS only through the
+substrate, which LVS refuses. Its drop to the VSS rail then stood 0.1 um from the
+bias's, so two Via4 cuts overlapped into one 0.29 um cut (V4.a). The ring is now
+tapped under the bias's drop, which both share.
+
+Drawing the slope leaf's picture hung: the label spreading in layout/picture.py
+treated two labels exactly one line apart as clashing, through rounding, and moved
+them forever. The clash test now allows for that rounding.

@@ -1,8 +1,10 @@
 import argparse
 import math
+import re
 import sys
 import tomllib
 from pathlib import Path
+from typing import NamedTuple
 
 import numpy as np
 
@@ -20,27 +22,60 @@ VSD0 = 0.6
 
 # design data: the model takes these from the design, never from a simulation
 MIRROR_RATIO = 1.0
-LADDER_FIXED = 5
-LADDER_BITS = 6
+SCHEMATICS = ROOT / "spice"
+
+
+class Ladder(NamedTuple):
+    """A binary ladder's parameter names: segment i holds 2^i units, and a closed switch keeps
+    share{i} of its segment, moved by temperature and supply through terms_tc1, terms_v1 and terms_v2."""
+    bits: int
+    fixed: str
+    unit: str
+    share: str
+    terms: str
+
+    def shares(self):
+        return [f"{self.share}{bit}" for bit in range(self.bits)]
+
+    def names(self):
+        return [self.fixed, self.unit, f"{self.unit}_tc1", f"{self.unit}_tc2", *self.shares(),
+                f"{self.terms}_tc1", f"{self.terms}_v1", f"{self.terms}_v2"]
+
+
+# the trim ladder below R3, the slope ladders below R2a and R2b (one description for both) and
+# the slope trim's foot ladder below the trim ladder
+LADDERS = {
+    "trim": Ladder(6, "ladder_fixed", "ru", "rho", "rho"),
+    "r2": Ladder(5, "r2_ladder_fixed", "ru_r2", "rho_r2_", "rho_r2"),
+    "foot": Ladder(5, "foot_ladder_fixed", "ru_foot", "rho_foot_", "rho_foot"),
+}
+SLOPE_CODES = range(2 ** LADDERS["r2"].bits)
+SLOPE_UNTRIMMED = 16
 
 FIT_TEMPERATURES = (0.0, 15.0, 27.0, 45.0, 65.0, 85.0)
 SUPPLIES = (1.08, 1.2, 1.32)
 NPN_CURRENTS = (1.0e-6, 1.6e-6, 2.4e-6)
-LADDER_CODES = (0, 1, 2, 4, 8, 16, 32)
 MIRROR_VSD = tuple(round(0.4 + 0.05 * step, 2) for step in range(12))
+# before the resistors are fitted, R1 and R2 are taken at their unit counts at this value
+UNIT_GUESS = 4170.0
+
+# the macro against the model: each pair of a trim and a slope code over 3 supplies and 4
+# temperatures. Slope 16 holds the codes about the trim ladder's carry, and the other trim codes
+# are paired with the slope ends so that the end pairs of both ladders are reached
 GRID_TEMPERATURES = (0.0, 27.0, 55.0, 85.0)
-GRID_CODES = (0, 16, 31, 32, 33, 48, 63)
+GRID_CODES = ((0, 0), (16, 31), (31, 16), (32, 16), (33, 16), (48, 0), (63, 31))
 # a dc load of about 10 nA on VREF at one point, where the model's output resistance must act as
 # the transistors'. It is a resistor, because a current source under the transient operating point
 # took effect at about 3% of its value
 LOAD = 60e6
-LOAD_CODE, LOAD_VDD, LOAD_TEMPERATURE = 32, 1.2, 27.0
+LOAD_CODE, LOAD_SLOPE, LOAD_VDD, LOAD_TEMPERATURE = 32, SLOPE_UNTRIMMED, 1.2, 27.0
 LOAD_ELEMENT = "Rload vref vss 1e15"
 # the one power-down point that the model bench compares
 PD_TEMPERATURE, PD_VDD = 27.0, 1.2
 
 # a block whose fit misses its own simulation by more than this is not described by the model's form
-FIT_TOLERANCE = {"npn": 50e-6, "resistor": 2e-4, "ladder": 0.05, "mirror": 0.05, "offset": 5e-6, "leakage": 0.5}
+FIT_TOLERANCE = {"npn": 50e-6, "resistor": 2e-4, "slope": 0.05, "ladder": 0.05, "mirror": 0.05, "offset": 5e-6,
+                 "leakage": 0.5}
 # the python equations and the compiled model must be the same equations
 SAME_MODEL = 2e-6
 
@@ -50,7 +85,7 @@ PARAMETERS = (
     "tnom", "vnom", "iref",
     *(f"{name}_{key}" for name in ("q1", "q2") for key in VBE_PARAMETERS),
     "r1", "r2a", "r2b", "r3", "r_tc1", "r_tc2",
-    "ladder_fixed", "ru", "ru_tc1", "ru_tc2", *(f"rho{bit}" for bit in range(6)), "rho_tc1", "rho_v1", "rho_v2",
+    *(name for ladder in LADDERS.values() for name in ladder.names()),
     "mirror_ratio", "g0", "g_exp", "g_exp2", "g_tc1", "g_tcx", "vsd0",
     "vos0", "vos_t1", "vos_t2", "vos_v1", "vos_v2", "vos_tv", "iamp0", "iamp_t1", "iamp_v1",
     "ipd0", "ipd_t1", "ipd_v1",
@@ -153,45 +188,110 @@ def fit_conductance(vsd, kelvin, conductance):
             "g_tcx": float(coefficients[4])}, residual
 
 
-def ladder_shares(resistance, fixed=LADDER_FIXED, bits=LADDER_BITS):
+def single_bit_codes(bits):
+    return (0, *(2**bit for bit in range(bits)))
+
+
+def ladder_shares(resistance, fixed, bits):
     """Unit resistance from code 0 and each switch's share from code 2^i, with the design's unit
     counts: R(0) = ru (fixed + 2^bits - 1), R(2^i) = R(0) - ru 2^i (1 - rho_i)."""
     top = 2**bits - 1
-    if 0 not in resistance or any(2**bit not in resistance for bit in range(bits)):
+    if any(code not in resistance for code in single_bit_codes(bits)):
         raise measure.MeasureError("the ladder needs code 0 and every single-bit code")
     unit = resistance[0] / (fixed + top)
     shares = [(resistance[2**bit] - unit * (fixed + top - 2**bit)) / (unit * 2**bit) for bit in range(bits)]
     return unit, shares
 
 
-def fit_shares(kelvin, vdd, shares):
+def fit_shares(kelvin, vdd, shares, ladder=LADDERS["trim"]):
     """rho_i(T, VDD) = rho_i exp(rho_tc1 dT + rho_v1 dV + rho_v2 dV^2), one intercept a bit"""
     shares = np.asarray(shares, dtype=float)
     if shares.ndim != 2 or np.any(~np.isfinite(shares)) or np.any(shares <= 0) or np.any(shares >= 1):
         raise measure.MeasureError("a closed switch's share lies outside 0 to 1")
     points, bits = shares.shape
+    if bits != ladder.bits:
+        raise measure.MeasureError(f"{bits} shares for a ladder of {ladder.bits} bits")
     delta = np.repeat(np.asarray(kelvin, dtype=float) - TNOM, bits)
     supply = np.repeat(np.asarray(vdd, dtype=float) - VNOM, bits)
     intercepts = np.tile(np.eye(bits), (points, 1))
     basis = np.column_stack([intercepts, delta, supply, supply**2])
     coefficients, residual = least_squares(basis, np.log(shares.ravel()), "switch shares")
-    found = {f"rho{bit}": float(np.exp(coefficients[bit])) for bit in range(bits)}
-    found.update(rho_tc1=float(coefficients[bits]), rho_v1=float(coefficients[bits + 1]),
-                 rho_v2=float(coefficients[bits + 2]))
+    found = {name: float(np.exp(coefficients[bit])) for bit, name in enumerate(ladder.shares())}
+    for index, term in enumerate(("tc1", "v1", "v2")):
+        found[f"{ladder.terms}_{term}"] = float(coefficients[bits + index])
     return found, residual
+
+
+def unit_counts(path, pattern):
+    """rppd units of a schematic whose instance names match pattern, counted by the pattern's
+    first group (a segment or a string)"""
+    if not path.is_file():
+        raise measure.MeasureError(f"no schematic at {path}")
+    counts = {}
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if len(words) > 4 and words[4] == "rppd" and (match := re.fullmatch(pattern, words[0], re.IGNORECASE)):
+            counts[match[1]] = counts.get(match[1], 0) + 1
+    return counts
+
+
+def ladder_counts(path, prefix, fixed_name=None):
+    """The fixed units and the bits of a typed-out binary ladder: segment i must hold 2^i units,
+    because the model weights segment i by 2^i."""
+    segments = unit_counts(path, rf"{prefix}(\d+)_\d+")
+    bits = len(segments)
+    if bits == 0 or any(segments.get(str(bit)) != 2**bit for bit in range(bits)):
+        raise measure.MeasureError(f"{path.name}: the segments of {prefix} are not binary: {segments}")
+    fixed = sum(unit_counts(path, rf"({fixed_name})_\d+").values()) if fixed_name else 0
+    return fixed, bits
+
+
+def design_counts(folder=SCHEMATICS):
+    """Each ladder's fixed units from the schematics, checked against the model's bits, and the
+    R2a and R2b ladders checked equal."""
+    found = {
+        "trim": ladder_counts(folder / "knit_trim.spice", "XR", "XRF"),
+        "r2": ladder_counts(folder / "knit_slope.spice", "XRA"),
+        "foot": ladder_counts(folder / "knit_slope.spice", "XRF"),
+    }
+    if ladder_counts(folder / "knit_slope.spice", "XRB") != found["r2"]:
+        raise measure.MeasureError("knit_slope.spice: the R2a and R2b ladders differ in their units")
+    for name, (_, bits) in found.items():
+        if bits != LADDERS[name].bits:
+            raise measure.MeasureError(f"the {name} ladder has {bits} bits in the schematic, "
+                                       f"{LADDERS[name].bits} in the model")
+    return {LADDERS[name].fixed: float(fixed) for name, (fixed, _) in found.items()}
 
 
 def diode(parameters, name):
     return {key: parameters[f"{name}_{key}"] for key in VBE_PARAMETERS}
 
 
-def core(parameters, kelvin, vdd):
+def ladder(parameters, name, code, kelvin, vdd):
+    """A ladder's resistance at a code: its units, each closed segment keeping its switch's share."""
+    spec = LADDERS[name]
+    delta = kelvin - TNOM
+    supply = vdd - VNOM
+    unit = parameters[spec.unit] * (1 + parameters[f"{spec.unit}_tc1"] * delta
+                                    + parameters[f"{spec.unit}_tc2"] * delta**2)
+    share = math.exp(parameters[f"{spec.terms}_tc1"] * delta + parameters[f"{spec.terms}_v1"] * supply
+                     + parameters[f"{spec.terms}_v2"] * supply**2)
+    units = parameters[spec.fixed]
+    for bit, rho in enumerate(spec.shares()):
+        closed = (code >> bit) & 1
+        units += 2**bit * (1 - closed + closed * parameters[rho] * share)
+    return unit * units
+
+
+def core(parameters, kelvin, vdd, slope=SLOPE_UNTRIMMED):
     """The banba core's equations at one temperature and supply: VA, VB and the current of one
-    branch, with VB held at VA + Vos by the amplifier."""
+    branch, with VB held at VA + Vos by the amplifier, and R2a and R2b over their slope ladders."""
     delta = kelvin - TNOM
     supply = vdd - VNOM
     scale = 1 + parameters["r_tc1"] * delta + parameters["r_tc2"] * delta**2
-    r1, r2a, r2b = (parameters[name] * scale for name in ("r1", "r2a", "r2b"))
+    slope_ladder = ladder(parameters, "r2", slope, kelvin, vdd)
+    r1 = parameters["r1"] * scale
+    r2a, r2b = (parameters[name] * scale + slope_ladder for name in ("r2a", "r2b"))
     vos = float((surface_basis([kelvin], [vdd]) @ np.array(
         [parameters[name] for name in ("vos0", "vos_t1", "vos_t2", "vos_v1", "vos_v2", "vos_tv")]))[0])
     q1, q2 = diode(parameters, "q1"), diode(parameters, "q2")
@@ -204,30 +304,21 @@ def core(parameters, kelvin, vdd):
         iq1 = iq2 + vb / r2b - va / r2a
     va = vbe(q1, iq1, kelvin)
     return {"va": va, "vb": va + vos, "vos": vos, "icore": iq1 + va / r2a, "iq1": iq1, "iq2": iq2,
-            "supply": supply}
+            "ir2": va / r2a, "supply": supply}
 
 
-def ladder(parameters, code, kelvin, vdd):
-    delta = kelvin - TNOM
-    supply = vdd - VNOM
-    unit = parameters["ru"] * (1 + parameters["ru_tc1"] * delta + parameters["ru_tc2"] * delta**2)
-    share = math.exp(parameters["rho_tc1"] * delta + parameters["rho_v1"] * supply + parameters["rho_v2"] * supply**2)
-    units = parameters["ladder_fixed"]
-    for bit in range(LADDER_BITS):
-        closed = (code >> bit) & 1
-        units += 2**bit * (1 - closed + closed * parameters[f"rho{bit}"] * share)
-    return unit * units
-
-
-def vref(parameters, code, temperature, vdd):
-    """Vref with no load: M3's current, moved by its own source-drain voltage, into R3 and the ladder."""
+def vref(parameters, code, temperature, vdd, slope=SLOPE_UNTRIMMED):
+    """Vref with no load: M3's current, moved by its own source-drain voltage, into R3, the trim
+    ladder and the foot ladder."""
     if code not in measure.CODES:
         raise ValueError(f"{code} is not a 6-bit code")
+    if slope not in SLOPE_CODES:
+        raise ValueError(f"{slope} is not a 5-bit slope code")
     kelvin = temperature + KELVIN
-    state = core(parameters, kelvin, vdd)
+    state = core(parameters, kelvin, vdd, slope)
     delta = kelvin - TNOM
     resistance = parameters["r3"] * (1 + parameters["r_tc1"] * delta + parameters["r_tc2"] * delta**2)
-    resistance += ladder(parameters, code, kelvin, vdd)
+    resistance += ladder(parameters, "trim", code, kelvin, vdd) + ladder(parameters, "foot", slope, kelvin, vdd)
 
     output = TARGET_GUESS
     for _ in range(6):
@@ -296,41 +387,95 @@ def npn_block():
 
 
 def estimate(parameters, kelvin):
-    """VA and the branch current from the fits so far, with no offset and an ideal mirror: only
-    to bias the later blocks where the core holds them."""
+    """VA and the branch currents from the fits so far, with no offset and an ideal mirror: only
+    to bias the later blocks where the core holds them. Before their fits, R1 and R2 are their
+    unit counts at UNIT_GUESS and the slope ladders are shorts, which moves the currents by a few
+    percent."""
     trial = dict(parameters)
     trial.update(vos0=0.0, vos_t1=0.0, vos_t2=0.0, vos_v1=0.0, vos_v2=0.0, vos_tv=0.0)
-    trial.setdefault("r1", 8 * 4170.0)
-    trial.setdefault("r2a", 68 * 4170.0)
-    trial.setdefault("r2b", 68 * 4170.0)
-    trial.setdefault("r_tc1", 0.0)
-    trial.setdefault("r_tc2", 0.0)
+    if "r1" not in trial:
+        counts = unit_counts(SCHEMATICS / "knit_res.spice", r"(XR1|XR2A|XR2B)_\d+")
+        if set(counts) != {"XR1", "XR2A", "XR2B"}:
+            raise measure.MeasureError(f"knit_res.spice: no R1, R2a or R2b string among {counts}")
+        trial.update(r1=counts["XR1"] * UNIT_GUESS, r2a=counts["XR2A"] * UNIT_GUESS, r2b=counts["XR2B"] * UNIT_GUESS,
+                     r_tc1=0.0, r_tc2=0.0)
+    for name in LADDERS["r2"].names():
+        trial.setdefault(name, 0.0)
     return core(trial, kelvin, VNOM)
 
 
-def resistor_block(parameters):
-    """R1, R2a, R2b and R3 alone, their pins held at the core's voltages."""
-    control, biases = [], {}
+def slope_block(parameters):
+    """The three slope ladders alone at code 0 and each single-bit code, over temperature and
+    supply: R2's current into the tops of the R2a and R2b ladders, the branch current into the
+    foot ladder, and the slope pins at the supply or at VSS."""
+    bits = LADDERS["r2"].bits
+    codes = single_bit_codes(bits)
+    control, currents = [], {}
     for temperature in FIT_TEMPERATURES:
         state = estimate(parameters, temperature + KELVIN)
-        va, vq2 = state["va"], vbe(diode(parameters, "q2"), state["iq2"], temperature + KELVIN)
+        currents[temperature] = (state["ir2"], state["icore"])
+        control += [f"option temp={temperature:g}", f"alter ir2a dc={state['ir2']:.9g}",
+                    f"alter ir2b dc={state['ir2']:.9g}", f"alter ifoot dc={state['icore']:.9g}"]
+        for vdd in SUPPLIES:
+            for code in codes:
+                control += [*(f"alter vs{bit} dc={vdd if (code >> bit) & 1 else 0:g}" for bit in range(bits)),
+                            *ngspice.step(f"slope_{temperature:g}_{vdd:g}_{code}", "op", "print v(r2a) v(r2b) v(foot)")]
+    pins = " ".join(f"slope{bit}" for bit in range(bits))
+    found = ngspice.simulate("block_slope", block_deck("slope ladders", [
+        "Ir2a 0 r2a 1.9u", "Ir2b 0 r2b 1.9u", "Ifoot 0 foot 3.6u",
+        *(f"Vs{bit} slope{bit} 0 0" for bit in range(bits)),
+        f"Xslope r2a r2b foot 0 {pins} knit_slope"], control))
+
+    # the r2a and r2b ladders feed one fit, so their difference is part of its residual
+    rows = {"r2": [], "foot": []}
+    for temperature in FIT_TEMPERATURES:
+        ir2, ifoot = currents[temperature]
+        for vdd in SUPPLIES:
+            tops = {code: step_values(found, f"slope_{temperature:g}_{vdd:g}_{code}", temperature,
+                                      ["v(r2a)", "v(r2b)", "v(foot)"]) for code in codes}
+            for node, name, current in ((0, "r2", ir2), (1, "r2", ir2), (2, "foot", ifoot)):
+                resistance = {code: tops[code][node] / current for code in codes}
+                unit, shares = ladder_shares(resistance, parameters[LADDERS[name].fixed], bits)
+                rows[name].append((temperature + KELVIN, vdd, unit, shares))
+    found_parameters, residuals = {}, []
+    for name, table in rows.items():
+        spec = LADDERS[name]
+        kelvin, supplies, units, shares = zip(*table)
+        unit, tc1, tc2, unit_residual = fit_quadratic_tc(kelvin, units, f"{name} ladder unit")
+        fitted, residual = fit_shares(kelvin, supplies, shares, spec)
+        found_parameters.update(fitted)
+        found_parameters.update({spec.unit: unit, f"{spec.unit}_tc1": tc1, f"{spec.unit}_tc2": tc2})
+        residuals += [unit_residual, residual]
+    return found_parameters, max(residuals)
+
+
+def resistor_block(parameters):
+    """The fixed parts of R1, R2a, R2b and R3 alone, their pins held at the core's voltages."""
+    control, biases = [], {}
+    for temperature in FIT_TEMPERATURES:
+        kelvin = temperature + KELVIN
+        state = estimate(parameters, kelvin)
+        va, vq2 = state["va"], vbe(diode(parameters, "q2"), state["iq2"], kelvin)
+        bottom = state["ir2"] * ladder(parameters, "r2", SLOPE_UNTRIMMED, kelvin, VNOM)
         lad = 0.1 * measure.TARGET
-        biases[temperature] = (va, vq2, lad)
+        biases[temperature] = (va, vq2, bottom, lad)
         control += [f"option temp={temperature:g}", f"alter vva dc={va:.9g}", f"alter vvb dc={va:.9g}",
-                    f"alter vvq dc={vq2:.9g}", f"alter vlad dc={lad:.9g}",
+                    f"alter vvq dc={vq2:.9g}", f"alter vr2a dc={bottom:.9g}", f"alter vr2b dc={bottom:.9g}",
+                    f"alter vlad dc={lad:.9g}",
                     *ngspice.step(f"res_{temperature:g}", "op", "print i(vva) i(vvb) i(vvq) i(vref) i(vlad)")]
     found = ngspice.simulate("block_resistors", block_deck("resistors", [
         "Vva va 0 0.576", "Vvb vb 0 0.576", "Vvq vq2 0 0.52", f"Vref vref 0 {measure.TARGET}",
-        "Vlad lad 0 0.06", "Xres va vb vq2 vref lad 0 knit_res"], control))
+        "Vlad lad 0 0.06", "Vr2a r2a 0 0.02", "Vr2b r2b 0 0.02", "Xres va vb vq2 vref lad 0 r2a r2b knit_res"],
+        control))
     kelvin, values = [], {"r1": [], "r2a": [], "r2b": [], "r3": []}
     for temperature in FIT_TEMPERATURES:
-        va, vq2, lad = biases[temperature]
+        va, vq2, bottom, lad = biases[temperature]
         ia, ib, iq, ir, _ = step_values(found, f"res_{temperature:g}", temperature,
                                         ["i(vva)", "i(vvb)", "i(vvq)", "i(vref)", "i(vlad)"])
         # a source's current flows into its positive pin, so a source driving the block reads negative
         values["r1"].append((va - vq2) / iq)
-        values["r2a"].append(va / -ia)
-        values["r2b"].append(va / (-ib - iq))
+        values["r2a"].append((va - bottom) / -ia)
+        values["r2b"].append((va - bottom) / (-ib - iq))
         values["r3"].append((measure.TARGET - lad) / -ir)
         kelvin.append(temperature + KELVIN)
     found_parameters, first, second, residuals = {}, [], [], []
@@ -451,27 +596,34 @@ def leakage_block():
 
 
 def ladder_block(parameters):
-    """The ladder alone, fed the core's current, with the trim pins at the supply or at VSS."""
-    control = []
+    """The trim ladder alone, fed the core's current, with its foot held where the foot ladder
+    holds it at slope code 16 and the trim pins at the supply or at VSS."""
+    bits = LADDERS["trim"].bits
+    codes = single_bit_codes(bits)
+    control, biases = [], {}
     for temperature in FIT_TEMPERATURES:
-        state = estimate(parameters, temperature + KELVIN)
+        kelvin = temperature + KELVIN
+        current = estimate(parameters, kelvin)["icore"]
+        foot = current * ladder(parameters, "foot", SLOPE_UNTRIMMED, kelvin, VNOM)
+        biases[temperature] = (current, foot)
+        control += [f"option temp={temperature:g}", f"alter ilad dc={current:.9g}", f"alter vfoot dc={foot:.9g}"]
         for vdd in SUPPLIES:
-            for code in LADDER_CODES:
-                control += [f"option temp={temperature:g}", f"alter ilad dc={state['icore']:.9g}",
-                            *(f"alter vt{bit} dc={vdd if (code >> bit) & 1 else 0:g}" for bit in range(LADDER_BITS)),
-                            *ngspice.step(f"ladder_{temperature:g}_{vdd:g}_{code}", "op", "print v(lad) i(vt0)")]
+            for code in codes:
+                control += [*(f"alter vt{bit} dc={vdd if (code >> bit) & 1 else 0:g}" for bit in range(bits)),
+                            *ngspice.step(f"ladder_{temperature:g}_{vdd:g}_{code}", "op", "print v(lad) v(foot)")]
     found = ngspice.simulate("block_ladder", block_deck("trim ladder", [
-        "Ilad 0 lad 3.5u", *(f"Vt{bit} trim{bit} 0 0" for bit in range(LADDER_BITS)),
-        "Xtrim lad 0 " + " ".join(f"trim{bit}" for bit in range(LADDER_BITS)) + " knit_trim"], control))
+        "Ilad 0 lad 3.5u", "Vfoot foot 0 0.014", *(f"Vt{bit} trim{bit} 0 0" for bit in range(bits)),
+        "Xtrim lad foot 0 " + " ".join(f"trim{bit}" for bit in range(bits)) + " knit_trim"], control))
     kelvin_units, units, kelvin_shares, supply_shares, shares = [], [], [], [], []
     for temperature in FIT_TEMPERATURES:
-        current = estimate(parameters, temperature + KELVIN)["icore"]
+        current, _ = biases[temperature]
         for vdd in SUPPLIES:
             resistance = {}
-            for code in LADDER_CODES:
-                lad, _ = step_values(found, f"ladder_{temperature:g}_{vdd:g}_{code}", temperature, ["v(lad)", "i(vt0)"])
-                resistance[code] = lad / current
-            unit, found_shares = ladder_shares(resistance)
+            for code in codes:
+                lad, foot = step_values(found, f"ladder_{temperature:g}_{vdd:g}_{code}", temperature,
+                                        ["v(lad)", "v(foot)"])
+                resistance[code] = (lad - foot) / current
+            unit, found_shares = ladder_shares(resistance, parameters["ladder_fixed"], bits)
             kelvin_units.append(temperature + KELVIN)
             units.append(unit)
             kelvin_shares.append(temperature + KELVIN)
@@ -479,15 +631,18 @@ def ladder_block(parameters):
             shares.append(found_shares)
     ru, ru_tc1, ru_tc2, unit_residual = fit_quadratic_tc(kelvin_units, units, "ladder unit")
     found_parameters, residual = fit_shares(kelvin_shares, supply_shares, shares)
-    found_parameters.update(ru=ru, ru_tc1=ru_tc1, ru_tc2=ru_tc2, ladder_fixed=float(LADDER_FIXED))
+    found_parameters.update(ru=ru, ru_tc1=ru_tc1, ru_tc2=ru_tc2)
     return found_parameters, max(residual, unit_residual)
 
 
 def derive():
-    """Every parameter of the model from the block simulations at this corner."""
-    parameters = {"tnom": TNOM, "vnom": VNOM, "iref": IREF, "mirror_ratio": MIRROR_RATIO}
+    """Every parameter of the model from the block simulations at this corner, the ladders' unit
+    counts from the schematics."""
+    parameters = {"tnom": TNOM, "vnom": VNOM, "iref": IREF, "mirror_ratio": MIRROR_RATIO, **design_counts()}
     residuals = {}
     found, residuals["npn"] = npn_block()
+    parameters.update(found)
+    found, residuals["slope"] = slope_block(parameters)
     parameters.update(found)
     found, residuals["resistor"] = resistor_block(parameters)
     parameters.update(found)
@@ -509,6 +664,11 @@ def derive():
 
 # the whole macro on transistors and as the compiled model
 
+PINS = " ".join(["VDD VSS VREF", *(f"TRIM{bit}" for bit in range(LADDERS["trim"].bits)),
+                 *(f"SLOPE{bit}" for bit in range(LADDERS["r2"].bits)), "PD"])
+SLOPE_PINS = " ".join(f"v(s{bit})" for bit in range(LADDERS["r2"].bits))
+
+
 def grid_points():
     return [(vdd, temperature) for vdd in SUPPLIES for temperature in GRID_TEMPERATURES]
 
@@ -517,45 +677,81 @@ def point_name(vdd, temperature):
     return f"at_{vdd:g}_{temperature:g}"
 
 
-def loaded_step(code):
-    if code != LOAD_CODE:
+def loaded_step(code, slope):
+    if (code, slope) != (LOAD_CODE, LOAD_SLOPE):
         return [], []
     return [LOAD_ELEMENT], [f"alter rload = {LOAD:g}"]
 
 
-def transistor_grid():
+def grid_point(name, temperature, vdd):
+    return [f"option temp={temperature:g}", f"alter vsup dc = {vdd:g}",
+            *ngspice.step(name, "op", f"print v(vref) v(vsup) {SLOPE_PINS}")]
+
+
+def slope_pins(found, name, temperature, vdd):
+    """The slope code that the pins' sources held at a step, each at VSS or at the supply."""
+    levels = step_values(found, name, temperature, [f"v(s{bit})" for bit in range(LADDERS["r2"].bits)])
+    code = 0
+    for bit, level in enumerate(levels):
+        if abs(level - vdd) <= ngspice.SUPPLY_TOLERANCE:
+            code += 2**bit
+        elif abs(level) > ngspice.SUPPLY_TOLERANCE:
+            raise ngspice.BenchError(f"step {name}: pin SLOPE{bit} at {level:g} V, neither VSS nor {vdd:g} V")
+    return code
+
+
+def grid_value(found, name, temperature, vdd, slope, read):
+    value = read(found, name, temperature, vdd)
+    held = slope_pins(found, name, temperature, vdd)
+    if held != slope:
+        raise ngspice.BenchError(f"step {name} ran at slope code {held}, not {slope}")
+    return value
+
+
+def grid(simulate, read):
+    """Vref at every grid point and at the loaded point, each checked for the slope code it ran at."""
     vrefs, loaded = {}, None
-    for code in GRID_CODES:
-        elements, load = loaded_step(code)
+    for code, slope in GRID_CODES:
+        elements, load = loaded_step(code, slope)
         control = []
         for vdd, temperature in grid_points():
-            control += ngspice.point(point_name(vdd, temperature), temperature, vdd)
+            control += grid_point(point_name(vdd, temperature), temperature, vdd)
         if load:
-            control += load + ngspice.point("loaded", LOAD_TEMPERATURE, LOAD_VDD)
-        found = ngspice.simulate(f"macro_code_{code}", ngspice.deck(f"model grid on transistors, code {code}", code,
-                                                                 control, elements))
+            control += load + grid_point("loaded", LOAD_TEMPERATURE, LOAD_VDD)
+        found = simulate(code, slope, control, elements)
         for vdd, temperature in grid_points():
-            vrefs[code, vdd, temperature] = ngspice.operating_point(found, point_name(vdd, temperature), temperature, vdd)
+            vrefs[code, slope, vdd, temperature] = grid_value(found, point_name(vdd, temperature), temperature, vdd,
+                                                              slope, read)
         if load:
-            loaded = ngspice.operating_point(found, "loaded", LOAD_TEMPERATURE, LOAD_VDD)
+            loaded = grid_value(found, "loaded", LOAD_TEMPERATURE, LOAD_VDD, slope, read)
     return vrefs, loaded
+
+
+def transistor_run(code, slope, control, elements):
+    return ngspice.simulate(f"macro_code_{code}_slope_{slope}", ngspice.deck(
+        f"model grid on transistors, code {code}, slope {slope}", code, control, elements, slope))
+
+
+def transistor_grid():
+    return grid(transistor_run, ngspice.operating_point)
 
 
 def model_card(parameters):
     return [".model knit_model knitbandgap"] + [f"+ {name}={value:.15g}" for name, value in sorted(parameters.items())]
 
 
-def model_deck(code, parameters, control, elements=()):
+def model_deck(code, parameters, control, elements=(), slope=SLOPE_UNTRIMMED):
     if not OSDI.is_file():
         raise ngspice.BenchError(f"the compiled model {OSDI} is missing: run make model")
     includes = [ROOT / "benches/pins.sp", ROOT / "benches/fixture.sp"]
     lines = [
-        f"* knitbandgap verilog-a model, code {code}",
+        f"* knitbandgap verilog-a model, code {code}, slope {slope}",
         f".param vdd={VNOM}",
         f".param code={code}",
+        f".param slope={slope}",
         "Vsup vsup 0 {vdd}",
-        ".subckt knitbandgap VDD VSS VREF TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 PD",
-        "N1 VDD VSS VREF TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 PD knit_model",
+        f".subckt knitbandgap {PINS}",
+        f"N1 {PINS} knit_model",
         ".ends knitbandgap",
         *model_card(parameters),
         *(f'.include "{path}"' for path in includes),
@@ -570,11 +766,6 @@ def model_deck(code, parameters, control, elements=()):
     return "\n".join(lines) + "\n"
 
 
-def model_point(name, temperature, vdd):
-    return [f"option temp={temperature:g}", f"alter vsup dc = {vdd:g}",
-            *ngspice.step(name, "op", "print v(vref) v(vsup)")]
-
-
 def model_value(found, name, temperature, vdd):
     vref_value, supply = step_values(found, name, temperature, ["v(vref)", "v(vsup)"])
     if abs(supply - vdd) > ngspice.SUPPLY_TOLERANCE:
@@ -583,20 +774,11 @@ def model_value(found, name, temperature, vdd):
 
 
 def model_grid(parameters):
-    vrefs, loaded = {}, None
-    for code in GRID_CODES:
-        elements, load = loaded_step(code)
-        control = []
-        for vdd, temperature in grid_points():
-            control += model_point(point_name(vdd, temperature), temperature, vdd)
-        if load:
-            control += load + model_point("loaded", LOAD_TEMPERATURE, LOAD_VDD)
-        found = ngspice.simulate(f"model_code_{code}", model_deck(code, parameters, control, elements))
-        for vdd, temperature in grid_points():
-            vrefs[code, vdd, temperature] = model_value(found, point_name(vdd, temperature), temperature, vdd)
-        if load:
-            loaded = model_value(found, "loaded", LOAD_TEMPERATURE, LOAD_VDD)
-    return vrefs, loaded
+    def run(code, slope, control, elements):
+        return ngspice.simulate(f"model_code_{code}_slope_{slope}",
+                                model_deck(code, parameters, control, elements, slope))
+
+    return grid(run, model_value)
 
 
 def power_down_control():
@@ -631,15 +813,15 @@ def output_resistance(unloaded, loaded, load=LOAD):
 
 
 def compare(transistors, model):
-    """Largest |model - transistors| in mV, with the point where it falls."""
+    """Largest |model - transistors| in mV, with the point (code, slope, vdd, temperature) where it falls."""
     if not transistors or set(transistors) != set(model):
         raise measure.MeasureError("the model and the transistors were not run at the same points")
     keys = sorted(transistors)
     errors = measure.finite([model[key] - transistors[key] for key in keys], "the model error") * 1e3
     worst = int(np.argmax(np.abs(errors)))
     return {"error_max_mv": float(abs(errors[worst])), "error_rms_mv": float(np.sqrt(np.mean(errors**2))),
-            "error_mean_mv": float(np.mean(errors)), "worst_code": keys[worst][0],
-            "worst_vdd": keys[worst][1], "worst_temp": keys[worst][2]}
+            "error_mean_mv": float(np.mean(errors)), "worst_code": keys[worst][0], "worst_slope": keys[worst][1],
+            "worst_vdd": keys[worst][2], "worst_temp": keys[worst][3]}
 
 
 def write_parameters(path, parameters, corner, source="python -m knitbandgap.model"):
@@ -677,15 +859,15 @@ def run():
     write_parameters(folder / "model.toml", parameters, ngspice.setting("SIGNOFF_CORNER"))
     transistors, transistors_loaded = transistor_grid()
     compiled, compiled_loaded = model_grid(parameters)
-    equations = {(code, vdd, temperature): vref(parameters, code, temperature, vdd)
-                 for code, vdd, temperature in compiled}
+    equations = {(code, slope, vdd, temperature): vref(parameters, code, temperature, vdd, slope)
+                 for code, slope, vdd, temperature in compiled}
     same = max(abs(compiled[key] - equations[key]) for key in compiled)
     if same > SAME_MODEL:
         raise ngspice.BenchError(f"the compiled model and its python equations differ by {same * 1e6:.3g} uV")
     figures = compare(transistors, compiled)
     figures.update({f"fit_{block}": residual for block, residual in residuals.items()})
     figures["python_vs_model_uv"] = same * 1e6
-    point = (LOAD_CODE, LOAD_VDD, LOAD_TEMPERATURE)
+    point = (LOAD_CODE, LOAD_SLOPE, LOAD_VDD, LOAD_TEMPERATURE)
     figures["rout_kohm"] = output_resistance(transistors[point], transistors_loaded)
     figures["rout_model_kohm"] = output_resistance(compiled[point], compiled_loaded)
     figures.update(power_down_point(parameters))

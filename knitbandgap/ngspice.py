@@ -40,7 +40,7 @@ def defines(path, cell):
     return any(line.split()[:2] == [".subckt", cell] for line in path.read_text(errors="replace").splitlines())
 
 
-def deck(title, code, control, elements=()):
+def deck(title, code, control, elements=(), slope=16):
     # the parents' schematics join the leaves, unless the netlist is the extracted macro itself
     netlist = existing("SIGNOFF_NETLIST")
     includes = [ROOT / "benches/pins.sp", ROOT / "benches/fixture.sp"]
@@ -55,6 +55,7 @@ def deck(title, code, control, elements=()):
         f".param vdd={TRIM_VDD}",
         f'.include "{netlist}"',
         f".param code={code}",
+        f".param slope={slope}",
         "Vsup vsup 0 {vdd}",
         *(f'.include "{path}"' for path in includes),
         *elements,

@@ -46,6 +46,7 @@ RPPD_TC1, RPPD_TC2, RPPD_END_TC1 = 170e-6, 0.4e-6, -950e-6
 
 # a closed ladder switch keeps this share of its segment
 SWITCH_SHARE = 0.03
+SLOPE_UNTRIMMED = 16
 VDS_SWITCH = 0.01
 
 # power-down: every path from VDD to VSS, as one or two groups of parallel off devices in series
@@ -240,7 +241,7 @@ def pair_vds(vdd, vcm, vsg_load, vgs_pair):
     return vdd - vsg_load - (vcm - vgs_pair)
 
 
-def plan(i_bias, core, ratios, steer, leak=I_LEAK):
+def plan(i_bias, core, ratios, steer, leak=I_LEAK, ctat=0.0):
     """Every branch current from the bias unit and the core current, by KCL."""
     tail = i_bias * ratios["tail"]
     second = i_bias * ratios["second"]
@@ -261,6 +262,10 @@ def plan(i_bias, core, ratios, steer, leak=I_LEAK):
                          "XMYU": 0.0},
         # at code 32 only the msb switch is closed, and it carries the VREF branch
         "knit_trim": {f"XS{bit}": 0.0 for bit in range(5)} | {"XS5": core},
+        # at slope code 16 only the msb switches are closed: r2a's and r2b's carry their r2 current,
+        # the foot's the VREF branch
+        "knit_slope": {f"XS{ladder}{bit}": 0.0 for ladder in "ABF" for bit in range(4)}
+                      | {"XSA4": ctat, "XSB4": ctat, "XSF4": core},
     }
 
 
@@ -365,6 +370,10 @@ class Sizer:
             count, self.ladder_unit = resistors(self.spice / "knit_trim.spice", f"XR{bit}_")
             self.ladder_units.append(count)
         self.fixed_units, _ = resistors(self.spice / "knit_trim.spice", "XRF_")
+        self.slope_units = []
+        for bit in range(5):
+            count, self.slope_unit = resistors(self.spice / "knit_slope.spice", f"XRA{bit}_")
+            self.slope_units.append(count)
 
     def device(self, cell, name):
         return find(self.devices, cell, name)
@@ -385,7 +394,11 @@ class Sizer:
     def conditions(self, name):
         corner = self.corners[name]
         r1 = self.r1_units * rppd_ohms(*self.core_unit, corner.res, corner.temp)
-        r2 = self.r2_units * rppd_ohms(*self.core_unit, corner.res, corner.temp)
+        # r2 stands on its slope ladder at code 16, where a closed switch keeps its share of segment 4
+        slope_ohms = rppd_ohms(*self.slope_unit, corner.res, corner.temp)
+        slope_switches = [SWITCH_SHARE * count * slope_ohms for count in self.slope_units]
+        r2 = (self.r2_units * rppd_ohms(*self.core_unit, corner.res, corner.temp)
+              + ladder(self.slope_units, slope_switches, slope_ohms, SLOPE_UNTRIMMED))
         ptat, ctat = core_current(r1, r2, corner.temp, corner.hbt)
         # the bias is n VT ln 8 across its rppd string, so it follows T over R
         bias_ohms = rppd_ohms(*self.bias_unit, corner.res, corner.temp) / rppd_ohms(*self.bias_unit)
@@ -400,7 +413,7 @@ class Sizer:
         detector = self.device("knit_startup", "XMA")
         slope = 1 / (thermal_voltage(corner.temp) * peak_gm_id(self.table(detector, name), 0.3))
         steer = ratio(detector, self.device("knit_startup", "XMB")) * DIODE_RATIO ** (1 / slope)
-        currents = plan(i_bias, ptat + ctat, ratios, steer)
+        currents = plan(i_bias, ptat + ctat, ratios, steer, ctat=ctat)
 
         listed = {(cell, device) for cell, names in currents.items() for device in names}
         found = {(device.cell, device.name) for device in self.devices}

@@ -18,18 +18,23 @@ WIRE = 0.5
 TRACK_OFFSET = 1.5
 TAP_OFFSET = 6.0
 STRINGS = ("R1", "R2A", "R2B", "R3")
-ENDS = {"R1": ("VB", "VQ2"), "R2A": ("VA", "VSS"), "R2B": ("VB", "VSS"), "R3": ("VREF", "LAD")}
+ENDS = {"R1": ("VB", "VQ2"), "R2A": ("VA", "R2A"), "R2B": ("VB", "R2B"), "R3": ("VREF", "LAD")}
 
 # interleaving, right half of the upper rows and of the middle row
-# a and b are R2a and R2b, whose mirror site takes the other one. The lower rows are the
-# upper ones turned by 180 degrees. The middle row cannot be turned onto itself without
-# putting R2a on R2b, so its b sites (4 5 7 9 12 15) and a sites (1 3 8 11 13 16) are
-# chosen with equal sums, which keeps R2b's centroid on the axis.
+# a and b are R2a and R2b, whose mirror site takes the other one, and a dot is a shorted
+# dummy. The lower rows are the upper ones turned by 180 degrees. The middle row cannot be
+# turned onto itself without putting R2a on R2b, so its b sites (5 7 9 15) and a sites
+# (1 3 8 11 13) are chosen with equal sums, which keeps R2b's centroid on the axis.
 UPPER = {
     1: "baR3bababR3abR1abR3aba",
     2: "abR1abR3ababaR3bababR3",
 }
-MIDDLE = "aR3abbR3babR3abaR3ba"
+MIDDLE = "aR3a.bR3babR3a.aR3b"
+
+# R1 has no unit in the middle row, so R2a and R2b cross it twice: in on R1's track on the
+# given side to the far unit, then back through their units. Their lower ends then leave on
+# the left, beside VSS.
+FOLDS = {"R2A": (0, "B"), "R2B": (0, "T")}
 
 
 def pattern(text):
@@ -45,16 +50,19 @@ def pattern(text):
 
 
 def floorplan():
-    """{(row, column): string}, the centre unit of R3 at (0, 0)."""
+    """{(row, column): string}, every centroid at (0, 0)."""
     mirror = {"a": "R2B", "b": "R2A"}
     own = {"a": "R2A", "b": "R2B"}
-    sites = {(row, 0): "R3" for row in ROWS}
+    # the centre site is a dummy: R3 gave one unit to the slope trim's foot ladder
+    sites = {(row, 0): "R3" for row in ROWS if row != 0}
     for row, text in UPPER.items():
         for column, kind in enumerate(pattern(text), start=1):
             near, far = (own[kind], mirror[kind]) if kind in own else (kind, kind)
             sites[row, column] = sites[-row, -column] = near
             sites[row, -column] = sites[-row, column] = far
     for column, kind in enumerate(pattern(MIDDLE), start=1):
+        if kind == ".":
+            continue
         near, far = (own[kind], mirror[kind]) if kind in own else (kind, kind)
         sites[0, column], sites[0, -column] = near, far
     return sites
@@ -131,41 +139,40 @@ def draw():
     lines = []
     for string in STRINGS:
         rows = sorted({row for (row, _), name in sites.items() if name == string})
-        previous = None
-        for index, row in enumerate(rows):
+        previous, entry_side = None, -1
+        for row in rows:
             columns = sorted(column for (r, column), name in sites.items() if r == row and name == string)
-            entry_side = -1 if index % 2 == 0 else 1
-            if entry_side == 1:
+            folded = string in FOLDS and FOLDS[string][0] == row
+            if (entry_side == 1) != folded:
                 columns.reverse()
-            side = "B"
+            exit_side = entry_side if folded else -entry_side
+            side = FOLDS[string][1] if folded else "B"
             for n, column in enumerate(columns):
                 x = column * PITCH
                 if n == 0:
-                    entry = (x, track(row, "B", string))
-                    stub(cell, x, terminals[row, column]["B"], entry[1])
+                    entry = (x, track(row, side, "R1" if folded else string))
+                    stub(cell, x, terminals[row, column][side], entry[1])
                     via(cell, *entry)
                     hwire(cell, x, entry_side * edge, entry[1])
-                    side = "T"
-                    continue
-                y = track(row, side, string)
-                for neighbour in (columns[n - 1], column):
-                    stub(cell, neighbour * PITCH, terminals[row, neighbour][side], y)
-                    via(cell, neighbour * PITCH, y)
-                hwire(cell, columns[n - 1] * PITCH, x, y)
+                else:
+                    y = track(row, side, string)
+                    for neighbour in (columns[n - 1], column):
+                        stub(cell, neighbour * PITCH, terminals[row, neighbour][side], y)
+                        via(cell, neighbour * PITCH, y)
+                    hwire(cell, columns[n - 1] * PITCH, x, y)
                 side = "B" if side == "T" else "T"
             exit_y = track(row, side, string)
             last = columns[-1]
             stub(cell, last * PITCH, terminals[row, last][side], exit_y)
             via(cell, last * PITCH, exit_y)
-            hwire(cell, last * PITCH, -entry_side * edge, exit_y)
+            hwire(cell, last * PITCH, exit_side * edge, exit_y)
             if previous is None:
                 lines.append({"side": entry_side, "net": ENDS[string][0], "ys": [entry[1]], "pin": "bottom"})
             else:
                 lines.append({"side": entry_side, "net": None, "ys": [previous, entry[1]], "pin": None})
-            previous = exit_y
-        exit_side = -entry_side
-        end = ENDS[string][1]
-        lines.append({"side": exit_side, "net": end, "ys": [previous], "pin": None if end == "VSS" else "top"})
+            previous, entry_side = exit_y, exit_side
+        pin = "bottom" if string in FOLDS else "top"
+        lines.append({"side": entry_side, "net": ENDS[string][1], "ys": [previous], "pin": pin})
 
     # side columns: ground innermost, the rest packed by span
     vss_x = {side: side * (edge + TRACK_OFFSET) for side in (-1, 1)}
@@ -175,11 +182,6 @@ def draw():
         tap_strip(cell, vss_x[-1], vss_x[1], y)
     merged = {}
     for line in lines:
-        if line["net"] == "VSS":
-            for y in line["ys"]:
-                via(cell, vss_x[line["side"]], y)
-                hwire(cell, line["side"] * edge, vss_x[line["side"]], y)
-            continue
         key = (line["side"], line["net"]) if line["net"] else id(line)
         if key in merged:
             merged[key]["ys"] += line["ys"]
@@ -190,7 +192,8 @@ def draw():
     for line in merged.values():
         line["low"] = low_y if line["pin"] == "bottom" else min(line["ys"])
         line["high"] = high_y if line["pin"] == "top" else max(line["ys"])
-    for line in sorted(merged.values(), key=lambda line: line["low"]):
+    # the R2 ends run from the lower edge to the upper row, so they take the outermost columns
+    for line in sorted(merged.values(), key=lambda line: (line["net"] in ("R2A", "R2B"), line["low"])):
         low, high = line["low"], line["high"]
         used = columns_used[line["side"]]
         index = next((n for n, last in enumerate(used) if last + 1.0 < low), len(used))

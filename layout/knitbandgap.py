@@ -1,4 +1,4 @@
-"""Assembles knitbandgap from the eight drawn leaves.
+"""Assembles knitbandgap from the nine drawn leaves.
 
 Every wire is a straight piece drawn here: Metal4 runs vertically and Metal5 horizontally. Each
 leaf port rises on a via stack to a Metal4 branch, and the branches of one net meet on a Metal5
@@ -20,19 +20,25 @@ ROOT = Path(__file__).resolve().parent.parent
 GDS = ROOT / "build" / "gds"
 OUT = GDS / "knitbandgap.gds"
 
+# the slope ladders take a row of their own along the lower edge; the lower leaves stand on
+# it, and the channel and the diodes and resistors above make room for three more trunks
+SLOPE_ROW = 40.0
+CHANNEL = SLOPE_ROW + 3.6
+
 WIDTH = 384.0
-HEIGHT = 382.0
+HEIGHT = 382.0 + CHANNEL
 
 # origin, quarter turns and reflection about the x axis, applied as reflection, turn, shift
 PLACEMENT = {
-    "knit_bias": (6.1, 10.1, 0, False),
-    "knit_startup": (105.1, 60.0, 0, False),
-    "knit_pair": (54.79, 111.3, 0, False),
-    "knit_mirror": (176.88, 110.89, 0, False),
-    "knit_amp": (250.2, 10.6, 0, False),
-    "knit_npn": (178.85, 168.33, 2, True),
-    "knit_res": (255.95, 266.75, 0, False),
-    "knit_trim": (333.1, 203.6, 1, True),
+    "knit_slope": (18.2, 10.0, 0, False),
+    "knit_bias": (6.1, 10.1 + SLOPE_ROW, 0, False),
+    "knit_startup": (105.1, 60.0 + SLOPE_ROW, 0, False),
+    "knit_pair": (54.79, 111.3 + SLOPE_ROW, 0, False),
+    "knit_mirror": (176.88, 110.89 + SLOPE_ROW, 0, False),
+    "knit_amp": (250.2, 10.6 + SLOPE_ROW, 0, False),
+    "knit_npn": (178.85, 168.33 + CHANNEL, 2, True),
+    "knit_res": (255.95, 266.75 + CHANNEL, 0, False),
+    "knit_trim": (333.1, 203.6 + CHANNEL, 1, True),
 }
 
 METALS = (METAL1, METAL2, METAL3, METAL4, METAL5)
@@ -47,25 +53,28 @@ STRAP = 2.0
 
 # supplies and substrate ring
 VSS_RAIL_Y = 5.0
-VDD_RAIL_Y = 135.5
-VSS_TRUNK_Y = 147.6
+VDD_RAIL_Y = 135.5 + SLOPE_ROW
+VSS_TRUNK_Y = 147.6 + CHANNEL
 RING = 1.0
 RING_INSET = 0.6
 STRAP_X = (1.6, WIDTH - 1.6)
 
 # signal trunks in the channel, bottom to top
 TRUNKS = {
-    "TAIL": 139.0,
-    "DN": 140.2,
-    "DP": 141.4,
-    "NB": 142.6,
-    "SU": 143.8,
-    "PDB": 145.0,
-    "VG": 146.2,
-    "VREF": 149.2,
-    "VB": 150.4,
-    "VA": 151.6,
-    "VQ2": 152.8,
+    "R2B": 139.0 + SLOPE_ROW,
+    "R2A": 140.2 + SLOPE_ROW,
+    "FOOT": 141.4 + SLOPE_ROW,
+    "TAIL": 139.0 + CHANNEL,
+    "DN": 140.2 + CHANNEL,
+    "DP": 141.4 + CHANNEL,
+    "NB": 142.6 + CHANNEL,
+    "SU": 143.8 + CHANNEL,
+    "PDB": 145.0 + CHANNEL,
+    "VG": 146.2 + CHANNEL,
+    "VREF": 149.2 + CHANNEL,
+    "VB": 150.4 + CHANNEL,
+    "VA": 151.6 + CHANNEL,
+    "VQ2": 152.8 + CHANNEL,
 }
 
 # leaf ports that rise to a trunk: net, leaf, leaf coordinates of the via stack, metal of the port
@@ -98,6 +107,8 @@ TAPS = [
     ("VA", "knit_mirror", 62.2, 3.0, M2),
     ("VA", "knit_res", -61.5, -111.0, M1),
     ("VQ2", "knit_startup", 2.0, 1.6, M2),
+    ("R2A", "knit_res", -65.5, -111.0, M1),
+    ("R2B", "knit_res", -66.5, -111.0, M1),
     ("VSS", "knit_pair", -48.29, 0.0, M1),
     ("VSS", "knit_res", -59.5, -111.0, M1),
     ("VSS", "knit_trim", -9.15, -5.3, M1),
@@ -107,8 +118,9 @@ TAPS = [
     ("VDD", "knit_amp", 1.5, 121.1, M1),
 ]
 
-# ports that drop to the bottom VSS rail
+# ports that drop to the bottom VSS rail; the slope ladders' ring sits under the bias's drop
 DROPS = [
+    ("knit_slope", -11.7, 0.6, M1),
     ("knit_bias", 0.4, 25.35, M1),
     ("knit_startup", -0.5, -8.1, M1),
     ("knit_amp", 1.5, 78.3, M1),
@@ -116,11 +128,20 @@ DROPS = [
 
 # VREF and PD leave on Metal4, the trim bits on Metal3 to a column each right of the ladder
 VREF_COLUMN_X = 244.0
-PD_TAP = ("knit_bias", 44.0, 36.0, M2)
+PD_TAP = ("knit_bias", 14.0, 36.0, M2)
 TRIM_TAPS = [(f"TRIM{bit}", x) for bit, x in enumerate((77.46, 83.48, 98.99, 109.25, 129.25, 133.5))]
 TRIM_TAP_Y = 23.3
 TRIM_COLUMN_X = 359.0
 TRIM_PITCH = 4.0
+
+# the slope ladders' upper ends leave their right edge on Metal3, each to a column of its own;
+# the slope bits drop from the lower edge
+SLOPE_ENDS = [("FOOT", 192.35, 7.38, 214.0), ("R2A", 192.35, 25.01, 212.0), ("R2B", 192.35, 25.81, 213.0)]
+SLOPE_TAPS = [(f"SLOPE{bit}", x) for bit, x in enumerate((19.14, 33.14, 47.14, 61.14, 75.14))]
+SLOPE_TAP_Y = 0.4
+
+# the ladder's foot, to the slope ladders' FOOT trunk, clear of the amplifier's output and the ladder's VSS
+TRIM_FOOT = (80.0, -4.5)
 
 # the diodes' buses are Metal4 along the array's lower edge, VA below VQ2
 NPN_VA_X = -1.2
@@ -134,7 +155,7 @@ NPN_VSS_X = 186.5
 RES_VQ2 = (-60.5, 75.0)
 VQ2_GAP_X = 188.0
 
-# LAD: from the top of R3 down over the resistors and across to the ladder's foot
+# LAD: from the top of R3 down over the resistors and across to the ladder's top
 RES_LAD = (60.5, 110.0)
 TRIM_LAD = (95.0, -6.1)
 
@@ -240,11 +261,24 @@ def signals(drawing):
 
     # LAD
     lad_x, lad_y = transform("knit_res", *RES_LAD)
-    foot_x, foot_y = transform("knit_trim", *TRIM_LAD)
+    ladder_x, ladder_y = transform("knit_trim", *TRIM_LAD)
     stack(drawing, lad_x, lad_y, M1, M4)
+    stack(drawing, ladder_x, ladder_y, M2, M4)
+    wire(drawing, M4, lad_x, lad_y, lad_x, ladder_y)
+    wire(drawing, M4, lad_x, ladder_y, ladder_x, ladder_y)
+
+    # slope ladders' ends and the trim ladder's foot
+    for net, x, y, column in SLOPE_ENDS:
+        px, py = transform("knit_slope", x, y)
+        stack(drawing, px, py, M2, M3)
+        wire(drawing, M3, px, py, column, py)
+        stack(drawing, column, py, M3, M4)
+        branch(drawing, column, py, TRUNKS[net])
+        trunk_ends.setdefault(net, []).append(column)
+    foot_x, foot_y = transform("knit_trim", *TRIM_FOOT)
     stack(drawing, foot_x, foot_y, M2, M4)
-    wire(drawing, M4, lad_x, lad_y, lad_x, foot_y)
-    wire(drawing, M4, lad_x, foot_y, foot_x, foot_y)
+    branch(drawing, foot_x, foot_y, TRUNKS["FOOT"])
+    trunk_ends["FOOT"].append(foot_x)
 
     # VREF to its pin
     trunk_ends["VREF"].append(VREF_COLUMN_X)
@@ -275,6 +309,12 @@ def pins(drawing, cell):
         stack(drawing, column, tap_y, M3, M4)
         wire(drawing, M4, column, half, column, tap_y, PAD)
         label(cell, pin, name, column, half, half)
+
+    for name, x in SLOPE_TAPS:
+        tap_x, tap_y = transform("knit_slope", x, SLOPE_TAP_Y)
+        stack(drawing, tap_x, tap_y, M3, M4)
+        wire(drawing, M4, tap_x, half, tap_x, tap_y, PAD)
+        label(cell, pin, name, tap_x, half, half)
 
 
 def main():

@@ -43,7 +43,7 @@ def spread_labels(layout, top, box, width):
         half = CHARACTER_PX * len(text.string) / 2 + 1
         while True:
             clashes = [other_y for other_x, other_half, other_y in placed
-                       if abs(other_x - x) < other_half + half and abs(other_y - y) < LINE_PX]
+                       if abs(other_x - x) < other_half + half and abs(other_y - y) < LINE_PX - 1e-6]
             if not clashes:
                 break
             y = max(clashes) + LINE_PX if upward else min(clashes) - LINE_PX

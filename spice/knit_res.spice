@@ -1,6 +1,6 @@
 * knit_res: R1, R2a, R2b and R3 of the core, one 4.17 kohm rppd unit throughout
 * written by spice/knit_res.py; edit that script, not this file
-.subckt knit_res VA VB VQ2 VREF LAD VSS
+.subckt knit_res VA VB VQ2 VREF LAD VSS R2A R2B
 * r1, 8 units: vt ln8 across it sets the ptat part, about 1.6 uA
 XR1_00 VB r1_1 VSS rppd w=2u l=32u
 XR1_01 r1_1 r1_2 VSS rppd w=2u l=32u
@@ -10,7 +10,8 @@ XR1_04 r1_4 r1_5 VSS rppd w=2u l=32u
 XR1_05 r1_5 r1_6 VSS rppd w=2u l=32u
 XR1_06 r1_6 r1_7 VSS rppd w=2u l=32u
 XR1_07 r1_7 VQ2 VSS rppd w=2u l=32u
-* r2a and r2b, 68 units each: r2/r1 balances the kit's vbe slope at 34 nA a unit
+* r2a and r2b, 65 units each over a slope ladder: r2/r1 balances the kit's vbe slope at 34 nA a unit
+* a ladder at slope code 16 (about 12.32 kohm) stands in for three units (12.51 kohm)
 XR2A_00 VA r2a_1 VSS rppd w=2u l=32u
 XR2A_01 r2a_1 r2a_2 VSS rppd w=2u l=32u
 XR2A_02 r2a_2 r2a_3 VSS rppd w=2u l=32u
@@ -75,10 +76,7 @@ XR2A_60 r2a_60 r2a_61 VSS rppd w=2u l=32u
 XR2A_61 r2a_61 r2a_62 VSS rppd w=2u l=32u
 XR2A_62 r2a_62 r2a_63 VSS rppd w=2u l=32u
 XR2A_63 r2a_63 r2a_64 VSS rppd w=2u l=32u
-XR2A_64 r2a_64 r2a_65 VSS rppd w=2u l=32u
-XR2A_65 r2a_65 r2a_66 VSS rppd w=2u l=32u
-XR2A_66 r2a_66 r2a_67 VSS rppd w=2u l=32u
-XR2A_67 r2a_67 VSS VSS rppd w=2u l=32u
+XR2A_64 r2a_64 R2A VSS rppd w=2u l=32u
 XR2B_00 VB r2b_1 VSS rppd w=2u l=32u
 XR2B_01 r2b_1 r2b_2 VSS rppd w=2u l=32u
 XR2B_02 r2b_2 r2b_3 VSS rppd w=2u l=32u
@@ -143,11 +141,8 @@ XR2B_60 r2b_60 r2b_61 VSS rppd w=2u l=32u
 XR2B_61 r2b_61 r2b_62 VSS rppd w=2u l=32u
 XR2B_62 r2b_62 r2b_63 VSS rppd w=2u l=32u
 XR2B_63 r2b_63 r2b_64 VSS rppd w=2u l=32u
-XR2B_64 r2b_64 r2b_65 VSS rppd w=2u l=32u
-XR2B_65 r2b_65 r2b_66 VSS rppd w=2u l=32u
-XR2B_66 r2b_66 r2b_67 VSS rppd w=2u l=32u
-XR2B_67 r2b_67 VSS VSS rppd w=2u l=32u
-* r3, 37 units above the trim ladder: 600 mV at code 32
+XR2B_64 r2b_64 R2B VSS rppd w=2u l=32u
+* r3, 36 units above the trim ladder: 600 mV at code 32 with the foot ladder's 3.8 kohm at slope code 16
 XR3_00 VREF r3_1 VSS rppd w=2u l=32u
 XR3_01 r3_1 r3_2 VSS rppd w=2u l=32u
 XR3_02 r3_2 r3_3 VSS rppd w=2u l=32u
@@ -183,6 +178,5 @@ XR3_31 r3_31 r3_32 VSS rppd w=2u l=32u
 XR3_32 r3_32 r3_33 VSS rppd w=2u l=32u
 XR3_33 r3_33 r3_34 VSS rppd w=2u l=32u
 XR3_34 r3_34 r3_35 VSS rppd w=2u l=32u
-XR3_35 r3_35 r3_36 VSS rppd w=2u l=32u
-XR3_36 r3_36 LAD VSS rppd w=2u l=32u
+XR3_35 r3_35 LAD VSS rppd w=2u l=32u
 .ends knit_res

@@ -24,12 +24,14 @@ FIGURES = {
     "knit_amp": (["mirror_centroid_offset_um"], ["lub_distance_max_um"]),
     "knit_bias": (["centroid_offset_um"], ["lub_distance_max_um", "lua_distance_max_um"]),
     "knit_startup": (["pair_centroid_offset_um"], ["lub_distance_max_um"]),
+    "knit_slope": ([], ["lub_distance_max_um"]),
 }
 
 # per cell with resistors: unit pairs against the schematic, and dummies drawn shorted
 RESISTORS = {
     "knit_amp": (4, 2),
     "knit_bias": (8, 2),
+    "knit_slope": (93, 6),
 }
 
 

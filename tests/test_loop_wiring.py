@@ -57,8 +57,8 @@ def deck_instances(text):
 def wiring_problems(top_text, loop_text):
     top, loop = top_instances(top_text), deck_instances(loop_text)
     problems = []
-    if len(top) != 6:
-        problems.append(f"the top holds {len(top)} instances, not 6")
+    if len(top) != 7:
+        problems.append(f"the top holds {len(top)} instances, not 7")
     for name in sorted(set(top) ^ set(loop)):
         problems.append(f"{name} is in only one of the two netlists")
 

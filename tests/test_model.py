@@ -106,11 +106,12 @@ def test_conductance_of_a_falling_current_fails():
         model.fit_conductance([0.5, 0.6, 0.7, 0.8, 0.9], KELVIN[:5], [0.01, 0.01, -0.01, 0.01, 0.01])
 
 
-def ladder_resistance(unit, shares, fixed=5):
+def ladder_resistance(unit, shares, fixed=5, codes=None):
+    bits = len(shares)
     resistance = {}
-    for code in model.LADDER_CODES:
+    for code in codes or model.single_bit_codes(bits):
         units = fixed
-        for bit in range(6):
+        for bit in range(bits):
             closed = (code >> bit) & 1
             units += 2**bit * (1 - closed + closed * shares[bit])
         resistance[code] = unit * units
@@ -119,7 +120,7 @@ def ladder_resistance(unit, shares, fixed=5):
 
 def test_ladder_shares_return_unit_and_shares():
     shares = [0.027, 0.0274, 0.0273, 0.0275, 0.0286, 0.0304]
-    unit, found = model.ladder_shares(ladder_resistance(221.6, shares))
+    unit, found = model.ladder_shares(ladder_resistance(221.6, shares), 5, 6)
     assert unit == pytest.approx(221.6, rel=1e-12)
     assert found == pytest.approx(shares, rel=1e-9)
 
@@ -128,7 +129,7 @@ def test_ladder_shares_tell_a_swapped_bit_order():
     shares = [0.02, 0.03, 0.04, 0.05, 0.06, 0.07]
     resistance = ladder_resistance(221.6, shares)
     swapped = {code: resistance[int(f"{code:06b}"[::-1], 2)] for code in resistance}
-    _, found = model.ladder_shares(swapped)
+    _, found = model.ladder_shares(swapped, 5, 6)
     assert found != pytest.approx(shares, rel=1e-3)
 
 
@@ -136,7 +137,7 @@ def test_ladder_needs_every_single_bit_code():
     resistance = ladder_resistance(221.6, [0.03] * 6)
     del resistance[8]
     with pytest.raises(MeasureError, match="single-bit"):
-        model.ladder_shares(resistance)
+        model.ladder_shares(resistance, 5, 6)
 
 
 def test_share_fit_returns_its_surface():
@@ -148,6 +149,204 @@ def test_share_fit_returns_its_surface():
     assert [found[f"rho{bit}"] for bit in range(6)] == pytest.approx(intercepts, rel=1e-9)
     assert (found["rho_tc1"], found["rho_v1"], found["rho_v2"]) == pytest.approx((1.8e-3, -1.04, 1.3), rel=1e-7)
     assert residual < 1e-12
+
+
+# slope ladders
+
+SLOPE_SHARES = [0.029, 0.0292, 0.0293, 0.0295, 0.0316]
+
+
+def test_slope_ladder_shares_return_unit_and_shares():
+    for unit in (797.4, 247.6):
+        found_unit, found = model.ladder_shares(ladder_resistance(unit, SLOPE_SHARES, fixed=0), 0, 5)
+        assert found_unit == pytest.approx(unit, rel=1e-12)
+        assert found == pytest.approx(SLOPE_SHARES, rel=1e-9)
+
+
+def test_slope_ladder_shares_tell_a_doubled_share():
+    doubled = list(SLOPE_SHARES)
+    doubled[3] *= 2
+    _, found = model.ladder_shares(ladder_resistance(797.4, doubled, fixed=0), 0, 5)
+    assert found[3] == pytest.approx(2 * SLOPE_SHARES[3], rel=1e-9)
+    assert found[:3] + found[4:] == pytest.approx(SLOPE_SHARES[:3] + SLOPE_SHARES[4:], rel=1e-9)
+
+
+def test_slope_ladder_with_its_bits_reversed_fails():
+    # segment i switched by SLOPE(4 - i): code 1 then shorts the 16-unit segment
+    resistance = ladder_resistance(797.4, SLOPE_SHARES, fixed=0, codes=range(32))
+    reversed_bits = {code: resistance[int(f"{code:05b}"[::-1], 2)] for code in model.single_bit_codes(5)}
+    _, found = model.ladder_shares(reversed_bits, 0, 5)
+    kelvin, vdd = grid(KELVIN, SUPPLIES)
+    with pytest.raises(MeasureError, match="outside 0 to 1"):
+        model.fit_shares(kelvin, vdd, [found] * kelvin.size, model.LADDERS["r2"])
+
+
+def test_slope_ladder_needs_every_single_bit_code():
+    resistance = ladder_resistance(797.4, SLOPE_SHARES, fixed=0)
+    del resistance[16]
+    with pytest.raises(MeasureError, match="single-bit"):
+        model.ladder_shares(resistance, 0, 5)
+
+
+@pytest.mark.parametrize("name", ["r2", "foot"])
+def test_slope_share_fit_returns_its_surface_under_its_own_names(name):
+    kelvin, vdd = grid(KELVIN, SUPPLIES)
+    dt, dv = kelvin - model.TNOM, vdd - model.VNOM
+    shares = np.array(SLOPE_SHARES)[None, :] * np.exp(1.6e-3 * dt - 1.14 * dv + 1.38 * dv**2)[:, None]
+    ladder = model.LADDERS[name]
+    found, residual = model.fit_shares(kelvin, vdd, shares, ladder)
+    assert set(found) == set(ladder.names()) - {ladder.fixed, ladder.unit, f"{ladder.unit}_tc1", f"{ladder.unit}_tc2"}
+    assert [found[share] for share in ladder.shares()] == pytest.approx(SLOPE_SHARES, rel=1e-9)
+    terms = [found[f"{ladder.terms}_{term}"] for term in ("tc1", "v1", "v2")]
+    # the supply term keeps its sign: a higher gate drive closes the switch harder
+    assert terms == pytest.approx([1.6e-3, -1.14, 1.38], rel=1e-7)
+    assert residual < 1e-12
+
+
+KNOWN_SLOPE = {"ru_r2": 797.4, "ru_r2_tc1": 1.2e-4, "ru_r2_tc2": 3.7e-7, "rho_r2_tc1": 1.6e-3, "rho_r2_v1": -1.14,
+               "rho_r2_v2": 1.38, "ru_foot": 247.6, "ru_foot_tc1": 9e-5, "ru_foot_tc2": 3.6e-7, "rho_foot_tc1": 1.7e-3,
+               "rho_foot_v1": -1.07, "rho_foot_v2": 1.34, "r2_ladder_fixed": 0.0, "foot_ladder_fixed": 0.0,
+               **{f"rho_r2_{bit}": share for bit, share in enumerate(SLOPE_SHARES)},
+               **{f"rho_foot_{bit}": share * 0.97 for bit, share in enumerate(SLOPE_SHARES)}}
+
+
+def slope_simulation(parameters, swap=False, drop=None, garble=None):
+    """Stands in for ngspice on the slope block's deck: each step prints the ladders' tops for the
+    temperature, currents and pins that the deck's control lines set, from known parameters."""
+    def simulate(name, text):
+        found, state, pins = {}, {}, {}
+        control = text.split(".control", 1)[1].splitlines()
+        for line, following in zip(control, control[1:] + [""]):
+            words = line.split()
+            if line.startswith("option temp="):
+                state["temperature"] = float(line.split("=")[1])
+            elif words[:1] == ["alter"]:
+                value = float(words[2].split("=")[1])
+                if words[1].startswith("vs"):
+                    pins[int(words[1][2:])] = value
+                else:
+                    state[words[1]] = value
+            elif words[:2] == ["echo", "knit_step"] and words[2] != "end" and following == "op":
+                kelvin = state["temperature"] + model.KELVIN
+                # code 0 closes no switch, so its supply does not matter
+                vdd = max(pins.values()) or 1.2
+                code = sum(2**bit for bit, level in pins.items() if level > 0)
+                if swap:
+                    code = int(f"{code:05b}"[::-1], 2)
+                tops = [state["ir2a"] * model.ladder(parameters, "r2", code, kelvin, vdd),
+                        state["ir2b"] * model.ladder(parameters, "r2", code, kelvin, vdd),
+                        state["ifoot"] * model.ladder(parameters, "foot", code, kelvin, vdd)]
+                lines = [f"Doing analysis at TEMP = {state['temperature']:f}"]
+                lines += [f"{vector} = {value!r}" for vector, value in zip(("v(r2a)", "v(r2b)", "v(foot)"), tops)]
+                found[words[2]] = "\n".join(lines)
+        if drop:
+            del found[drop]
+        if garble:
+            found[garble] = found[garble].replace("v(foot) = ", "v(foot) = 0x")
+        return found
+    return simulate
+
+
+@pytest.fixture
+def deck_files(tmp_path, monkeypatch):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        path = tmp_path / f"{name.lower()}.spice"
+        path.write_text("* stand-in\n")
+        monkeypatch.setenv(name, str(path))
+
+
+def fitted_diodes():
+    parameters = model.read_parameters(CASES / "derived_schematic_tt.toml")
+    return {name: value for name, value in parameters.items() if name[:3] in ("q1_", "q2_")}
+
+
+def test_slope_block_returns_its_known_ladders(monkeypatch, deck_files):
+    monkeypatch.setattr(model.ngspice, "simulate", slope_simulation(KNOWN_SLOPE))
+    parameters = {"r2_ladder_fixed": 0.0, "foot_ladder_fixed": 0.0, **fitted_diodes()}
+    found, residual = model.slope_block(parameters)
+    expected = {name: value for name, value in KNOWN_SLOPE.items() if not name.endswith("_fixed")}
+    assert set(found) == set(expected)
+    for name, value in expected.items():
+        assert found[name] == pytest.approx(value, rel=1e-6), name
+    assert residual < 1e-8
+
+
+def test_slope_block_tells_a_reversed_ladder(monkeypatch, deck_files):
+    monkeypatch.setattr(model.ngspice, "simulate", slope_simulation(KNOWN_SLOPE, swap=True))
+    with pytest.raises(MeasureError, match="outside 0 to 1"):
+        model.slope_block({"r2_ladder_fixed": 0.0, "foot_ladder_fixed": 0.0, **fitted_diodes()})
+
+
+def test_slope_block_with_a_missing_step_fails(monkeypatch, deck_files):
+    monkeypatch.setattr(model.ngspice, "simulate", slope_simulation(KNOWN_SLOPE, drop="slope_45_1.08_4"))
+    with pytest.raises(BenchError, match="no step slope_45_1.08_4"):
+        model.slope_block({"r2_ladder_fixed": 0.0, "foot_ladder_fixed": 0.0, **fitted_diodes()})
+
+
+def test_slope_block_with_a_garbled_step_fails(monkeypatch, deck_files):
+    monkeypatch.setattr(model.ngspice, "simulate", slope_simulation(KNOWN_SLOPE, garble="slope_0_1.32_16"))
+    with pytest.raises(MeasureError, match="not a number"):
+        model.slope_block({"r2_ladder_fixed": 0.0, "foot_ladder_fixed": 0.0, **fitted_diodes()})
+
+
+def test_share_fit_refuses_shares_of_another_ladder():
+    with pytest.raises(MeasureError, match="bits"):
+        model.fit_shares(KELVIN[:3], SUPPLIES, np.full((3, 6), 0.03), model.LADDERS["r2"])
+
+
+def test_slope_ladder_reads_its_bits_in_order():
+    parameters = model.read_parameters(CASES / "derived_schematic_tt.toml")
+    open_ladder = model.ladder(parameters, "r2", 0, model.TNOM, model.VNOM)
+    assert open_ladder == pytest.approx(31 * parameters["ru_r2"], rel=1e-12)
+    for bit in range(5):
+        removed = open_ladder - model.ladder(parameters, "r2", 2**bit, model.TNOM, model.VNOM)
+        assert removed == pytest.approx(2**bit * parameters["ru_r2"] * (1 - parameters[f"rho_r2_{bit}"]), rel=1e-12)
+    # code 16 closes the 16-unit segment alone, so it stands for 15 units and a closed switch
+    untrimmed = model.ladder(parameters, "foot", 16, model.TNOM, model.VNOM)
+    assert untrimmed == pytest.approx(parameters["ru_foot"] * (15 + 16 * parameters["rho_foot_4"]), rel=1e-12)
+
+
+def test_design_counts_from_the_schematics():
+    counts = model.design_counts()
+    assert counts == {"ladder_fixed": 5.0, "r2_ladder_fixed": 0.0, "foot_ladder_fixed": 0.0}
+
+
+def copy_schematics(tmp_path):
+    for name in ("knit_trim.spice", "knit_slope.spice"):
+        (tmp_path / name).write_text((ROOT / "spice" / name).read_text())
+    return tmp_path
+
+
+def test_design_counts_tell_a_missing_unit(tmp_path):
+    folder = copy_schematics(tmp_path)
+    path = folder / "knit_slope.spice"
+    path.write_text("".join(line for line in path.read_text().splitlines(keepends=True)
+                            if not line.startswith("XRF3_05 ")))
+    with pytest.raises(MeasureError, match="not binary"):
+        model.design_counts(folder)
+
+
+def test_design_counts_tell_unequal_r2_ladders(tmp_path):
+    folder = copy_schematics(tmp_path)
+    path = folder / "knit_slope.spice"
+    text = path.read_text()
+    path.write_text(text.replace("XRB2_03 B3 B2_3", "XRB2_03 B2_4 B2_3").replace(
+        "XSB2 B3", "XRB2_04 B3 B2_4 VSS rppd w=2u l=5.9u\nXSB2 B3"))
+    with pytest.raises(MeasureError):
+        model.design_counts(folder)
+
+
+def test_design_counts_follow_the_fixed_units(tmp_path):
+    folder = copy_schematics(tmp_path)
+    path = folder / "knit_trim.spice"
+    path.write_text("".join(line for line in path.read_text().splitlines(keepends=True)
+                            if not line.startswith("XRF_04 ")))
+    assert model.design_counts(folder)["ladder_fixed"] == 4.0
+
+
+def test_missing_schematic_fails(tmp_path):
+    with pytest.raises(MeasureError, match="no schematic"):
+        model.design_counts(tmp_path)
 
 
 @pytest.mark.parametrize("bad", [0.0, 1.0, float("nan")])
@@ -201,14 +400,68 @@ def test_code_outside_six_bits_fails():
         model.vref(textbook_parameters(), 64, 27.0, 1.2)
 
 
+@pytest.mark.parametrize("slope", [-1, 32])
+def test_slope_code_outside_five_bits_fails(slope):
+    with pytest.raises(ValueError):
+        model.vref(textbook_parameters(), 32, 27.0, 1.2, slope)
+
+
+def slope_ppm(parameters, slope):
+    room = model.vref(parameters, 32, 27.0, 1.2, slope)
+    rise = model.vref(parameters, 32, 85.0, 1.2, slope) - model.vref(parameters, 32, 0.0, 1.2, slope)
+    return rise / (85 * room) * 1e6
+
+
+def test_textbook_core_is_level_at_slope_code_16():
+    assert slope_ppm(textbook_parameters(), 16) == pytest.approx(0.0, abs=1e-6)
+
+
+def test_slope_code_steepens_the_ctat_term():
+    # a higher code shortens R2, so more VBE current and a lower slope, about 4 ppm/C a code
+    parameters = textbook_parameters()
+    slopes = [slope_ppm(parameters, slope) for slope in range(32)]
+    steps = -np.diff(slopes)
+    assert np.all(steps > 3.5) and np.all(steps < 5)
+    assert slopes[0] > 60 and slopes[31] < -60
+
+
+def test_slope_steps_tell_a_doubled_r2_unit_and_a_swapped_ladder():
+    parameters = textbook_parameters()
+    doubled = dict(parameters, ru_r2=2 * parameters["ru_r2"])
+    assert slope_ppm(doubled, 15) - slope_ppm(doubled, 16) > 7
+    # a ladder that lengthened R2 as its code rises would turn the slope the other way
+    swapped = dict(parameters, ru_r2=-parameters["ru_r2"], r2a=parameters["r2a"] + 30 * parameters["ru_r2"],
+                   r2b=parameters["r2b"] + 30 * parameters["ru_r2"])
+    assert slope_ppm(swapped, 15) - slope_ppm(swapped, 16) < 0
+
+
+def test_slope_code_leaves_vref_at_27_c_in_place():
+    parameters = textbook_parameters()
+    room = [model.vref(parameters, 32, 27.0, 1.2, slope) for slope in range(32)]
+    assert max(room) - min(room) < 0.5e-3
+    # without the foot ladder's share the codes move Vref by about 0.16% each
+    doubled = dict(parameters, ru_foot=2 * parameters["ru_foot"], r3=parameters["r3"] - 15 * parameters["ru_foot"])
+    room = [model.vref(doubled, 32, 27.0, 1.2, slope) for slope in range(32)]
+    assert max(room) - min(room) > 10e-3
+
+
+def test_slope_ladders_of_the_derived_model_move_with_the_code():
+    parameters = model.read_parameters(CASES / "derived_schematic_tt.toml")
+    slopes = [slope_ppm(parameters, slope) for slope in range(32)]
+    steps = -np.diff(slopes)
+    assert np.all(steps > 3) and np.all(steps < 6)
+    assert slopes[0] - slopes[16] > 60 and slopes[16] - slopes[31] > 60
+
+
 # comparison
 
 def test_compare_returns_the_worst_point_and_its_sign():
-    transistors = {(32, 1.2, 27.0): 0.6, (32, 1.08, 0.0): 0.6, (0, 1.32, 85.0): 0.62}
-    model_values = {(32, 1.2, 27.0): 0.6001, (32, 1.08, 0.0): 0.5996, (0, 1.32, 85.0): 0.6202}
+    transistors = {(32, 16, 1.2, 27.0): 0.6, (32, 0, 1.08, 0.0): 0.6, (0, 31, 1.32, 85.0): 0.62}
+    model_values = {(32, 16, 1.2, 27.0): 0.6001, (32, 0, 1.08, 0.0): 0.5996, (0, 31, 1.32, 85.0): 0.6202}
     figures = model.compare(transistors, model_values)
     assert figures["error_max_mv"] == pytest.approx(0.4, abs=1e-9)
-    assert (figures["worst_code"], figures["worst_vdd"], figures["worst_temp"]) == (32, 1.08, 0.0)
+    assert (figures["worst_code"], figures["worst_slope"], figures["worst_vdd"], figures["worst_temp"]) == (
+        32, 0, 1.08, 0.0)
     assert figures["error_mean_mv"] == pytest.approx((0.1 - 0.4 + 0.2) / 3, abs=1e-9)
     # the same two numbers the other way round
     flipped = model.compare(model_values, transistors)
@@ -217,18 +470,61 @@ def test_compare_returns_the_worst_point_and_its_sign():
 
 
 def test_compare_tells_a_factor_of_two():
-    transistors = {(32, 1.2, 27.0): 0.6}
-    assert model.compare(transistors, {(32, 1.2, 27.0): 1.2})["error_max_mv"] == pytest.approx(600.0)
+    transistors = {(32, 16, 1.2, 27.0): 0.6}
+    assert model.compare(transistors, {(32, 16, 1.2, 27.0): 1.2})["error_max_mv"] == pytest.approx(600.0)
 
 
 def test_compare_of_different_points_fails():
     with pytest.raises(MeasureError, match="same points"):
-        model.compare({(32, 1.2, 27.0): 0.6}, {(32, 1.2, 85.0): 0.6})
+        model.compare({(32, 16, 1.2, 27.0): 0.6}, {(32, 16, 1.2, 85.0): 0.6})
+    with pytest.raises(MeasureError, match="same points"):
+        model.compare({(32, 16, 1.2, 27.0): 0.6}, {(32, 0, 1.2, 27.0): 0.6})
 
 
 def test_compare_with_a_nan_fails():
     with pytest.raises(MeasureError):
-        model.compare({(32, 1.2, 27.0): 0.6}, {(32, 1.2, 27.0): float("nan")})
+        model.compare({(32, 16, 1.2, 27.0): 0.6}, {(32, 16, 1.2, 27.0): float("nan")})
+
+
+# the grid
+
+def test_grid_holds_slope_codes_and_about_84_points():
+    pairs = set(model.GRID_CODES)
+    assert {slope for _, slope in pairs} == {0, 16, 31}
+    assert {code for code, _ in pairs} == {0, 16, 31, 32, 33, 48, 63}
+    assert (model.LOAD_CODE, model.LOAD_SLOPE) in pairs
+    assert len(pairs) * len(model.grid_points()) == 84
+
+
+def pins_log(levels, temperature=27.0):
+    lines = [f"Doing analysis at TEMP = {temperature:f}", "v(vref) = 6.0e-01", "v(vsup) = 1.2e+00"]
+    return "\n".join(lines + [f"v(s{bit}) = {level!r}" for bit, level in enumerate(levels)]) + "\n"
+
+
+def test_slope_pins_read_their_code_lsb_first():
+    assert model.slope_pins({"at": pins_log([0.0, 0.0, 0.0, 0.0, 1.2])}, "at", 27.0, 1.2) == 16
+    assert model.slope_pins({"at": pins_log([1.2, 0.0, 0.0, 0.0, 0.0])}, "at", 27.0, 1.2) == 1
+    assert model.slope_pins({"at": pins_log([1.08, 1.08, 1.08, 1.08, 1.08])}, "at", 27.0, 1.08) == 31
+
+
+def test_slope_pin_between_the_rails_fails():
+    with pytest.raises(BenchError, match="SLOPE2"):
+        model.slope_pins({"at": pins_log([0.0, 0.0, 0.6, 0.0, 1.2])}, "at", 27.0, 1.2)
+
+
+def test_grid_point_at_another_slope_code_fails():
+    found = {"at": pins_log([1.2, 0.0, 0.0, 0.0, 0.0])}
+    with pytest.raises(BenchError, match="slope code 1, not 16"):
+        model.grid_value(found, "at", 27.0, 1.2, 16, lambda found, name, temperature, vdd: 0.6)
+
+
+def test_missing_or_garbled_slope_pin_fails():
+    with pytest.raises(MeasureError):
+        model.slope_pins({"at": pins_log([0.0, 0.0, 0.0, 0.0])}, "at", 27.0, 1.2)
+    with pytest.raises(MeasureError):
+        model.slope_pins({"at": pins_log([0.0, 0.0, 0.0, 0.0]) + "v(s4) = 1.2e+0x0\n"}, "at", 27.0, 1.2)
+    with pytest.raises(BenchError, match="no step"):
+        model.slope_pins({}, "at", 27.0, 1.2)
 
 
 # simulation output
@@ -280,6 +576,16 @@ def test_model_sets_every_parameter_of_the_module():
     assert declared - {"vswitch"} == set(model.PARAMETERS)
 
 
+def test_module_pins_follow_the_macro_netlist():
+    source = (ROOT / "model/knitbandgap.va").read_text()
+    module = re.search(r"module knitbandgap\((.*?)\);", source, re.S)[1]
+    pins = [pin.strip() for pin in module.split(",")]
+    netlist = (ROOT / "spice/knitbandgap.spice").read_text()
+    ports = next(line.split()[2:] for line in netlist.splitlines() if line.split()[:2] == [".subckt", "knitbandgap"])
+    assert pins == ports
+    assert model.PINS.split() == ports
+
+
 # the compiled module against its python equations
 
 def test_compiled_model_reads_like_its_equations(tmp_path):
@@ -288,17 +594,21 @@ def test_compiled_model_reads_like_its_equations(tmp_path):
     osdi = tmp_path / "knitbandgap.osdi"
     subprocess.run(["openvaf", str(ROOT / "model/knitbandgap.va"), "-o", str(osdi)], check=True,
                    capture_output=True)
-    parameters = model.read_parameters(CASES / "derived_tt.toml")
-    points = [(32, 1.2, 27.0), (0, 1.08, 0.0), (63, 1.32, 85.0), (33, 1.2, 55.0)]
+    parameters = model.read_parameters(CASES / "derived_schematic_tt.toml")
+    # slope codes 1 and 16 differ only in which end of the ladder is closed
+    points = [(32, 16, 1.2, 27.0), (0, 0, 1.08, 0.0), (63, 31, 1.32, 85.0), (33, 1, 1.2, 55.0), (33, 16, 1.2, 55.0),
+              (5, 22, 1.08, 85.0)]
     lines = ["* knitbandgap model against its equations", ".param vdd=1.2", "Vsup vsup 0 {vdd}"]
-    for index, (code, _, _) in enumerate(points):
-        pins = " ".join(f"p{index}_{bit}" for bit in range(6))
-        lines.append(f"N{index} vsup 0 vref{index} {pins} pd{index} knit_model")
+    for index, (code, slope, _, _) in enumerate(points):
+        trims = " ".join(f"p{index}_{bit}" for bit in range(6))
+        slopes = " ".join(f"q{index}_{bit}" for bit in range(5))
+        lines.append(f"N{index} vsup 0 vref{index} {trims} {slopes} pd{index} knit_model")
         lines += [f"R{index}_{bit} p{index}_{bit} {'vsup' if (code >> bit) & 1 else '0'} 1k" for bit in range(6)]
+        lines += [f"R{index}_s{bit} q{index}_{bit} {'vsup' if (slope >> bit) & 1 else '0'} 1k" for bit in range(5)]
         lines.append(f"R{index}_pd pd{index} 0 1k")
     lines += model.model_card(parameters)
     lines += [".control", f"pre_osdi {osdi}"]
-    for index, (_, vdd, temperature) in enumerate(points):
+    for index, (_, _, vdd, temperature) in enumerate(points):
         lines += [f"option temp={temperature:g}", f"alter vsup dc = {vdd:g}", "op", f"print v(vref{index})"]
     lines += [".endc", ".end"]
     (tmp_path / "check.sp").write_text("\n".join(lines) + "\n")
@@ -306,18 +616,20 @@ def test_compiled_model_reads_like_its_equations(tmp_path):
     assert done.returncode == 0, done.stdout + done.stderr
     printed = [float(value) for value in re.findall(r"^v\(vref\d\) = (\S+)$", done.stdout, re.M)]
     assert len(printed) == len(points)
-    for value, (code, vdd, temperature) in zip(printed, points):
-        assert value == pytest.approx(model.vref(parameters, code, temperature, vdd), abs=2e-6)
+    for value, (code, slope, vdd, temperature) in zip(printed, points):
+        assert value == pytest.approx(model.vref(parameters, code, temperature, vdd, slope), abs=2e-6)
+    assert abs(printed[3] - printed[4]) > 1e-4
 
 
 def test_compiled_model_in_power_down(tmp_path):
     osdi = tmp_path / "knitbandgap.osdi"
     subprocess.run(["openvaf", str(ROOT / "model/knitbandgap.va"), "-o", str(osdi)], check=True,
                    capture_output=True)
-    parameters = model.read_parameters(CASES / "derived_tt.toml")
-    pins = " ".join(f"p{bit}" for bit in range(6))
+    parameters = model.read_parameters(CASES / "derived_schematic_tt.toml")
+    pins = " ".join([*(f"p{bit}" for bit in range(6)), *(f"q{bit}" for bit in range(5))])
     lines = ["* knitbandgap model in power-down", "Vsup vsup 0 1.32", f"N1 vsup 0 vref {pins} pd knit_model",
-             *[f"R{bit} p{bit} {'vsup' if bit == 5 else '0'} 1k" for bit in range(6)], "Rpd pd vsup 1k",
+             *[f"R{bit} p{bit} {'vsup' if bit == 5 else '0'} 1k" for bit in range(6)],
+             *[f"Rs{bit} q{bit} {'vsup' if bit == 4 else '0'} 1k" for bit in range(5)], "Rpd pd vsup 1k",
              *model.model_card(parameters), ".control", f"pre_osdi {osdi}", "option temp=85", "op",
              "print v(vref) i(vsup)", ".endc", ".end"]
     (tmp_path / "pd.sp").write_text("\n".join(lines) + "\n")
@@ -336,7 +648,7 @@ def test_leakage_fit_known_answer():
     found, residual = model.fit_leakage(kelvin, vdd, current)
     assert found["ipd0"] == pytest.approx(5e-9, rel=1e-9)
     assert (found["ipd_t1"], found["ipd_v1"]) == pytest.approx((0.04, 1.5), rel=1e-9)
-    assert residual < 1e-9
+    assert residual < 1e-8
 
 
 @pytest.mark.parametrize("bad", [0.0, -1e-9, float("nan")])

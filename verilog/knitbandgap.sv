@@ -11,6 +11,11 @@ module knitbandgap (
     input wire TRIM3,
     input wire TRIM4,
     input wire TRIM5,
+    input wire SLOPE0,
+    input wire SLOPE1,
+    input wire SLOPE2,
+    input wire SLOPE3,
+    input wire SLOPE4,
     input wire PD
 );
 endmodule
