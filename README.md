@@ -376,14 +376,14 @@ signoff/pending lists it as size_NAME, and a listed demand that is met fails too
 
     python -m knitbandgap.trim --vref 0.6031 --temp 27 [--code 32]
 
-prints the code for one part from its Vref reading at code 32 (or at --code), as
-decimal and as the levels of TRIM5 to TRIM0, with the predicted residual at 27 C
-and 1.2 V, here from the model's nominal parameters (knitbandgap/nominal.toml,
-model bench at tt on b42a4ba, every leaf extracted):
+prints the code for one part from its Vref reading at code 32 (or at --code) and
+slope code 16, as decimal and as the levels of TRIM5 to TRIM0, with the predicted
+residual at 27 C and 1.2 V, here from the model's nominal parameters
+(knitbandgap/nominal.toml, model bench at tt on df0de93, every leaf extracted):
 
     code = 36
     TRIM5..TRIM0 = 100100
-    predicted_residual_mv = -0.077
+    predicted_residual_mv = -0.082
 
 The part's Vref is taken as the nominal model's curve scaled by one factor, so
 the ladder's ratios carry it from code to code and, for a reading away from
@@ -392,8 +392,42 @@ NaN or infinite reading, a temperature outside 0 to 85 C, a code outside 0 to 63
 or a part that no code brings within 600 +- 1.5 mV exits non-zero with one line
 and prints no code. A reading that no trimmable part gives at that code and
 temperature, such as one typed in millivolts, is refused with the range that the
-tool accepts (0.5744 to 0.6271 V at code 32 and 27 C). The nominal parameters are knitbandgap/nominal.toml, written
-by `make nominal` from the model bench at tt.
+tool accepts (0.5744 to 0.6271 V at code 32 and 27 C). The nominal parameters are
+knitbandgap/nominal.toml, written by `make nominal` from the model bench at tt.
+
+With a second reading the tool trims the slope as well:
+
+    python -m knitbandgap.trim --vref 0.6031 --temp 27 --vref-hot 0.6035 --temp-hot 85
+
+    code = 36
+    TRIM5..TRIM0 = 100100
+    slope = 20
+    SLOPE4..SLOPE0 = 10100
+    predicted_residual_mv = -0.060
+    predicted_envelope_mv = 0.521
+    tester_error_mv = 0.028
+
+Both readings are taken at trim code 32 (or --code), slope code 16 and 1.2 V. The
+tool prints both codes in decimal and as pin levels, the predicted residual at
+27 C, and the predicted envelope over 1.08 to 1.32 V and 0 to 85 C, of which
+tester_error_mv is the tester's share. The part is taken as the nominal model
+with R2a, R2b and their slope ladders scaled by one factor and its Vref by
+another. A part's slope error is mostly the npn arrays' mismatch, which scales
+the PTAT current, and to first order that is the same curve as an R2 error. The
+ratio of the readings gives the R2 error and the lower reading the scale. The
+slope code is the one that brings the predicted Vref at 0 C and 85 C nearest each
+other, and the trim code is then chosen as in the one-reading procedure from the
+model at that slope code, whose room step differs from code 16's. The tester's
+error is the 25 uV on the difference of the readings plus 0.25 C at each reading
+times the part's slope there, divided by the readings' separation and carried
+58 C from 27 C to the end of the range. Readings may be given in either order of
+temperature. The tool refuses, with one line and no code, a hot reading without
+the room one, a missing, garbled, NaN or infinite reading or temperature, a
+temperature outside 0 to 85 C, readings less than 20 C apart (where the 25 uV
+alone is about half a slope step), readings that no trimmable part gives (with
+the range it accepts), a part whose slope stays more than half a step from zero
+at the end slope codes, and a part that no trim code then brings within
+600 +- 1.5 mV.
 
 ### Verilog-A model
 
@@ -401,10 +435,11 @@ model/knitbandgap.va has the macro's pins and the core's own equations: VBE of
 Q1 and Q2 in the form vg0 (1 - T/T0) + vbe0 T/T0 - eta vT ln(T/T0) plus the
 diode's current term, VB = VA + Vos of the amplifier, the branch current
 VBE1/R2 + (VBE1 - VBE2 + Vos)/R1, M3 at M1's current moved by M3's own
-source-drain voltage, R3 over the ladder from its unit counts with each closed
-switch's share, and VREF as that current into R3 and the ladder, so that its
-output resistance and a load on the pin act as on the transistors. A trim pin
-and PD read as 1 above VDD/2. PD turns M3's current off, so VREF falls to VSS
+source-drain voltage, R2a and R2b each over the slope ladder at the slope code,
+and R3 over the trim ladder and the foot ladder, each ladder from its unit counts
+(read from the schematics) with each closed switch's share, and VREF as that current into R3 and the ladder, so that its
+output resistance and a load on the pin act as on the transistors. A trim pin,
+a slope pin and PD read as 1 above VDD/2. PD turns M3's current off, so VREF falls to VSS
 through R3 and the ladder, and replaces the supply current with the leakage
 ipd0 exp(ipd_t1 (T - T0) + ipd_v1 (VDD - 1.2 V)). It is continuous-time only.
 
@@ -413,18 +448,21 @@ parameter at each corner from block simulations through $SIGNOFF_HEADER and
 $SIGNOFF_NETLIST: Q1 and Q2 alone at forced currents over temperature, the
 resistor strings with their pins at the core's voltages, M1 alone against its
 source-drain voltage, the amplifier with its bias and a servo that holds its
-output at the mirror's gate, and the ladder at code 0 and each single-bit code
-over temperature and supply, and every leaf but the diodes and resistors in
-power-down with the core's nodes at VSS, whose supply current gives the leakage
-fit. The mirror ratio of M3 to M1 and the ladder's unit counts are design data.
-It then simulates the whole macro at 0, 27, 55 and 85 C, 1.08, 1.2 and 1.32 V and
-codes 0, 16, 31, 32, 33, 48 and 63, runs the compiled model at the same points,
-and prints error_max_mv. It never fits the model to the macro's Vref. At code 32,
-27 C and 1.2 V it also loads VREF with 60 Mohm on both and prints the output
-resistance of each (161.30 kohm on the extracted leaves, 161.29 kohm in the model
-at tt), and it puts both in power-down at the same point and prints Vref and the
-supply current of each (4.55 nA on the transistors, 5.45 nA in the model at tt),
-all from the sign-off run of 6ba4601.
+output at the mirror's gate, the trim ladder at code 0 and each single-bit code
+over temperature and supply, the three slope ladders alone at code 0 and each
+single-bit code over temperature and supply, fed R2's current and the branch
+current, with the R2a and R2b ladders in one fit, and every leaf but the diodes
+and resistors in power-down with the core's nodes at VSS, whose supply current
+gives the leakage fit. The mirror ratio of M3 to M1 and the ladders' unit counts
+are design data. It then simulates the whole macro at 0, 27, 55 and 85 C and
+1.08, 1.2 and 1.32 V for the trim and slope code pairs (0, 0), (16, 31), (31, 16),
+(32, 16), (33, 16), (48, 0) and (63, 31), 84 points, runs the compiled model at
+the same points, and prints error_max_mv. It never fits the model to the macro's
+Vref. At trim code 32, slope code 16, 27 C and 1.2 V it also loads VREF with
+60 Mohm on both and prints the output resistance of each, and it puts both in
+power-down at the same point and prints Vref and the supply current of each
+(160.98 kohm on the extracted leaves against 160.96 kohm in the model, and
+4.55 against 5.45 nA in power-down, model bench at tt on df0de93).
 
 ## Pins
 
