@@ -1,5 +1,6 @@
 knit_slope ladder steps over all 32 codes, the leaf alone
 * the core's currents into the ladders' tops; the slope pins at VDD level through 1 kohm, as in fixture.sp
+* LAD on VSS, so the foot ladder is measured without the trim ladder below it
 Vsup vsup 0 {vdd}
 Ir2a 0 r2a dc 1.9u
 Ir2b 0 r2b dc 1.9u
@@ -10,7 +11,7 @@ Rs1 s1 slope1 1k
 Rs2 s2 slope2 1k
 Rs3 s3 slope3 1k
 Rs4 s4 slope4 1k
-Xdut r2a r2b foot 0 slope0 slope1 slope2 slope3 slope4 knit_slope
+Xdut r2a r2b foot 0 0 slope0 slope1 slope2 slope3 slope4 knit_slope
 
 * a binary counter on the slope pins: code k is held from k hold to (k + 1) hold
 .param hold=1u edge=10n

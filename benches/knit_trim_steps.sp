@@ -9,8 +9,7 @@ Rt2 t2 trim2 1k
 Rt3 t3 trim3 1k
 Rt4 t4 trim4 1k
 Rt5 t5 trim5 1k
-* FOOT on VSS, without the slope trim's foot ladder below it
-Xdut lad 0 0 trim0 trim1 trim2 trim3 trim4 trim5 knit_trim
+Xdut lad 0 trim0 trim1 trim2 trim3 trim4 trim5 knit_trim
 
 * a binary counter on the trim pins: code k is held from k hold to (k + 1) hold
 .param hold=1u edge=10n

@@ -45,7 +45,9 @@ foreach run 1 2 3
     let stop = 1.1m
   end
   save vref vsup
-  tran 100n $&stop 0 1u uic
+  * at most 0.5 us a step: with 1 us the extracted macro with its slope ladders stopped in
+  * an npn unit 4.6 us into the ramp at slow_cold, with PD held
+  tran 100n $&stop 0 0.5u uic
 
   let n = length(time)
   let index = vector(n)

@@ -10,7 +10,7 @@ ladder at the foot of R3, switched by sg13_lv NMOS devices whose gates are the
 pins TRIM0 to TRIM5, scales Vref in steps of about 0.79 mV without touching the
 balance of R2 against R1. One trim at 27 C brings every part within 1.5 mV of
 600 mV. The PD pin powers the macro down to a few nanoamperes, and it wakes
-within 11 us of PD's release. The hard macro measures 384 x 382 um, with its
+within 11 us of PD's release. The hard macro measures 384 x 425.6 um, with its
 signal pins on the lower edge and its supply rails reaching the left and right
 edges.
 
@@ -53,6 +53,12 @@ Pins
      - trim code, TRIM5 the MSB. A pin at VDD is a 1, a pin at VSS a 0. Each pin
        is the gate of one ladder switch and draws no DC current. Code 32
        (100000) is the untrimmed setting. Vref falls as the code rises.
+   * - SLOPE0 to SLOPE4
+     - digital input
+     - slope code, SLOPE4 the MSB. A pin at VDD is a 1, a pin at VSS a 0. Each
+       pin is the gate of three ladder switches and draws no DC current. Code 16
+       (10000) is the untrimmed setting. Each code up lowers the slope of Vref
+       by about 4.3 ppm/C and leaves Vref at 27 C within 0.5 mV.
    * - PD
      - digital input
      - power-down. At VDD the macro is off and VREF is pulled to VSS through
@@ -65,7 +71,7 @@ Outline and pin placement
 
 .. image:: layout_knitbandgap.png
 
-The macro is 384 x 382 um (146,688 um2) with its origin at the lower left
+The macro is 384 x 425.6 um (163,430 um2) with its origin at the lower left
 corner, and it is delivered as GDS with a LEF abstract (CLASS BLOCK) and a
 SystemVerilog module for SoC netlists. Every signal pin is on the lower edge, on
 Metal4, 0.38 um wide, as the end of a straight Metal4 run from the circuit. VDD and
@@ -85,7 +91,7 @@ cover Metal1 to Metal5 and TopMetal1 elsewhere.
    * - VDD
      - left and right
      - Metal5
-     - y = 134.0 to 137.0
+     - y = 174.0 to 177.0
    * - VSS
      - left and right
      - Metal5
@@ -93,7 +99,15 @@ cover Metal1 to Metal5 and TopMetal1 elsewhere.
    * - PD
      - lower
      - Metal4
-     - x = 49.91 to 50.29
+     - x = 19.91 to 20.29
+   * - SLOPE0
+     - lower
+     - Metal4
+     - x = 37.15 to 37.53
+   * - SLOPE1 to SLOPE4
+     - lower
+     - Metal4
+     - each 14.00 um to the right of the one before, SLOPE4 at x = 93.15 to 93.53
    * - VREF
      - lower
      - Metal4
@@ -446,7 +460,8 @@ Trim is done once per part, at wafer or final test.
 1. Hold the part at 27 C (the tool accepts any reading from 0 to 85 C, but the
    model's temperature curve adds its own error away from 27 C) and VDD at
    1.2 V, with all six trim pins driven to the code 32 levels (TRIM5 at VDD,
-   the others at VSS).
+   the others at VSS) and the slope pins at code 16 (SLOPE4 at VDD, the others
+   at VSS).
 2. Hold PD at VSS and wait at least 100 us after VDD reaches 1.2 V. The
    start-up settles within 16.7 us at every corner.
 3. Read Vref with an input of at least 10 Gohm, or through the buffer of the
@@ -470,6 +485,52 @@ read again after checking its contacts, its supply and its settling time. A part
 that is still refused lies outside the trim span, which reaches at least 24 mV
 either way from code 32, about six sigma of the untrimmed spread. It is a
 reject, because its core is faulty.
+
+Production trim with two temperatures
+-------------------------------------
+
+A part trimmed at 27 C alone keeps its own slope, which comes mostly from the
+npn arrays' mismatch. A second reading at 85 C measures that slope, and the slope
+code cancels it.
+
+1. Drive TRIM5 to TRIM0 to code 32 and SLOPE4 to SLOPE0 to code 16, hold PD at
+   VSS and VDD at 1.2 V, and read Vref at 27 C as in steps 2 and 3 above.
+2. Move the chuck to 85 C, wait until the part has settled, and read Vref again
+   on the same instrument and range. The difference of the two readings must be
+   known to within +-25 uV, and each chuck temperature to within +-0.25 C. The
+   readings must be at least 20 C apart.
+3. Run ``python -m knitbandgap.trim --vref 0.6031 --temp 27 --vref-hot 0.6035
+   --temp-hot 85``. It prints the trim code and the slope code, each in decimal
+   and as pin levels, the predicted residual at 27 C, and the predicted envelope
+   over 1.08 to 1.32 V and 0 to 85 C, which includes the tester's error.
+4. Program both codes, wait 10 us, and read Vref again at 27 C and 1.2 V. Pass
+   the part when that reading lies within 600 +- 1.5 mV less the meter's
+   uncertainty.
+
+With the tester held to these figures, the slope estimate stays within half a
+slope step (about 2.2 ppm/C). A slope code changes the core's current and so the
+room trim's step, which the tool takes from the model at the chosen slope code:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Slope code
+     - Mean trim step (mV)
+     - Largest trim step (mV)
+   * - 0
+     - 0.769
+     - 0.771
+   * - 16
+     - 0.787
+     - 0.790
+   * - 31
+     - 0.806
+     - 0.808
+
+These steps are the model's at tt. Its parameters came from the model bench's
+block simulations on the schematic (with the first foot switches), and signoff's
+extraction adds capacitance only, so they hold for the extracted leaves as well. TWO_TEMPERATURE_RESULTS
 
 Curves
 ------

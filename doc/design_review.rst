@@ -354,6 +354,11 @@ Cases of the review of the third release's plan
      - With ports LAD FOOT TRIM0..TRIM5 the trim switches' bulk and the units'
        substrate are left on a local node that the top never joins to VSS.
      - the macro's LVS fails or its ties float
-     - knit_trim keeps VSS for bulk and substrate and gains FOOT for the ladder's
-       bottom.
-     - lvs of signoff/knit_trim.toml and signoff/knitbandgap_macro.toml
+     - First, knit_trim kept VSS for bulk and substrate and gained FOOT for the
+       ladder's bottom. The trim switches' gate current then crossed the foot
+       ladder and spoiled the room trim's steps (doc/failures.rst), so the foot
+       ladder moved between R3 and the trim ladder. knit_trim keeps its first
+       ports, its ladder's bottom, bulk and substrate on VSS, and knit_slope has
+       the port LAD for the foot ladder's lower end.
+     - lvs of signoff/knit_trim.toml, signoff/knit_slope.toml and
+       signoff/knitbandgap_macro.toml; the locked trim rows at every corner

@@ -449,6 +449,38 @@ tests imported the macro's drawing script in place of the knitbandgap package, a
 the rescheck tests failed to import. The tests now add the layout folder after the
 root.
 
+The foot ladder below the trim ladder spoiled the room trim's steps
+--------------------------------------------------------------------
+
+The plan put the slope trim's foot ladder at the very foot of the R3 string, below
+the trim ladder, whose lower end became a port FOOT. On the first full sign-off
+run of the slope trim (CI run of 607bb8d) the locked largest trim step failed at
+tt (0.809 mV) and at fast_hot (0.978 mV against 0.8). At fast_hot the step grew
+with the bit: 0.670 mV for the LSB, then 0.840, 0.925, 0.967 and 0.977 mV. With
+the trim ladder's lower end tied back to VSS the same schematic bench gave 0.786
+to 0.794 mV, so the foot ladder was the cause. An operating point at codes 0 to 3
+showed why: the supply current moved by 33 nA when TRIM0 went high, and V(FOOT)
+with it. That is the gate current of the 96 um LSB switch at 1.32 V and 85 C, which
+leaves through its source and drain. With the ladder's lower end on VSS it
+reaches ground through at most one unit. With the foot ladder below, it crosses
+the foot ladder's 3.8 kohm and lifts Vref by about 0.12 mV each time the bit
+closes, and the higher bits' smaller switches shift the steps the other way.
+
+The foot ladder now sits between R3 and the trim ladder: R3 ends on FOOT, the foot
+ladder runs from FOOT to LAD, and the trim ladder from LAD to VSS as in the
+first release, so knit_trim keeps its ports and its lower end on VSS. knit_slope
+gained the port LAD for the foot ladder's lower end. The foot ladder's own
+switches now stand up to about 70 mV above VSS, and their gate current crosses
+the trim ladder, which holds about 8 kohm at code 32. With the foot switches
+sized like the trim ladder's (86.4 um for the LSB), that current made the slope
+steps uneven at fast_hot: 2.59 to 6.85 ppm/C against 3 to 6 (slope bench on the
+extracted leaves), while tt and slow_cold gave 3.85 to 4.63 and 3.75 to 4.33. The
+foot switches are now half as wide (43.2 um for the LSB), so a closed one keeps
+about 5.7% of its segment and leaks half as much: 3.27 to 5.51 ppm/C at fast_hot
+and 3.89 to 4.42 at tt, with Vref at 27 C within 0.93 mV over the 32 codes.
+These were the three arrangements tried for the foot ladder: below the trim
+ladder, above it with full switches, and above it with half switches.
+
 The slope trim's foot ladder lifted Vref
 ----------------------------------------
 
@@ -463,11 +495,12 @@ ladders' 12.36 kohm at code 16, which changed Vref by under 0.1 mV.
 Wiring the slope trim into the macro
 ------------------------------------
 
-The first macro with knit_slope failed LVS with VG shorted to FOOT and the
-ladder's lower nodes. The via stack on the trim ladder's FOOT plate, and its
-Metal4 branch, stood at the same x as the amplifier's output branch. The stack
-now sits 2.5 um further along the plate, clear of both the output branch and the
-ladder's VSS branch.
+The first macro with knit_slope, whose foot ladder then hung below the trim
+ladder, failed LVS with VG shorted to FOOT and the ladder's lower nodes. The via
+stack on the trim ladder's FOOT plate, and its Metal4 branch, stood at the same x
+as the amplifier's output branch. The trim ladder's top is now reached 3.3 um
+further along its LAD plate, clear of both the output branch and the ladder's VSS
+branch.
 
 The slope leaf's substrate ring was first joined to VSS only through the
 substrate, which LVS refuses. Its drop to the VSS rail then stood 0.1 um from the
@@ -477,3 +510,26 @@ tapped under the bias's drop, which both share.
 Drawing the slope leaf's picture hung: the label spreading in layout/picture.py
 treated two labels exactly one line apart as clashing, through rounding, and moved
 them forever. The clash test now allows for that rounding.
+
+A mode-change run stopped on the extracted macro
+------------------------------------------------
+
+With the slope ladders wired in, the first pd_cases run (PD held through the
+supply ramp) on the extracted macro stopped at slow_cold with "Timestep too
+small" 4.58 us into the ramp, in one npn13G2 unit of Q2 (CI run of 607bb8d). The
+same run on the leaves joined by the schematic's wiring went through. A step of
+at most 0.5 us, against 1 us before, carries it through at slow_cold (ramp release
+9.58 us, pulse 5.98 us, late release 9.64 us, Vref 600.61 mV at the end), and
+every pd_cases run now takes that step.
+
+An ss part read at 85 C did not start
+-------------------------------------
+
+In the two-temperature bench the first mismatch sample at slow_cold (ss, read at
+1.2 V) started at 27 C but its start-up at 85 C stopped with "Transient op failed,
+timestep too small" at 100, 50 and 20 ns, with a singular matrix reported at an
+R2 unit's inner node (CI run of 607bb8d). The same deck at 84.9 C, or with the
+supply on from the start of the transient operating point (no ramp), went through:
+Vref 600.29 mV at 27 C and 599.37 mV at 85 C. The command benches now try a start-up
+without the ramp after the two finer steps, with a note on stderr, and still fail
+if that stops too.

@@ -43,7 +43,7 @@ class Ladder(NamedTuple):
 
 
 # the trim ladder below R3, the slope ladders below R2a and R2b (one description for both) and
-# the slope trim's foot ladder below the trim ladder
+# the slope trim's foot ladder between R3 and the trim ladder
 LADDERS = {
     "trim": Ladder(6, "ladder_fixed", "ru", "rho", "rho"),
     "r2": Ladder(5, "r2_ladder_fixed", "ru_r2", "rho_r2_", "rho_r2"),
@@ -51,6 +51,9 @@ LADDERS = {
 }
 SLOPE_CODES = range(2 ** LADDERS["r2"].bits)
 SLOPE_UNTRIMMED = 16
+# the trim ladder at code 32, about 36 units of 222 ohm, under the foot ladder in its block
+# simulation: it sets only the foot switches' source voltage, so an estimate serves
+TRIM_LADDER_OHMS = 8.0e3
 
 FIT_TEMPERATURES = (0.0, 15.0, 27.0, 45.0, 65.0, 85.0)
 SUPPLIES = (1.08, 1.2, 1.32)
@@ -407,32 +410,39 @@ def estimate(parameters, kelvin):
 def slope_block(parameters):
     """The three slope ladders alone at code 0 and each single-bit code, over temperature and
     supply: R2's current into the tops of the R2a and R2b ladders, the branch current into the
-    foot ladder, and the slope pins at the supply or at VSS."""
+    foot ladder, whose lower end is held where the trim ladder holds it at code 32, and the slope
+    pins at the supply or at VSS."""
     bits = LADDERS["r2"].bits
     codes = single_bit_codes(bits)
     control, currents = [], {}
     for temperature in FIT_TEMPERATURES:
         state = estimate(parameters, temperature + KELVIN)
         currents[temperature] = (state["ir2"], state["icore"])
+        lad = state["icore"] * TRIM_LADDER_OHMS
         control += [f"option temp={temperature:g}", f"alter ir2a dc={state['ir2']:.9g}",
-                    f"alter ir2b dc={state['ir2']:.9g}", f"alter ifoot dc={state['icore']:.9g}"]
+                    f"alter ir2b dc={state['ir2']:.9g}", f"alter ifoot dc={state['icore']:.9g}",
+                    f"alter vlad dc={lad:.9g}"]
         for vdd in SUPPLIES:
             for code in codes:
                 control += [*(f"alter vs{bit} dc={vdd if (code >> bit) & 1 else 0:g}" for bit in range(bits)),
-                            *ngspice.step(f"slope_{temperature:g}_{vdd:g}_{code}", "op", "print v(r2a) v(r2b) v(foot)")]
+                            *ngspice.step(f"slope_{temperature:g}_{vdd:g}_{code}", "op",
+                                          "print v(r2a) v(r2b) v(foot) v(lad)")]
     pins = " ".join(f"slope{bit}" for bit in range(bits))
     found = ngspice.simulate("block_slope", block_deck("slope ladders", [
-        "Ir2a 0 r2a 1.9u", "Ir2b 0 r2b 1.9u", "Ifoot 0 foot 3.6u",
+        "Ir2a 0 r2a 1.9u", "Ir2b 0 r2b 1.9u", "Ifoot lad foot 3.6u", "Vlad lad 0 0.03",
         *(f"Vs{bit} slope{bit} 0 0" for bit in range(bits)),
-        f"Xslope r2a r2b foot 0 {pins} knit_slope"], control))
+        f"Xslope r2a r2b foot lad 0 {pins} knit_slope"], control))
 
     # the r2a and r2b ladders feed one fit, so their difference is part of its residual
     rows = {"r2": [], "foot": []}
     for temperature in FIT_TEMPERATURES:
         ir2, ifoot = currents[temperature]
         for vdd in SUPPLIES:
-            tops = {code: step_values(found, f"slope_{temperature:g}_{vdd:g}_{code}", temperature,
-                                      ["v(r2a)", "v(r2b)", "v(foot)"]) for code in codes}
+            tops = {}
+            for code in codes:
+                r2a, r2b, foot, lad = step_values(found, f"slope_{temperature:g}_{vdd:g}_{code}", temperature,
+                                                  ["v(r2a)", "v(r2b)", "v(foot)", "v(lad)"])
+                tops[code] = (r2a, r2b, foot - lad)
             for node, name, current in ((0, "r2", ir2), (1, "r2", ir2), (2, "foot", ifoot)):
                 resistance = {code: tops[code][node] / current for code in codes}
                 unit, shares = ladder_shares(resistance, parameters[LADDERS[name].fixed], bits)
@@ -596,33 +606,29 @@ def leakage_block():
 
 
 def ladder_block(parameters):
-    """The trim ladder alone, fed the core's current, with its foot held where the foot ladder
-    holds it at slope code 16 and the trim pins at the supply or at VSS."""
+    """The trim ladder alone, fed the core's current, and the trim pins at the supply or at VSS."""
     bits = LADDERS["trim"].bits
     codes = single_bit_codes(bits)
     control, biases = [], {}
     for temperature in FIT_TEMPERATURES:
-        kelvin = temperature + KELVIN
-        current = estimate(parameters, kelvin)["icore"]
-        foot = current * ladder(parameters, "foot", SLOPE_UNTRIMMED, kelvin, VNOM)
-        biases[temperature] = (current, foot)
-        control += [f"option temp={temperature:g}", f"alter ilad dc={current:.9g}", f"alter vfoot dc={foot:.9g}"]
+        current = estimate(parameters, temperature + KELVIN)["icore"]
+        biases[temperature] = current
+        control += [f"option temp={temperature:g}", f"alter ilad dc={current:.9g}"]
         for vdd in SUPPLIES:
             for code in codes:
                 control += [*(f"alter vt{bit} dc={vdd if (code >> bit) & 1 else 0:g}" for bit in range(bits)),
-                            *ngspice.step(f"ladder_{temperature:g}_{vdd:g}_{code}", "op", "print v(lad) v(foot)")]
+                            *ngspice.step(f"ladder_{temperature:g}_{vdd:g}_{code}", "op", "print v(lad)")]
     found = ngspice.simulate("block_ladder", block_deck("trim ladder", [
-        "Ilad 0 lad 3.5u", "Vfoot foot 0 0.014", *(f"Vt{bit} trim{bit} 0 0" for bit in range(bits)),
-        "Xtrim lad foot 0 " + " ".join(f"trim{bit}" for bit in range(bits)) + " knit_trim"], control))
+        "Ilad 0 lad 3.5u", *(f"Vt{bit} trim{bit} 0 0" for bit in range(bits)),
+        "Xtrim lad 0 " + " ".join(f"trim{bit}" for bit in range(bits)) + " knit_trim"], control))
     kelvin_units, units, kelvin_shares, supply_shares, shares = [], [], [], [], []
     for temperature in FIT_TEMPERATURES:
-        current, _ = biases[temperature]
+        current = biases[temperature]
         for vdd in SUPPLIES:
             resistance = {}
             for code in codes:
-                lad, foot = step_values(found, f"ladder_{temperature:g}_{vdd:g}_{code}", temperature,
-                                        ["v(lad)", "v(foot)"])
-                resistance[code] = (lad - foot) / current
+                lad, = step_values(found, f"ladder_{temperature:g}_{vdd:g}_{code}", temperature, ["v(lad)"])
+                resistance[code] = lad / current
             unit, found_shares = ladder_shares(resistance, parameters["ladder_fixed"], bits)
             kelvin_units.append(temperature + KELVIN)
             units.append(unit)

@@ -9,10 +9,13 @@ ROOT = Path(__file__).resolve().parent.parent
 MARKER = "knit_step"
 TRIM_VDD = 1.2
 OPTRAN = "optran 0 0 0 100n 40u 10u"
-# a start-up that stops with "timestep too small" is run again at a finer step: on the fully
-# extracted macro one tt mismatch seed stopped at 100 ns and one slow_cold point at 50 ns, and
-# each went through at the other steps (doc/failures.rst)
-RETRY_STEPS = ("50n", "20n")
+# a start-up that stops with "timestep too small" is run again at a finer step, and then with
+# the supply on from the start: on the fully extracted macro one tt mismatch seed stopped at
+# 100 ns and one slow_cold point at 50 ns, and each went through at the other steps; an ss part
+# read at 85 C stopped at every step and went through with no ramp (doc/failures.rst)
+RETRIES = (("50n", OPTRAN.replace(" 100n ", " 50n "), "at a step of 50n"),
+           ("20n", OPTRAN.replace(" 100n ", " 20n "), "at a step of 20n"),
+           ("noramp", OPTRAN.rsplit(" ", 1)[0] + " 0", "with the supply on from the start"))
 STOPPED = "Transient op failed, timestep too small"
 STARTED = "Transient op finished successfully"
 SUPPLY_TOLERANCE = 1e-9
@@ -96,11 +99,11 @@ def simulate(name, text):
     if not folder.is_dir():
         raise BenchError(f"$SIGNOFF_DIR is not a folder: {folder}")
     status, log, output = run_deck(folder, name, text)
-    for retry in RETRY_STEPS:
+    for suffix, optran, how in RETRIES:
         if STOPPED not in output or OPTRAN not in text:
             break
-        print(f"note: {log.name}: a start-up stopped, run again at a step of {retry}", file=sys.stderr)
-        status, log, output = run_deck(folder, f"{name}_{retry}", text.replace(OPTRAN, OPTRAN.replace(" 100n ", f" {retry} ")))
+        print(f"note: {log.name}: a start-up stopped, run again {how}", file=sys.stderr)
+        status, log, output = run_deck(folder, f"{name}_{suffix}", text.replace(OPTRAN, optran))
     if status != 0:
         raise BenchError(f"ngspice exited with {status} on {log.with_suffix('.sp').name}, see {log}")
 

@@ -5,7 +5,9 @@ columns, the LSB group on the left. The foot ladder has its own row below, each 
 R2 segment of the same bit. The switches stand in two rows between them, beside their segments,
 and the five gate buses run between the switch rows. Links inside a group run on Metal2 tracks
 along the rows (the foot's in Metal1 between neighbouring heads), and each ladder's nodes share
-one node track, whose pieces reach from a switch's drain to the next switch's source.
+one node track, whose pieces reach from a switch's drain to the next switch's source. The foot
+ladder's bottom (LAD) stays off the ring and runs on a Metal2 track under the foot row to the
+right edge.
 """
 
 from pathlib import Path
@@ -24,7 +26,7 @@ OUT = ROOT / "build" / "gds" / "knit_slope.gds"
 BITS = 5
 R2_UNIT = (2.0, 5.9)
 FOOT_UNIT = (4.0, 3.55)
-SWITCH_LSB = {"A": (26.8, 8), "B": (26.8, 8), "F": (86.4, 16)}
+SWITCH_LSB = {"A": (26.8, 8), "B": (26.8, 8), "F": (43.2, 8)}
 SWITCH_L = 0.13
 
 
@@ -38,8 +40,8 @@ FOOT_PITCH = 2 * PITCH
 R2_COLUMNS = 2 * (2**BITS - 1)
 FOOT_COLUMNS = 2**BITS - 1
 DUMMIES = 2                         # R2 columns at each row end, one foot column
-LSB_ROOM = 4.5                      # left of the dummies: the LSB switches' sources are VSS, so
-                                    # they stand left of their units to keep the node tracks apart
+LSB_ROOM = 4.5                      # left of the dummies: the LSB switches' sources (VSS, and LAD
+                                    # for the foot) stand left of their units to keep the node tracks apart
 PAD = (0.13, 0.43)                  # a head's Metal1, from the body's end
 RING = 1.2
 RING_TO_BODY = 1.55                 # as in knit_trim
@@ -248,6 +250,7 @@ def draw():
     # rows, bottom up
     bottom = 0.0
     foot_body = bottom + RING + RING_TO_BODY
+    lad_track = bottom + RING + GAP + TRACK / 2
     foot_track = foot_body + foot_l + PAD[1] + GAP + TRACK / 2
     foot_activ = foot_track + TRACK / 2 + GAP + BAR[1]
     foot_gate_side = foot_activ + foot_fw
@@ -335,7 +338,8 @@ def draw():
         y = foot_pads[0] if side == "bottom" else foot_pads[1]
         if pad == ("node", 0):
             [column] = columns
-            stub(drawing, foot_x(column), bottom + RING - 0.1, y)
+            lad_x = foot_x(column)
+            stub(drawing, lad_x, lad_track - TRACK_END, y)
             continue
         if len(columns) == 2:
             a, b = sorted(columns)
@@ -371,11 +375,19 @@ def draw():
     pins = {}
     for ladder, name in (("A", "R2A"), ("B", "R2B"), ("F", "FOOT")):
         track = node_tracks[ladder]
-        track.add(("node", 0), left + RING / 2)
+        if ladder != "F":
+            track.add(("node", 0), left + RING / 2)
         track.draw(drawing, stretch={("node", BITS): right - TRACK_END})
         pins[name] = (METAL2_PIN, METAL2_TEXT, right - 0.8, track.y - TRACK / 2, right, track.y + TRACK / 2)
     for name in ("A link", "B link", "A top", "B top"):
         tracks[name].draw(drawing)
+
+    # LAD from the foot's switch 0 down the LSB room and under the foot row
+    [source_x] = [sw.source_x for sw in switches if sw.ladder == "F" and sw.bit == 0]
+    drawing.box(METAL2, source_x - TRACK / 2, lad_track - TRACK / 2, source_x + TRACK / 2, foot_track + TRACK / 2)
+    drawing.box(METAL2, source_x - TRACK / 2, lad_track - TRACK / 2, right, lad_track + TRACK / 2)
+    drawing.via(VIA1, lad_x, lad_track, VIA)
+    pins["LAD"] = (METAL2_PIN, METAL2_TEXT, right - 0.8, lad_track - TRACK / 2, right, lad_track + TRACK / 2)
 
     # gate buses, each with a Metal3 riser to the lower edge right of the foot's switch 2, clear
     # of the foot's switches; SLOPE0 to SLOPE4 left to right

@@ -4,7 +4,7 @@ The 68 units stand in two rows of 34, one size and one orientation, with a short
 each row end. A channel between the rows holds the switches, each at its own segment's two
 heads. Segments 2 to 5 are folded into U shapes whose two ends meet at one column of the
 channel, below and above their switch. Segments 0 and 1 lie in the lower row beside each other;
-switch 0 reaches the FOOT head of segment 0 through a Metal2 plate over that unit, and switch 1
+switch 0 reaches the VSS head of segment 0 through a Metal2 plate over that unit, and switch 1
 the far head of segment 1 through a Metal2 plate and a pad. The links that jump columns between
 segments run in Metal2 and Metal3 from a segment's end head to the next segment's start head,
 where the switches stand, so they stay out of every switch's loop and add the same resistance
@@ -12,7 +12,7 @@ at every code.
 
 Columns, left to right: segment 5 (0 to 15, opening at 15), then segment 0, segment 1 and the
 5 fixed units (16 to 19), segment 2 (20 to 21), segment 3 (22 to 25) and segment 4 (26 to 33).
-VSS, FOOT and LAD are on the lower side, TRIM0 to TRIM5 in order on the upper edge.
+VSS and LAD are on the lower side, TRIM0 to TRIM5 in order on the upper edge.
 """
 
 import math
@@ -58,7 +58,7 @@ WIRE = 0.5
 LOW_BODY = -UNIT_LENGTH
 HIGH_BODY = CHANNEL
 
-# the string from FOOT to LAD, (row, column) in order; "L" is the lower row, "U" the upper
+# the string from VSS to LAD, (row, column) in order; "L" is the lower row, "U" the upper
 SEGMENTS = [
     [("L", 16)],
     [("L", 17), ("L", 18)],
@@ -72,7 +72,7 @@ FIXED = [("U", 16), ("U", 17), ("U", 18), ("U", 19), ("L", 19)]
 # where each switch stands: a U segment's switch at its opening column, between its two
 # heads; switches 0 and 1 above their lower heads, the other side through a Metal2 plate
 SWITCH_COLUMN = {0: 16, 1: 17, 2: 20, 3: 22, 4: 26, 5: 15}
-PLATE = {0: "foot", 1: ("L", 18)}
+PLATE = {0: "vss", 1: ("L", 18)}
 
 
 def switch_width(bit):
@@ -112,7 +112,7 @@ def band(drawing, row, column, side, x_from=None, x_to=None):
 # the string and its nets
 
 def string():
-    """[(row, column, entry side, exit side, node in, node out)], FOOT to LAD."""
+    """[(row, column, entry side, exit side, node in, node out)], VSS to LAD."""
     units = [place for segment in SEGMENTS for place in segment] + FIXED
     assert len(units) == 2**BITS - 1 + FIXED_UNITS
     assert len(set(units)) == len(units)
@@ -138,7 +138,7 @@ def string():
 
 
 def node_name(k):
-    names = {0: "FOOT", 2**BITS - 1 + FIXED_UNITS: "LAD", 2**BITS - 1: "FX"}
+    names = {0: "VSS", 2**BITS - 1 + FIXED_UNITS: "LAD", 2**BITS - 1: "FX"}
     names.update({2**bit - 1: f"S{bit}" for bit in range(1, BITS)})
     return names.get(k, f"N{k}")
 
@@ -263,6 +263,11 @@ def draw():
             x0, x1 = head_x(column)
             drawing.box(METAL1, x0, head_band("L", "in")[0], x1, head_band("U", "in")[1])
 
+    # segment 0's outer head is VSS: joined to the rail
+    (row0, column0), = SEGMENTS[0]
+    x0, x1 = head_x(column0)
+    drawing.box(METAL1, x0, low_rail[0], x1, head_band(row0, "out")[1])
+
     # switches
     risers = {}
     switches = [Switch(bit) for bit in range(BITS)]
@@ -279,15 +284,12 @@ def draw():
     lo_in = head_band("L", "in")
     hi_in = head_band("U", "in")
 
-    # switch 0: its plate runs down over segment 0 onto the FOOT head, and over the rail to the lower edge
+    # switch 0: its plate runs down over segment 0 onto the VSS head and the rail
     sw0 = switches[0]
     assert ("L", sw0.column, "out") in heads[0]
-    bottom = low_rail[0] - 1.5
     px0, px1 = sw0.left + 0.2, sw0.right - 0.2
-    foot_x0, foot_x1 = head_x(sw0.column)
-    foot_y0, foot_y1 = head_band("L", "out")
-    drawing.box(METAL2, px0, bottom, px1, sw0.top)
-    drawing.cuts(VIA1, foot_x0 + 0.3, foot_y0 + 0.05, foot_x1 - 0.3, foot_y1 - 0.05)
+    drawing.box(METAL2, px0, low_rail[0], px1, sw0.top)
+    drawing.cuts(VIA1, x0 + 0.1, low_rail[0] + 0.1, x1 - 0.1, head_band("L", "out")[1] - 0.1)
 
     # switch 1: its plate reaches the far head of segment 1 through a pad at that head
     sw1 = switches[1]
@@ -348,15 +350,15 @@ def draw():
     order = sorted(pins, key=lambda name: pins[name][2])
     assert order == [f"TRIM{bit}" for bit in range(BITS)], order
 
-    # LAD through Metal2 over the lower rail to the lower edge, FOOT on switch 0's plate, VSS on the rail
+    # LAD through Metal2 over the lower rail to the lower edge; VSS on the rail
     (lad_row, lad_column, lad_side), = heads[2**BITS - 1 + FIXED_UNITS]
     assert (lad_row, lad_side) == ("L", "out")
     lx0, lx1 = head_x(lad_column)
+    bottom = low_rail[0] - 1.5
     ly0, ly1 = head_band("L", "out")
     drawing.cuts(VIA1, lx0 + 0.3, ly0 + 0.05, lx1 - 0.3, ly1 - 0.05)
     drawing.box(METAL2, lx0 + 0.3, bottom, lx1 - 0.3, ly1 - 0.05)
     pins["LAD"] = (METAL2_PIN, METAL2_TEXT, lx0 + 0.3, bottom, lx1 - 0.3, bottom + 0.8)
-    pins["FOOT"] = (METAL2_PIN, METAL2_TEXT, foot_x0 + 0.3, bottom, foot_x1 - 0.3, bottom + 0.8)
     pins["VSS"] = (METAL1_PIN, METAL1_TEXT, x_low, low_rail[0], x_low + strap, low_rail[1])
 
     n_areas = [(sw.left, sw.bottom, sw.right, sw.top) for sw in switches]

@@ -21,9 +21,9 @@ GDS = ROOT / "build" / "gds"
 OUT = GDS / "knitbandgap.gds"
 
 # the slope ladders take a row of their own along the lower edge; the lower leaves stand on
-# it, and the channel and the diodes and resistors above make room for three more trunks
+# it, and the channel and the diodes and resistors above make room for four more trunks
 SLOPE_ROW = 40.0
-CHANNEL = SLOPE_ROW + 3.6
+CHANNEL = SLOPE_ROW + 4.8
 
 WIDTH = 384.0
 HEIGHT = 382.0 + CHANNEL
@@ -64,6 +64,7 @@ TRUNKS = {
     "R2B": 139.0 + SLOPE_ROW,
     "R2A": 140.2 + SLOPE_ROW,
     "FOOT": 141.4 + SLOPE_ROW,
+    "LAD": 142.6 + SLOPE_ROW,
     "TAIL": 139.0 + CHANNEL,
     "DN": 140.2 + CHANNEL,
     "DP": 141.4 + CHANNEL,
@@ -136,12 +137,10 @@ TRIM_PITCH = 4.0
 
 # the slope ladders' upper ends leave their right edge on Metal3, each to a column of its own;
 # the slope bits drop from the lower edge
-SLOPE_ENDS = [("FOOT", 192.35, 7.38, 214.0), ("R2A", 192.35, 25.01, 212.0), ("R2B", 192.35, 25.81, 213.0)]
+SLOPE_ENDS = [("FOOT", 192.35, 7.38, 214.0), ("LAD", 192.35, 1.85, 215.0),
+              ("R2A", 192.35, 25.01, 212.0), ("R2B", 192.35, 25.81, 213.0)]
 SLOPE_TAPS = [(f"SLOPE{bit}", x) for bit, x in enumerate((19.14, 33.14, 47.14, 61.14, 75.14))]
 SLOPE_TAP_Y = 0.4
-
-# the ladder's foot, to the slope ladders' FOOT trunk, clear of the amplifier's output and the ladder's VSS
-TRIM_FOOT = (80.0, -4.5)
 
 # the diodes' buses are Metal4 along the array's lower edge, VA below VQ2
 NPN_VA_X = -1.2
@@ -155,9 +154,10 @@ NPN_VSS_X = 186.5
 RES_VQ2 = (-60.5, 75.0)
 VQ2_GAP_X = 188.0
 
-# LAD: from the top of R3 down over the resistors and across to the ladder's top
+# R3's lower end goes down over the resistors to the foot ladder's trunk, and the trim ladder's
+# top to the foot ladder's lower end, clear of the amplifier's output and the ladder's VSS
 RES_LAD = (60.5, 110.0)
-TRIM_LAD = (95.0, -6.1)
+TRIM_LAD = (95.0, -3.8)
 
 
 def transform(leaf, x, y):
@@ -259,15 +259,15 @@ def signals(drawing):
     branch(drawing, VQ2_GAP_X, r1_y, TRUNKS["VQ2"])
     trunk_ends["VQ2"].append(VQ2_GAP_X)
 
-    # LAD
-    lad_x, lad_y = transform("knit_res", *RES_LAD)
+    # R3's lower end and the trim ladder's top, to either end of the foot ladder
+    r3_x, r3_y = transform("knit_res", *RES_LAD)
+    stack(drawing, r3_x, r3_y, M1, M4)
+    branch(drawing, r3_x, r3_y, TRUNKS["FOOT"])
     ladder_x, ladder_y = transform("knit_trim", *TRIM_LAD)
-    stack(drawing, lad_x, lad_y, M1, M4)
     stack(drawing, ladder_x, ladder_y, M2, M4)
-    wire(drawing, M4, lad_x, lad_y, lad_x, ladder_y)
-    wire(drawing, M4, lad_x, ladder_y, ladder_x, ladder_y)
+    branch(drawing, ladder_x, ladder_y, TRUNKS["LAD"])
 
-    # slope ladders' ends and the trim ladder's foot
+    # slope ladders' ends
     for net, x, y, column in SLOPE_ENDS:
         px, py = transform("knit_slope", x, y)
         stack(drawing, px, py, M2, M3)
@@ -275,10 +275,8 @@ def signals(drawing):
         stack(drawing, column, py, M3, M4)
         branch(drawing, column, py, TRUNKS[net])
         trunk_ends.setdefault(net, []).append(column)
-    foot_x, foot_y = transform("knit_trim", *TRIM_FOOT)
-    stack(drawing, foot_x, foot_y, M2, M4)
-    branch(drawing, foot_x, foot_y, TRUNKS["FOOT"])
-    trunk_ends["FOOT"].append(foot_x)
+    trunk_ends["FOOT"].append(r3_x)
+    trunk_ends["LAD"].append(ladder_x)
 
     # VREF to its pin
     trunk_ends["VREF"].append(VREF_COLUMN_X)

@@ -1,4 +1,4 @@
-"""Writes knit_slope.spice: the slope trim's ladders below R2a, R2b and the R3 string."""
+"""Writes knit_slope.spice: the slope trim's ladders below R2a and R2b and in the R3 string."""
 
 import pathlib
 
@@ -18,13 +18,15 @@ FOOT_UNIT_OHM = 247.6
 # lsb switch widths: w0 r_unit = 21.4 kohm um, about knit_trim's 96 um x 221.6 ohm
 R2_SWITCH_LSB_UM = 26.8
 R2_SWITCH_LSB_FINGERS = 8
-FOOT_SWITCH_LSB_UM = 86.4
-FOOT_SWITCH_LSB_FINGERS = 16
+# the foot switches' gate current crosses the trim ladder, so they are half the trim ladder's
+# product: at ff, 85 C the 86.4 um lsb switch's uneven steps reached 2.6 to 6.8 ppm/C
+FOOT_SWITCH_LSB_UM = 43.2
+FOOT_SWITCH_LSB_FINGERS = 8
 
 LADDERS = {
-    "A": ("R2A", R2_UNIT, R2_SWITCH_LSB_UM, R2_SWITCH_LSB_FINGERS),
-    "B": ("R2B", R2_UNIT, R2_SWITCH_LSB_UM, R2_SWITCH_LSB_FINGERS),
-    "F": ("FOOT", FOOT_UNIT, FOOT_SWITCH_LSB_UM, FOOT_SWITCH_LSB_FINGERS),
+    "A": ("R2A", "VSS", R2_UNIT, R2_SWITCH_LSB_UM, R2_SWITCH_LSB_FINGERS),
+    "B": ("R2B", "VSS", R2_UNIT, R2_SWITCH_LSB_UM, R2_SWITCH_LSB_FINGERS),
+    "F": ("FOOT", "LAD", FOOT_UNIT, FOOT_SWITCH_LSB_UM, FOOT_SWITCH_LSB_FINGERS),
 }
 
 
@@ -33,7 +35,7 @@ def gate(ladder, bit):
 
 
 def switch(ladder, bit, drain, source):
-    _, _, lsb_um, lsb_fingers = LADDERS[ladder]
+    _, _, _, lsb_um, lsb_fingers = LADDERS[ladder]
     width = lsb_um / 2**bit
     fingers = max(1, lsb_fingers >> bit)
     return (f"XS{ladder}{bit} {drain} {gate(ladder, bit)} {source} VSS "
@@ -41,8 +43,8 @@ def switch(ladder, bit, drain, source):
 
 
 def ladder(name):
-    top, unit, _, _ = LADDERS[name]
-    nodes = ["VSS"] + [f"{name}{bit}" for bit in range(1, BITS)] + [top]
+    top, bottom, unit, _, _ = LADDERS[name]
+    nodes = [bottom] + [f"{name}{bit}" for bit in range(1, BITS)] + [top]
     lines = []
     for bit in range(BITS):
         units = 2**bit
@@ -58,8 +60,8 @@ def netlist():
     lines = [
         "* knit_slope: three 5-bit ladders, segment i of each shorted by its own switch when SLOPEi is high",
         "* written by spice/knit_slope.py; edit that script, not this file",
-        ".subckt knit_slope R2A R2B FOOT VSS " + " ".join(f"SLOPE{bit}" for bit in range(BITS)),
-        "* lsb at VSS and msb on top, as in knit_trim; code 16 is the untrimmed setting",
+        ".subckt knit_slope R2A R2B FOOT LAD VSS " + " ".join(f"SLOPE{bit}" for bit in range(BITS)),
+        "* lsb at the bottom and msb on top, as in knit_trim; code 16 is the untrimmed setting",
         f"* r2 unit {R2_UNIT_OHM:g} ohm at tt, 0.28% of r2, about 4.4 ppm/C of vref slope a code; 2 um wide for small contacts",
         f"* foot unit {FOOT_UNIT_OHM:g} ohm, {FOOT_RATIO:.4f} of the r2 unit, so a code leaves vref at 27 C in place",
         "* switch i is W0/2^i wide, so a closed switch keeps the same share of its segment at every bit",
@@ -69,9 +71,10 @@ def netlist():
         *ladder("A"),
         "* r2b ladder, R2B to VSS, equal to r2a",
         *ladder("B"),
-        "* foot switches: W0 86.4 um, a closed one keeps 2.8 to 2.9% of its segment at tt;",
-        "* an open one passes at most 0.038% of the segment's current at ff, 85 C, 1.32 V (limit 1%)",
-        "* foot ladder, FOOT to VSS, below knit_trim",
+        "* foot switches: W0 43.2 um, a closed one keeps about 5.7% of its segment at tt;",
+        "* an open one passes at most about 0.02% of the segment's current at ff, 85 C, 1.32 V (limit 1%)",
+        "* foot ladder, FOOT to LAD, carries the branch current between r3 and knit_trim's top;",
+        "* its sources sit up to about 70 mV above VSS on the trim ladder, which costs a little gate drive",
         *ladder("F"),
         ".ends knit_slope",
     ]

@@ -1,7 +1,7 @@
 * knit_slope: three 5-bit ladders, segment i of each shorted by its own switch when SLOPEi is high
 * written by spice/knit_slope.py; edit that script, not this file
-.subckt knit_slope R2A R2B FOOT VSS SLOPE0 SLOPE1 SLOPE2 SLOPE3 SLOPE4
-* lsb at VSS and msb on top, as in knit_trim; code 16 is the untrimmed setting
+.subckt knit_slope R2A R2B FOOT LAD VSS SLOPE0 SLOPE1 SLOPE2 SLOPE3 SLOPE4
+* lsb at the bottom and msb on top, as in knit_trim; code 16 is the untrimmed setting
 * r2 unit 797.4 ohm at tt, 0.28% of r2, about 4.4 ppm/C of vref slope a code; 2 um wide for small contacts
 * foot unit 247.6 ohm, 0.3104 of the r2 unit, so a code leaves vref at 27 C in place
 * switch i is W0/2^i wide, so a closed switch keeps the same share of its segment at every bit
@@ -91,22 +91,23 @@ XRB4_13 B4_14 B4_13 VSS rppd w=2u l=5.9u
 XRB4_14 B4_15 B4_14 VSS rppd w=2u l=5.9u
 XRB4_15 R2B B4_15 VSS rppd w=2u l=5.9u
 XSB4 R2B SLOPE4 B4 VSS sg13_lv_nmos w=1.675u l=0.13u ng=1
-* foot switches: W0 86.4 um, a closed one keeps 2.8 to 2.9% of its segment at tt;
-* an open one passes at most 0.038% of the segment's current at ff, 85 C, 1.32 V (limit 1%)
-* foot ladder, FOOT to VSS, below knit_trim
+* foot switches: W0 43.2 um, a closed one keeps about 5.7% of its segment at tt;
+* an open one passes at most about 0.02% of the segment's current at ff, 85 C, 1.32 V (limit 1%)
+* foot ladder, FOOT to LAD, carries the branch current between r3 and knit_trim's top;
+* its sources sit up to about 70 mV above VSS on the trim ladder, which costs a little gate drive
 * segment 0, 1 unit
-XRF0_00 F1 VSS VSS rppd w=4u l=3.55u
-XSF0 F1 SLOPE0 VSS VSS sg13_lv_nmos w=86.4u l=0.13u ng=16
+XRF0_00 F1 LAD VSS rppd w=4u l=3.55u
+XSF0 F1 SLOPE0 LAD VSS sg13_lv_nmos w=43.2u l=0.13u ng=8
 * segment 1, 2 units
 XRF1_00 F1_1 F1 VSS rppd w=4u l=3.55u
 XRF1_01 F2 F1_1 VSS rppd w=4u l=3.55u
-XSF1 F2 SLOPE1 F1 VSS sg13_lv_nmos w=43.2u l=0.13u ng=8
+XSF1 F2 SLOPE1 F1 VSS sg13_lv_nmos w=21.6u l=0.13u ng=4
 * segment 2, 4 units
 XRF2_00 F2_1 F2 VSS rppd w=4u l=3.55u
 XRF2_01 F2_2 F2_1 VSS rppd w=4u l=3.55u
 XRF2_02 F2_3 F2_2 VSS rppd w=4u l=3.55u
 XRF2_03 F3 F2_3 VSS rppd w=4u l=3.55u
-XSF2 F3 SLOPE2 F2 VSS sg13_lv_nmos w=21.6u l=0.13u ng=4
+XSF2 F3 SLOPE2 F2 VSS sg13_lv_nmos w=10.8u l=0.13u ng=2
 * segment 3, 8 units
 XRF3_00 F3_1 F3 VSS rppd w=4u l=3.55u
 XRF3_01 F3_2 F3_1 VSS rppd w=4u l=3.55u
@@ -116,7 +117,7 @@ XRF3_04 F3_5 F3_4 VSS rppd w=4u l=3.55u
 XRF3_05 F3_6 F3_5 VSS rppd w=4u l=3.55u
 XRF3_06 F3_7 F3_6 VSS rppd w=4u l=3.55u
 XRF3_07 F4 F3_7 VSS rppd w=4u l=3.55u
-XSF3 F4 SLOPE3 F3 VSS sg13_lv_nmos w=10.8u l=0.13u ng=2
+XSF3 F4 SLOPE3 F3 VSS sg13_lv_nmos w=5.4u l=0.13u ng=1
 * segment 4, 16 units
 XRF4_00 F4_1 F4 VSS rppd w=4u l=3.55u
 XRF4_01 F4_2 F4_1 VSS rppd w=4u l=3.55u
@@ -134,5 +135,5 @@ XRF4_12 F4_13 F4_12 VSS rppd w=4u l=3.55u
 XRF4_13 F4_14 F4_13 VSS rppd w=4u l=3.55u
 XRF4_14 F4_15 F4_14 VSS rppd w=4u l=3.55u
 XRF4_15 FOOT F4_15 VSS rppd w=4u l=3.55u
-XSF4 FOOT SLOPE4 F4 VSS sg13_lv_nmos w=5.4u l=0.13u ng=1
+XSF4 FOOT SLOPE4 F4 VSS sg13_lv_nmos w=2.7u l=0.13u ng=1
 .ends knit_slope

@@ -19,13 +19,12 @@ def netlist():
     lines = [
         "* knit_trim: segment i holds 2^i units and is shorted by switch i when TRIMi is high",
         "* written by spice/knit_trim.py; edit that script, not this file",
-        ".subckt knit_trim LAD FOOT VSS " + " ".join(f"TRIM{bit}" for bit in range(BITS)),
+        ".subckt knit_trim LAD VSS " + " ".join(f"TRIM{bit}" for bit in range(BITS)),
         "* unit near 232 ohm, 4 um wide so its contacts stay within 8% of it",
         "* switch i is W0/2^i wide, so every shorted segment keeps 3% of itself and the steps stay equal",
-        "* lsb at FOOT and msb on top: a switch that loses gate drive shortens a carry step",
-        "* FOOT sits on the slope trim's foot ladder, at most about 30 mV above VSS; bulk and substrate stay on VSS",
+        "* lsb at VSS and msb on top: a switch that loses gate drive shortens a carry step",
     ]
-    nodes = ["FOOT"] + [f"S{bit}" for bit in range(1, BITS)] + ["FX" if FIXED_UNITS else "LAD"]
+    nodes = ["VSS"] + [f"S{bit}" for bit in range(1, BITS)] + ["FX" if FIXED_UNITS else "LAD"]
     for bit in range(BITS):
         units = 2**bit
         inner = [nodes[bit]] + [f"S{bit}_{n}" for n in range(1, units)] + [nodes[bit + 1]]

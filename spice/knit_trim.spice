@@ -1,13 +1,12 @@
 * knit_trim: segment i holds 2^i units and is shorted by switch i when TRIMi is high
 * written by spice/knit_trim.py; edit that script, not this file
-.subckt knit_trim LAD FOOT VSS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5
+.subckt knit_trim LAD VSS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5
 * unit near 232 ohm, 4 um wide so its contacts stay within 8% of it
 * switch i is W0/2^i wide, so every shorted segment keeps 3% of itself and the steps stay equal
-* lsb at FOOT and msb on top: a switch that loses gate drive shortens a carry step
-* FOOT sits on the slope trim's foot ladder, at most about 30 mV above VSS; bulk and substrate stay on VSS
+* lsb at VSS and msb on top: a switch that loses gate drive shortens a carry step
 * segment 0, 1 units
-XR0_00 S1 FOOT VSS rppd w=4u l=3.15u
-XS0 S1 TRIM0 FOOT VSS sg13_lv_nmos w=96u l=0.13u ng=8
+XR0_00 S1 VSS VSS rppd w=4u l=3.15u
+XS0 S1 TRIM0 VSS VSS sg13_lv_nmos w=96u l=0.13u ng=8
 * segment 1, 2 units
 XR1_00 S1_1 S1 VSS rppd w=4u l=3.15u
 XR1_01 S2 S1_1 VSS rppd w=4u l=3.15u

@@ -493,12 +493,13 @@ def test_stopped_start_up_runs_again_at_a_finer_step(rig, capsys):
 def test_start_up_stopped_at_every_step_fails(rig, capsys):
     rig.model(FALLING, [(deck, "*", "Note: Transient op finished successfully",
                          "Error: Transient op failed, timestep too small")
-                        for deck in ("code_32", "code_32_50n", "code_32_20n")])
+                        for deck in ("code_32", "code_32_50n", "code_32_20n", "code_32_noramp")])
     status, out, err = run("trimmed", capsys)
     assert status == 1
     assert out == ""
-    assert rig.decks() == ["code_32", "code_32_50n", "code_32_20n"]
-    assert "code_32_20n.log" in err
+    assert rig.decks() == ["code_32", "code_32_50n", "code_32_20n", "code_32_noramp"]
+    assert "optran 0 0 0 100n 40u 0" in rig.deck("code_32_noramp")
+    assert "code_32_noramp.log" in err
 
 
 def test_plain_transient_notes_pass(rig, capsys):

@@ -233,11 +233,14 @@ def slope_simulation(parameters, swap=False, drop=None, garble=None):
                 code = sum(2**bit for bit, level in pins.items() if level > 0)
                 if swap:
                     code = int(f"{code:05b}"[::-1], 2)
+                # the foot ladder stands on LAD, which the deck holds
                 tops = [state["ir2a"] * model.ladder(parameters, "r2", code, kelvin, vdd),
                         state["ir2b"] * model.ladder(parameters, "r2", code, kelvin, vdd),
-                        state["ifoot"] * model.ladder(parameters, "foot", code, kelvin, vdd)]
+                        state["vlad"] + state["ifoot"] * model.ladder(parameters, "foot", code, kelvin, vdd),
+                        state["vlad"]]
                 lines = [f"Doing analysis at TEMP = {state['temperature']:f}"]
-                lines += [f"{vector} = {value!r}" for vector, value in zip(("v(r2a)", "v(r2b)", "v(foot)"), tops)]
+                lines += [f"{vector} = {value!r}"
+                          for vector, value in zip(("v(r2a)", "v(r2b)", "v(foot)", "v(lad)"), tops)]
                 found[words[2]] = "\n".join(lines)
         if drop:
             del found[drop]

@@ -5,8 +5,8 @@ hard macro. It supplies the ADC reference and the electrode bias of a wearable
 biopotential chip from a 1.08 to 1.32 V supply over 0 to 85 C. After one trim at
 room temperature, Vref lies within 1.5 mV of 600 mV at 27 C and within 4 mV over
 supply and temperature. A power-down pin switches it off to a few nanoamperes and
-back on within 11 us. The macro measures 384 by 382 um, with VREF, TRIM0 to TRIM5
-and PD on its lower edge and VDD and VSS rails reaching its left and right edges,
+back on within 11 us. The macro measures 384 by 425.6 um, with VREF, TRIM0 to TRIM5,
+SLOPE0 to SLOPE4 and PD on its lower edge and VDD and VSS rails reaching its left and right edges,
 and comes with a LEF abstract and a SystemVerilog module. The circuits are
 hand-written SPICE on the kit's own devices, and the benches are plain ngspice
 decks.
@@ -18,19 +18,29 @@ gate VG. The amplifier holds VA equal to VB, so each branch carries
 I = VBE1/R2 + VT ln 8 / R1, and Vref = R3 I. The trim ladder forms the bottom of
 R3, so a code scales Vref without touching the balance of R2 against R1.
 
+A second trim sets the slope. R2a and R2b each end in a 5-bit rppd ladder, and a
+third ladder sits between R3 and the trim ladder; pin SLOPEi shorts segment i of
+all three. A shorter R2 steepens the CTAT term by about 4.3 ppm/C a
+code, while the foot segment shortens R3 in the ratio of the CTAT current to the
+branch current, so Vref at 27 C stays within half a millivolt. Code 16 is the
+untrimmed setting, from which the ladders reach about 65 ppm/C each way.
+
 ```
  VDD ──┬─────────────┬─────────────┬──────────────┬─────────────────────┐
        │ knit_mirror M1            M2             M3 (gate VG)         │
        │             │VA           │VB            │VREF ──► pin, 5 pF  │
  knit_startup ──► VA │      ┌──────┤              │                    │
- (senses VB - VQ2,   │      R1     │             R3 (37 units)         │
-  lifts VA)          Q1     │VQ2  R2a   R2b       │LAD                 │
-                  (48 u)   Q2      │     │       knit_trim: 6 binary   │
-                     │   (384 u)   │     │       segments, NMOS shunts │
- VSS ────────────────┴──────┴──────┴─────┴─────────◄── TRIM5..TRIM0    │
- knit_bias (PTAT, own start-up) ─► NB ─► knit_amp + knit_pair:         │
-   NMOS pair, PMOS mirror load, PMOS second stage, Miller Cc with Rz   │
-   VG = A (VB - VA)                                                    │
+ (senses VB - VQ2,   │      R1     │             R3 (36 units)         │
+  lifts VA)          Q1     │VQ2  R2a   R2b       │FOOT                │
+                  (48 u)   Q2      │R2A  │R2B    knit_slope: foot      │
+                     │   (384 u)  knit_slope:    ladder ◄── SLOPE4..0  │
+                     │      │     two R2 ladders  │LAD                 │
+                     │      │      │     │       knit_trim: 6 binary   │
+                     │      │      │     │       segments ◄── TRIM5..0 │
+ VSS ────────────────┴──────┴──────┴─────┴────────┴─────────────────────┘
+ knit_bias (PTAT, own start-up) ─► NB ─► knit_amp + knit_pair:
+   NMOS pair, PMOS mirror load, PMOS second stage, Miller Cc with Rz
+   VG = A (VB - VA)
  PD ─► knit_bias (inverter) ─► PDB ─► knit_mirror, knit_amp, knit_startup
 ```
 
@@ -38,12 +48,13 @@ R3, so a code scales Vref without touching the balance of R2 against R1.
 |---|---|---|
 | knit_mirror | spice/knit_mirror.spice, layout/knit_mirror.py | M1 to M3, 28/14 um PMOS at 3.5 uA each, drawn as one row A B C C B A with end dummies; the PD pull-up on VG beside the row |
 | knit_npn | spice/knit_npn.spice, layout/knit_npn.py | Q1 of 48 and Q2 of 384 npn13G2 units (typed out by spice/knit_npn.py), drawn in common centroid with a dummy ring |
-| knit_res | spice/knit_res.spice, layout/knit_res.py | R1, R2a, R2b and R3 from one 4.17 kohm rppd unit (typed out by spice/knit_res.py), drawn interleaved with end dummies |
+| knit_res | spice/knit_res.spice, layout/knit_res.py | R1 (8 units), R2a and R2b (65 each, their lower ends R2A and R2B brought out) and R3 (36) from one 4.17 kohm rppd unit (typed out by spice/knit_res.py), drawn interleaved with end dummies |
 | knit_pair | spice/knit_pair.spice, layout/knit_pair.py | NMOS input pair, 60/15 um each, drawn cross-coupled with end dummies |
 | knit_amp | spice/knit_amp.spice, layout/knit_amp.py | tail, load mirror (drawn A B B A over B A A B), second stage with its PD series device, 8 pF MIM in four plates and a nulling rppd of four straight units |
 | knit_bias | spice/knit_bias.spice, layout/knit_bias.py | PTAT bias of 0.5 uA with its own start-up, MB1 : MB2 = 1 : 8 in one centred row, RB of eight straight rppd units; the PD inverter, pull-ups, pull-downs and series device |
 | knit_startup | spice/knit_startup.spice, layout/knit_startup.py | lifts VA while the voltage across R1 is below n VT ln 2; detector pair MA : MB = 1 : 2 side by side |
 | knit_trim | spice/knit_trim.spice, layout/knit_trim.py | 6-bit rppd ladder with sg13_lv switches (typed out by spice/knit_trim.py), 68 units of one orientation in two rows, each switch at its segment |
+| knit_slope | spice/knit_slope.spice, layout/knit_slope.py | three 5-bit rppd ladders with sg13_lv switches on SLOPE0 to SLOPE4 (typed out by spice/knit_slope.py): R2a's and R2b's of 797 ohm units interleaved unit by unit in one row, and the foot ladder of 248 ohm units, from FOOT to LAD, below them |
 | knit_core | spice/knit_core.spice | mirrors, diodes and resistors, wiring only |
 | knitbandgap | spice/knitbandgap.spice, layout/knitbandgap.py | the macro: the eight leaves placed, VDD and VSS rails, a substrate ring and straight Metal4 and Metal5 wires |
 | views | layout/knitbandgap_lef.py, verilog/knitbandgap.sv | the LEF abstract, written from the GDS, and the module for SoC netlists |
@@ -287,15 +298,20 @@ the upper edge.
 
 ![knitbandgap](doc/layout_knitbandgap.png)
 
-layout/knitbandgap.py places the eight leaves' GDS and lays every wire between
+layout/knitbandgap.py places the nine leaves' GDS and lays every wire between
 them as a straight piece. The diodes (mirrored, so their VA and VQ2 buses face the
 channel), the resistors and the trim ladder (turned upright, LAD facing R3) fill
 the upper part; the bias, the start-up, the input pair, the mirror and the
-amplifier the lower part. Each leaf port rises on a via stack to a Metal4 branch,
+amplifier the lower part, and knit_slope, at 205 um the longest leaf, a row of its
+own along the lower edge, where the slope bits drop straight to their pins. Its
+R2A, R2B, FOOT and LAD ends rise to trunks of their own at the bottom of the
+channel, which reach R2a's and R2b's lower ends, R3's lower end and the trim
+ladder's top. Each leaf port rises on a via stack to a Metal4 branch,
 and the branches of one net meet on a Metal5 trunk in the channel between the two
 parts, where VA, VB and VQ2 run side by side next to VREF. VREF and PD leave on
 Metal4 to the lower edge on their own columns, far from each other and from the
-trim bits, which come down on six columns 4 um apart beside the ladder. VDD is a
+trim bits, which come down on six columns 4 um apart beside the ladder; PD comes
+down at the left, beside the slope bits. VDD is a
 3 um Metal5 rail under the trunks and VSS a 3 um Metal5 rail along the lower
 edge; both reach the left and right edges, and a Metal5 VSS trunk and two Metal4
 straps over a substrate ring join VSS around the macro. knit_mirror's substrate
@@ -308,9 +324,10 @@ of which about 380 fF is the wiring between the leaves. The farthest N+ area lie
 
 | Pin | Edge | Layer | Position (um, from the lower left corner) |
 |---|---|---|---|
-| VDD | left and right | Metal5 | rail from y = 134.0 to 137.0 |
+| VDD | left and right | Metal5 | rail from y = 174.0 to 177.0 |
 | VSS | left and right | Metal5 | rail from y = 3.5 to 6.5 |
-| PD | lower | Metal4 | x = 50.10, 0.38 um wide |
+| PD | lower | Metal4 | x = 20.10, 0.38 um wide |
+| SLOPE0 to SLOPE4 | lower | Metal4 | x = 37.34 to 93.34 in steps of 14, SLOPE0 first, 0.38 um wide |
 | VREF | lower | Metal4 | x = 244.00, 0.38 um wide |
 | TRIM0 to TRIM5 | lower | Metal4 | x = 359.00 to 379.00 in steps of 4, TRIM0 first, 0.38 um wide |
 
@@ -379,11 +396,12 @@ signoff/pending lists it as size_NAME, and a listed demand that is met fails too
 prints the code for one part from its Vref reading at code 32 (or at --code) and
 slope code 16, as decimal and as the levels of TRIM5 to TRIM0, with the predicted
 residual at 27 C and 1.2 V, here from the model's nominal parameters
-(knitbandgap/nominal.toml, model bench at tt on df0de93, every leaf extracted):
+(knitbandgap/nominal.toml, model bench at tt on the commit that follows 607bb8d, every leaf
+extracted):
 
     code = 36
     TRIM5..TRIM0 = 100100
-    predicted_residual_mv = -0.082
+    predicted_residual_mv = -0.081
 
 The part's Vref is taken as the nominal model's curve scaled by one factor, so
 the ladder's ratios carry it from code to code and, for a reading away from
@@ -403,8 +421,8 @@ With a second reading the tool trims the slope as well:
     TRIM5..TRIM0 = 100100
     slope = 20
     SLOPE4..SLOPE0 = 10100
-    predicted_residual_mv = -0.060
-    predicted_envelope_mv = 0.521
+    predicted_residual_mv = +0.050
+    predicted_envelope_mv = 0.298
     tester_error_mv = 0.028
 
 Both readings are taken at trim code 32 (or --code), slope code 16 and 1.2 V. The
@@ -461,8 +479,10 @@ the same points, and prints error_max_mv. It never fits the model to the macro's
 Vref. At trim code 32, slope code 16, 27 C and 1.2 V it also loads VREF with
 60 Mohm on both and prints the output resistance of each, and it puts both in
 power-down at the same point and prints Vref and the supply current of each
-(160.98 kohm on the extracted leaves against 160.96 kohm in the model, and
-4.55 against 5.45 nA in power-down, model bench at tt on df0de93).
+(161.10 kohm on the extracted leaves against 161.08 kohm in the model, and
+4.55 against 5.45 nA in power-down; the largest error over the 84 points is
+0.216 mV, at trim code 63, slope code 31, 1.08 V and 55 C; model bench at tt on
+the commit that follows 607bb8d).
 
 ## Pins
 
@@ -472,6 +492,7 @@ power-down at the same point and prints Vref and the supply current of each
 | VSS | supply | ground |
 | VREF | output | 600 mV after trim; unbuffered top of R3 |
 | TRIM0 to TRIM5 | input | trim code, TRIM5 the MSB; a pin at VDD is a 1; code 32 is untrimmed |
+| SLOPE0 to SLOPE4 | input | slope code, SLOPE4 the MSB; a pin at VDD is a 1; code 16 is untrimmed, and each code up lowers the slope by about 4.3 ppm/C |
 | PD | input | power-down at VDD level, 1 powers the macro down; tie to VSS when unused, because an open PD leaves the macro off or undefined |
 
 VREF has an output resistance of 161 kohm at tt, 176 kohm at slow_cold and 147 kohm at
