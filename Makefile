@@ -1,7 +1,7 @@
 PYTHON ?= .venv/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists check-netlists venv test model nominal tables size plots layout extract lef rescheck signoff sim crossings mismatch clean
+.PHONY: all netlists check-netlists venv test model nominal tables size plots layout extract lef rescheck signoff sim crossings mismatch two-temperature clean
 
 all: netlists
 
@@ -108,6 +108,13 @@ mismatch: venv extract model
 	signoff sim signoff/knitbandgap.toml untrimmed --corner tt --samples 100 --seed 7 --out build/mismatch/untrimmed
 	signoff sim signoff/knitbandgap.toml envelope --corner tt --samples 30 --seed 7 --out build/mismatch/envelope
 	signoff sim signoff/knitbandgap.toml trimmed --corner tt --samples 100 --seed 7 --out build/mismatch/trimmed
+
+# the two-temperature parts of the sign-off, also simulated at the room reading's code alone,
+# for their envelope and box temperature coefficient before the second trim
+two-temperature: venv model extract
+	KNIT_BEFORE=1 signoff sim signoff/knitbandgap.toml two_temperature --corner tt --samples 10 --out build/two_temperature/tt
+	KNIT_BEFORE=1 signoff sim signoff/knitbandgap.toml two_temperature --corner slow_cold,fast_hot --samples 0 --out build/two_temperature/corners
+	KNIT_BEFORE=1 signoff sim signoff/knitbandgap.toml two_temperature --corner slow_cold,fast_hot --samples 3 --out build/two_temperature/corner_parts
 
 clean:
 	rm -rf build

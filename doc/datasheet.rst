@@ -10,22 +10,23 @@ ladder at the foot of R3, switched by sg13_lv NMOS devices whose gates are the
 pins TRIM0 to TRIM5, scales Vref in steps of about 0.79 mV without touching the
 balance of R2 against R1. One trim at 27 C brings every part within 1.5 mV of
 600 mV. The PD pin powers the macro down to a few nanoamperes, and it wakes
-within 11 us of PD's release. The hard macro measures 384 x 425.6 um, with its
+within 11 us of PD's release. The hard macro measures 384 x 426.8 um, with its
 signal pins on the lower edge and its supply rails reaching the left and right
 edges.
 
 Every figure is simulated on extracted layout. Two sign-off runs give them. The
 run of the macro's own configuration (``signoff run signoff/knitbandgap_macro.toml``,
-commit 4400e13) simulates the drawn macro whole, from the flat extraction of its
+CI run of commit 448f57c) simulates the drawn macro whole, from the flat extraction of its
 GDS with every wire between the leaves, and gives the stability, supply
 rejection, start-up, power-down and nominal trimmed figures. The run of
-``signoff run signoff/knitbandgap.toml`` (commit 707a55c) simulates each of the
-eight leaves from its own extraction, joined by the schematic's wiring, and gives
-the trim, temperature, envelope, mismatch, noise and model figures. In both the
+``signoff run signoff/knitbandgap.toml`` (CI run of commit 448f57c) simulates each
+of the nine leaves from its own extraction, joined by the schematic's wiring, and
+gives the trim, slope, temperature, envelope, mismatch, noise and model figures. In both the
 npn array carries selft=0 on every unit, set by the project's own rewrite of
 signoff's extraction. Signoff extracts capacitance only, so the wiring between
 the leaves cannot move a DC figure, and the rows that both runs hold agree within
-1.4 deg of phase margin, 0.3 dB of supply rejection and 1.4 us of settling. The
+2.6 deg of phase margin, 0.9 dB of supply rejection and 1.5 us of settling.
+Unless a row names a slope code, the slope pins are at code 16. The
 corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, resistors, capacitors
 and bipolars wcs) and fast_hot (ff, 1.32 V, 85 C, all bcs).
 
@@ -71,7 +72,7 @@ Outline and pin placement
 
 .. image:: layout_knitbandgap.png
 
-The macro is 384 x 425.6 um (163,430 um2) with its origin at the lower left
+The macro is 384 x 426.8 um (163,891 um2) with its origin at the lower left
 corner, and it is delivered as GDS with a LEF abstract (CLASS BLOCK) and a
 SystemVerilog module for SoC netlists. Every signal pin is on the lower edge, on
 Metal4, 0.38 um wide, as the end of a straight Metal4 run from the circuit. VDD and
@@ -121,9 +122,8 @@ cover Metal1 to Metal5 and TopMetal1 elsewhere.
      - Metal4
      - each 4.00 um to the right of the one before, TRIM5 at x = 378.81 to 379.19
 
-A substrate ring tied to VSS runs inside the outline. The wiring between the
-leaves adds about 380 fF to the 4,500 fF inside them (4,878 fF for the whole
-macro in signoff's extraction of commit 4400e13).
+A substrate ring tied to VSS runs inside the outline. Signoff's extraction gives
+5,489 fF of wiring capacitance for the whole macro (CI run of commit 448f57c).
 
 Operating conditions
 --------------------
@@ -185,72 +185,72 @@ mismatch models.
      - Conditions
    * - Vref after trim, nominal
      -
-     - 600.37
+     - 599.75
      -
      - mV
      - tt, 27 C, 1.2 V, trimmed code 30
    * - Vref after trim, 30 seeds
-     - 599.62
-     - 600.02
-     - 600.39
+     - 599.63
+     - 600.05
+     - 600.40
      - mV
      - tt, 27 C, 1.2 V, each seed at its own code
    * - Envelope, largest abs(Vref - 600 mV), nominal
-     - 0.50
+     - 0.53
      -
-     - 1.06
+     - 1.51
      - mV
      - 1.08 to 1.32 V, 0 to 85 C, code trimmed at 27 C; least and worst corner
    * - Envelope, 10 seeds
-     - 0.60
+     - 0.43
      -
-     - 1.89
+     - 1.70
      - mV
      - tt corner, each seed at its own code
    * - Box temperature coefficient, nominal
-     - 2.0
-     - 13.3
-     - 21.8
+     - 2.2
+     - 13.7
+     - 21.9
      - ppm/C
      - 0 to 85 C at the trimmed code; slow_cold, tt, fast_hot
    * - Box temperature coefficient, 30 seeds
-     - 3.1
+     - 2.9
      -
-     - 55.9
+     - 56.2
      - ppm/C
      - tt corner, each seed at its own code
    * - Untrimmed Vref sigma, 50 seeds
      -
-     - 3.33
+     - 3.32
      -
      - mV
      - tt, code 32
    * - Trim span below code 32
-     - 24.38
-     - 24.48
+     - 24.41
+     - 24.52
      -
      - mV
      - every corner
    * - Trim span above code 32
-     - 24.95
-     - 25.14
+     - 25.03
+     - 25.19
      -
      - mV
      - every corner
    * - Trim step
-     - 0.665
+     - 0.667
      -
-     - 0.794
+     - 0.795
      - mV
      - every code, every corner; monotonic
    * - Supply rejection at 1 kHz
-     - 57.3
-     - 58.3
+     - 55.8
+     - 60.7
      -
      - dB
      - code 32, every corner
    * - Supply rejection at 1 kHz, fast_hot at 1.08 V
-     - 48.5
+     - 50.6
      -
      -
      - dB
@@ -274,9 +274,9 @@ mismatch models.
      - us
      - to within 1% of the final Vref, from the start of a 10 us supply ramp
    * - Output noise, 10 Hz to 10 kHz
-     - 75.3
-     - 78.5
-     - 79.2
+     - 75.1
+     - 78.4
+     - 81.5
      - uVrms
      - code 32, every corner
    * - Output noise density
@@ -318,22 +318,21 @@ the trim tool and simulates the tool's code.
      - Sigma
      - Worst seed
    * - before trim, code 32, 50 seeds
-     - -1.10
-     - 3.33
-     - -9.07 (seed 42)
+     - -1.72
+     - 3.32
+     - -9.68 (seed 42)
    * - before trim, code 32, 30 seeds
-     - -0.37
-     - 3.22
-     - +7.90 (seed 7)
+     - -1.00
+     - 3.20
+     - +7.19 (seed 7)
    * - after trim, 30 seeds
-     - +0.02
-     - 0.22
-     - +0.39 (seed 4)
+     - +0.04
+     - 0.23
+     - +0.40 (seed 5)
 
 The trim tool chose the same code as the transistor search on 29 of the 30
-seeds. On seed 4 it chose code 37 against the search's 36: the two codes leave
-0.401 mV below and 0.394 mV above 600 mV, closer together than the tool's model
-resolves. The simulated Vref at the tool's code lay at most 0.40 mV from 600 mV. On 100 further
+seeds, and on seed 16 a code one away, which left 0.35 mV. The simulated Vref
+at the tool's code lay at most 0.40 mV from 600 mV (CI run of 448f57c). On 100 further
 seeds (70001 to 70100, ``make mismatch`` on commit 1010196, with only the core
 drawn) it again chose the search's code on every seed, with at most 0.38 mV left,
 and the trimmed Vref spanned 599.62 to 600.38 mV. That run was not repeated with
@@ -352,7 +351,7 @@ power-down, because the ladder carries no current. The pd bench holds PD through
 a 10 us supply ramp, takes the supply current as the mean of the settled
 transient over the 20 us before the release, then releases PD with a 1 ns edge
 through 1 kohm and measures the wake time to within 1% of the final Vref. The
-figures are those of the extracted macro (run of commit 4400e13).
+figures are those of the extracted macro (CI run of commit 448f57c).
 
 .. list-table::
    :header-rows: 1
@@ -364,24 +363,24 @@ figures are those of the extracted macro (run of commit 4400e13).
      - fast_hot
      - Unit
    * - Supply current in power-down (limit 10 nA at tt, 200 nA at every corner)
-     - 0.31
+     - 0.32
      - 4.62
      - 118.1
      - nA
    * - Vref in power-down, over the held 20 us
      - 0.001
-     - 0.005
-     - 0.11
+     - 0.006
+     - 0.12
      - mV
    * - Wake time from PD's falling edge (limit 50 us)
      - 9.5
-     - 8.5
+     - 8.4
      - 6.3
      - us
    * - Vref at the end of the wake run
-     - 601.71
-     - 598.93
-     - 596.43
+     - 601.13
+     - 598.31
+     - 595.84
      - mV
 
 The mode changes recover within the same time (pd_cases bench, extracted macro):
@@ -397,7 +396,7 @@ The mode changes recover within the same time (pd_cases bench, extracted macro):
      - Unit
    * - PD asserted through the supply ramp, released 20 us after it
      - 9.6
-     - 8.6
+     - 8.5
      - 6.3
      - us
    * - a 200 ns PD pulse on a running part, from its falling edge
@@ -406,12 +405,12 @@ The mode changes recover within the same time (pd_cases bench, extracted macro):
      - 4.4
      - us
    * - PD held for 1 ms at 1.08 V, then released
-     - 9.7
-     - 9.3
+     - 9.6
+     - 9.1
      - 5.9
      - us
 
-Every run ends within 595.9 to 601.8 mV. A PD pulse as short as 200 ns is a full
+Every run ends within 595.5 to 601.2 mV. A PD pulse as short as 200 ns is a full
 power-down: the core's current stops, and the part restarts through its bias and
 start-up, so any PD pulse costs a wake time of about 4 to 10 us. A part held in
 power-down while the supply ramps draws its power-down current and starts only
@@ -426,7 +425,7 @@ Integration
 
 VREF is the unbuffered top of R3, with an output resistance of 161 kohm at tt,
 176 kohm at slow_cold and 147 kohm at fast_hot (psrr bench at 10 Hz, extracted
-macro, run of commit 4400e13). It may
+macro, CI run of commit 448f57c). It may
 drive up to 5 pF and no DC load: 10 nA drawn from it moves Vref by 1.6 mV, more
 than the trimmed accuracy. The ADC reference input and the electrode bias must
 therefore be fed through a buffer outside the macro, whose input draws well
@@ -556,7 +555,9 @@ Output noise density at tt, code 32 (noise bench):
 .. image:: plot_noise.png
 
 The curves are made by ``make plots`` from fresh runs with every leaf extracted on
-commit 6ba4601, whose circuits are those of the sign-off run.
+commit 6ba4601, before the slope trim joined the macro. Since then R3 stands on
+the foot ladder with one unit less, and Vref at code 32 lies 0.6 mV lower at tt,
+so the curves were not run again for this edition.
 
 Verilog-A model
 ---------------

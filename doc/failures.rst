@@ -530,6 +530,7 @@ In the two-temperature bench the first mismatch sample at slow_cold (ss, read at
 timestep too small" at 100, 50 and 20 ns, with a singular matrix reported at an
 R2 unit's inner node (CI run of 607bb8d). The same deck at 84.9 C, or with the
 supply on from the start of the transient operating point (no ramp), went through:
-Vref 600.29 mV at 27 C and 599.37 mV at 85 C. The command benches now try a start-up
-without the ramp after the two finer steps, with a note on stderr, and still fail
-if that stops too.
+Vref 600.29 mV at 27 C and 599.37 mV at 85 C. Another ss part stopped the same
+way in its envelope run at 1.32 V and 85 C, and each finer step took minutes. The
+command benches now try a start-up without the ramp first, then the two finer
+steps, with a note on stderr, and still fail if every one stops.

@@ -1,4 +1,5 @@
 import argparse
+import os
 import sys
 
 import numpy as np
@@ -114,18 +115,17 @@ def envelope():
 
 
 def trimmed_part(name, code, slope):
-    """Envelope and box temperature coefficient of one part at its codes: the coefficient at the
-    corner's supply, the envelope over every point."""
+    """Envelope and box temperature coefficient of one part at its codes, over the envelope's
+    supplies and temperatures; the coefficient at the corner's supply."""
     vdd = float(setting("SIGNOFF_VDD"))
-    points = [(vdd, temperature) for temperature in TEMPCO_TEMPERATURES]
-    points += [(supply, temperature) for supply in ENVELOPE_VDDS if supply != vdd for temperature in ENVELOPE_TEMPERATURES]
+    points = [(supply, temperature) for supply in ENVELOPE_VDDS for temperature in ENVELOPE_TEMPERATURES]
     control = []
     for supply, temperature in points:
         control += point(f"at_{supply:g}_{temperature:g}", temperature, supply)
     found = simulate(name, deck(f"{name}: trim code {code}, slope code {slope}", code, control, slope=slope))
     vrefs = {(supply, temperature): operating_point(found, f"at_{supply:g}_{temperature:g}", temperature, supply)
              for supply, temperature in points}
-    box = measure.box_ppm(np.array(TEMPCO_TEMPERATURES), np.array([vrefs[vdd, t] for t in TEMPCO_TEMPERATURES]))
+    box = measure.box_ppm(np.array(ENVELOPE_TEMPERATURES), np.array([vrefs[vdd, t] for t in ENVELOPE_TEMPERATURES]))
     error, _, _ = measure.envelope([supply for supply, _ in points], [temperature for _, temperature in points],
                                    [vrefs[key] for key in points])
     return error, box
@@ -133,8 +133,9 @@ def trimmed_part(name, code, slope):
 
 def two_temperature():
     """The production flow with two readings: the part read at trim code 32 and slope code 16 at
-    27 and 85 C and 1.2 V, trimmed by the tool, and simulated at the tool's codes. The same part
-    trimmed from its room reading alone gives the figures before the second trim."""
+    27 and 85 C and 1.2 V, trimmed by the tool, and simulated at the tool's codes. The code that
+    the room reading alone gives is printed beside them; `make two-temperature` also simulates
+    the part at that code, for the figures before the second trim."""
     control = point("room", measure.ROOM, TRIM_VDD) + point("hot", measure.HOT, TRIM_VDD)
     found = simulate("readings", deck("readings at 27 and 85 C", trim.MEASURED_CODE, control, slope=trim.SLOPE_MEASURED))
     room = operating_point(found, "room", measure.ROOM, TRIM_VDD)
@@ -144,20 +145,21 @@ def two_temperature():
     parameters = model.read_parameters(trim.NOMINAL)
     single, _ = trim.nearest(parameters, room, measure.ROOM)
     chosen = trim.two_readings(parameters, room, measure.ROOM, hot, measure.HOT, refuse=False)
-    before_error, before_box = trimmed_part("before", single, trim.SLOPE_MEASURED)
-    after_error, after_box = trimmed_part("after", chosen.code, chosen.slope)
-    return {
+    error, box = trimmed_part("after", chosen.code, chosen.slope)
+    figures = {
         "vref_room_mv": room * 1e3,
         "vref_hot_mv": hot * 1e3,
         "code_before": single,
         "code": chosen.code,
         "slope_code": chosen.slope,
-        "envelope_before_mv": before_error,
-        "box_before_ppm": before_box,
-        "envelope_mv": after_error,
-        "box_ppm": after_box,
+        "envelope_mv": error,
+        "box_ppm": box,
         "predicted_envelope_mv": chosen.envelope * 1e3,
     }
+    if os.environ.get("KNIT_BEFORE"):
+        before_error, before_box = trimmed_part("before", single, trim.SLOPE_MEASURED)
+        figures |= {"envelope_before_mv": before_error, "box_before_ppm": before_box}
+    return figures
 
 
 BENCHES = {"trimmed": trimmed, "tempco": tempco, "envelope": envelope, "two_temperature": two_temperature}

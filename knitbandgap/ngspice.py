@@ -9,13 +9,13 @@ ROOT = Path(__file__).resolve().parent.parent
 MARKER = "knit_step"
 TRIM_VDD = 1.2
 OPTRAN = "optran 0 0 0 100n 40u 10u"
-# a start-up that stops with "timestep too small" is run again at a finer step, and then with
-# the supply on from the start: on the fully extracted macro one tt mismatch seed stopped at
-# 100 ns and one slow_cold point at 50 ns, and each went through at the other steps; an ss part
-# read at 85 C stopped at every step and went through with no ramp (doc/failures.rst)
-RETRIES = (("50n", OPTRAN.replace(" 100n ", " 50n "), "at a step of 50n"),
-           ("20n", OPTRAN.replace(" 100n ", " 20n "), "at a step of 20n"),
-           ("noramp", OPTRAN.rsplit(" ", 1)[0] + " 0", "with the supply on from the start"))
+# a start-up that stops with "timestep too small" is run again with the supply on from the
+# start, then at finer steps: ss parts read at 85 C stopped at 100, 50 and 20 ns and went
+# through with no ramp, and on the fully extracted macro one tt mismatch seed stopped at 100 ns
+# and one slow_cold point at 50 ns, each going through at the other steps (doc/failures.rst)
+RETRIES = (("noramp", OPTRAN.rsplit(" ", 1)[0] + " 0", "with the supply on from the start"),
+           ("50n", OPTRAN.replace(" 100n ", " 50n "), "at a step of 50n"),
+           ("20n", OPTRAN.replace(" 100n ", " 20n "), "at a step of 20n"))
 STOPPED = "Transient op failed, timestep too small"
 STARTED = "Transient op finished successfully"
 SUPPLY_TOLERANCE = 1e-9

@@ -35,7 +35,7 @@ lines = blocks[-1]
 temp, supply, optran, vref = 27.0, float(vdd[1]), False, None
 for command in control:
     words = command.split()
-    if command == "{optran}" or re.fullmatch(r"optran 0 0 0 (50n|20n) 40u 10u", command):
+    if command == "{optran}" or re.fullmatch(r"optran 0 0 0 (50n 40u 10u|20n 40u 10u|100n 40u 0)", command):
         optran = True
     elif match := re.fullmatch(r"option temp=(\\S+)", command):
         temp = float(match[1])
@@ -484,22 +484,22 @@ def test_stopped_start_up_runs_again_at_a_finer_step(rig, capsys):
     rig.model(FALLING, [stopped])
     status, out, err = run("trimmed", capsys)
     assert status == 0, err
-    assert rig.decks()[:2] == ["code_32", "code_32_50n"]
-    assert "optran 0 0 0 50n 40u 10u" in rig.deck("code_32_50n")
-    assert "code_32.log: a start-up stopped, run again at a step of 50n" in err
+    assert rig.decks()[:2] == ["code_32", "code_32_noramp"]
+    assert "optran 0 0 0 100n 40u 0" in rig.deck("code_32_noramp")
+    assert "code_32.log: a start-up stopped, run again with the supply on from the start" in err
     assert "code = 31" in out.splitlines()
 
 
 def test_start_up_stopped_at_every_step_fails(rig, capsys):
     rig.model(FALLING, [(deck, "*", "Note: Transient op finished successfully",
                          "Error: Transient op failed, timestep too small")
-                        for deck in ("code_32", "code_32_50n", "code_32_20n", "code_32_noramp")])
+                        for deck in ("code_32", "code_32_noramp", "code_32_50n", "code_32_20n")])
     status, out, err = run("trimmed", capsys)
     assert status == 1
     assert out == ""
-    assert rig.decks() == ["code_32", "code_32_50n", "code_32_20n", "code_32_noramp"]
-    assert "optran 0 0 0 100n 40u 0" in rig.deck("code_32_noramp")
-    assert "code_32_noramp.log" in err
+    assert rig.decks() == ["code_32", "code_32_noramp", "code_32_50n", "code_32_20n"]
+    assert "optran 0 0 0 50n 40u 10u" in rig.deck("code_32_50n")
+    assert "code_32_20n.log" in err
 
 
 def test_plain_transient_notes_pass(rig, capsys):

@@ -5,7 +5,7 @@ hard macro. It supplies the ADC reference and the electrode bias of a wearable
 biopotential chip from a 1.08 to 1.32 V supply over 0 to 85 C. After one trim at
 room temperature, Vref lies within 1.5 mV of 600 mV at 27 C and within 4 mV over
 supply and temperature. A power-down pin switches it off to a few nanoamperes and
-back on within 11 us. The macro measures 384 by 425.6 um, with VREF, TRIM0 to TRIM5,
+back on within 11 us. The macro measures 384 by 426.8 um, with VREF, TRIM0 to TRIM5,
 SLOPE0 to SLOPE4 and PD on its lower edge and VDD and VSS rails reaching its left and right edges,
 and comes with a LEF abstract and a SystemVerilog module. The circuits are
 hand-written SPICE on the kit's own devices, and the benches are plain ngspice
@@ -80,10 +80,10 @@ budgets of 10 and 200 nA.
 ## Results
 
 The figures below come from the sign-off run `signoff run signoff/knitbandgap.toml`
-of commit 707a55c. Every row simulates all eight leaves from their extracted
+in the CI run of commit 448f57c, at slope code 16. Every row simulates all nine leaves from their extracted
 layouts: knit_npn from the project's own extraction (signoff's, with self-heating
 off and the shorted dummies dropped) and the other seven from signoff's Magic
-extraction. A run's cells.spice holds the eight extracted subcircuits, no
+extraction. A run's cells.spice holds the nine extracted subcircuits, no
 estimated wire load, and 432 npn13G2 units, each with selft=0. The leaves are
 joined by the schematic's wiring here, and the drawn macro, wires included, is
 simulated whole in its own configuration (see "The macro extracted whole" below).
@@ -97,64 +97,120 @@ column gives the sign-off run of 4a4ee51, with only the npn array, the resistors
 and the pair drawn and no power-down. The datasheet (doc/datasheet.rst) gives
 the same figures as minimum, typical and maximum.
 
-| Row | Limit | tt | slow_cold | fast_hot | First release (tt / slow_cold / fast_hot) | Status |
+| Row | Limit | tt | slow_cold | fast_hot | Second release, run of 707a55c (tt / slow_cold / fast_hot) | Status |
 |---|---|---|---|---|---|---|
-| untrimmed Vref sigma, 50 seeds (mV) | at most 4 | 3.33 | | | 3.41 | met |
-| trim span below code 32 (mV) | at least 24 | 24.48 | 24.38 | 24.38 | 24.48 / 24.38 / 24.39 | met |
-| trim span above code 32 (mV) | at least 24 | 25.14 | 24.95 | 25.08 | 25.15 / 24.96 / 25.08 | met |
-| largest trim step (mV) | at most 0.8 | 0.792 | 0.789 | 0.794 | 0.792 / 0.789 / 0.794 | met |
-| smallest trim step (mV) | at least 0.01 | 0.716 | 0.665 | 0.733 | 0.716 / 0.665 / 0.734 | met |
-| lowest reachable Vref (mV) | at most 588 | 574.4 | 577.2 | 572.0 | 574.5 / 577.3 / 572.1 | met |
-| highest reachable Vref (mV) | at least 612 | 624.0 | 626.6 | 621.5 | 624.1 / 626.6 / 621.6 | met |
-| trimmed Vref, 30 seeds (mV) | 598.5 to 601.5 | 599.62 to 600.39 | | | 599.60 to 600.39 | met |
-| trimmed Vref, nominal (mV) | 598.5 to 601.5 | 600.37 (code 30) | | | 599.66 (code 31) | met |
-| box temperature coefficient (ppm/C) | at most 50 | 13.3 | 2.0 | 21.8 | 11.8 / 2.2 / 20.6 | met |
-| supply rejection at 1 kHz (dB) | at least 45 | 58.3 | 57.3 | 57.6 | 58.0 / 55.7 / 57.6 | met |
-| supply rejection at 1 kHz, fast_hot at 1.08 V (dB) | at least 45 | | | 48.5 | 48.9 | met (own row) |
-| phase margin, 5 pF on VREF (deg) | at least 55 | 78.6 | 79.2 | 75.4 | 77.8 / 79.5 / 75.8 | met |
-| start-up settling, worst of ramp and held start (us) | at most 50 | 12.59 | 16.65 | 10.95 | 12.41 / 15.89 / 11.55 | met |
-| bias start-up settling (us) | at most 50 | 10.21 | 10.21 | 10.19 | 10.14 / 10.11 / 10.12 | met |
-| Vref at the end of each start-up (mV) | 580 to 620 | 598.9 | 601.7 | 596.4 | 599.0 / 601.8 / 596.4 | met (own row) |
-| supply current (uA) | at most 24 | 18.64 | | | 18.79 | met |
-| envelope, 1.08 to 1.32 V, 0 to 85 C (mV) | at most 4 | 0.55 | 0.50 | 1.06 | 1.19 / 0.62 / 0.92 | met |
-| envelope, 10 seeds, each at its own trimmed code (mV) | at most 4 | 0.60 to 1.89 | | | 0.38 to 1.77 | met (own row) |
-| supply current in power-down (nA) | at most 10 at tt, 200 at every corner | 4.63 | 0.42 | 118.1 | | met (own rows) |
-| wake time from PD's falling edge (us) | at most 50 | 9.84 | 9.51 | 6.48 | | met (own row) |
-| Vref at the end of the wake run (mV) | 580 to 620 | 598.9 | 601.7 | 596.4 | | met (own row) |
-| PD through the supply ramp, released 20 us after it (us) | at most 50 | 9.95 | 9.60 | 6.57 | | met (own row) |
-| 200 ns PD pulse on a running part (us) | at most 50 | 4.85 | 5.87 | 4.66 | | met (own row) |
-| PD held 1 ms at 1.08 V, then released (us) | at most 50 | 10.49 | 9.67 | 6.20 | | met (own row) |
-| Vref at the end of each mode change (mV) | 580 to 620 | 598.8 to 598.9 | 601.7 | 596.0 to 596.4 | | met (own rows) |
-| model against transistors, 84 points (mV) | at most 1 | 0.122 | 0.139 | 0.129 | 0.122 / 0.139 / 0.130 | met at tt, printed at the others (own stretch row) |
-| trim tool's code against the search's, 30 seeds (codes) | at most 1 | 0 on 29 seeds, 1 on seed 4 | | | 0 | met (own row) |
-| abs(Vref - 600 mV) at the trim tool's code, 30 seeds (mV) | at most 1.5 | 0.401 | | | 0.396 | met (own row) |
-| worst-seed temperature coefficient, 30 seeds (ppm/C) | at most 80 (stretch) | 55.9 | | | 33.7 | met |
-| output noise, 10 Hz to 10 kHz (uVrms) | at most 50 (stretch) | 78.5 | 79.2 | 75.3 | 75.7 / 79.0 / 75.4 | missed |
+| untrimmed Vref sigma, 50 seeds (mV) | at most 4 | 3.32 | | | 3.33 | met |
+| trim span below code 32 (mV) | at least 24 | 24.52 | 24.44 | 24.41 | 24.48 / 24.38 / 24.38 | met |
+| trim span above code 32 (mV) | at least 24 | 25.19 | 25.03 | 25.11 | 25.14 / 24.95 / 25.08 | met |
+| largest trim step (mV) | at most 0.8 | 0.793 | 0.791 | 0.795 | 0.792 / 0.789 / 0.794 | met |
+| smallest trim step (mV) | at least 0.01 | 0.717 | 0.667 | 0.734 | 0.716 / 0.665 / 0.733 | met |
+| lowest reachable Vref (mV) | at most 588 | 573.7 | 576.6 | 571.4 | 574.4 / 577.2 / 572.0 | met |
+| highest reachable Vref (mV) | at least 612 | 623.4 | 626.1 | 620.9 | 624.0 / 626.6 / 621.5 | met |
+| trimmed Vref, 30 seeds (mV) | 598.5 to 601.5 | 599.63 to 600.40 | | | 599.62 to 600.39 | met |
+| trimmed Vref, nominal (mV) | 598.5 to 601.5 | 599.75 (code 30) | | | 600.37 (code 30) | met |
+| box temperature coefficient (ppm/C) | at most 50 | 13.7 | 2.2 | 21.9 | 13.3 / 2.0 / 21.8 | met |
+| supply rejection at 1 kHz (dB) | at least 45 | 60.7 | 55.8 | 60.1 | 58.3 / 57.3 / 57.6 | met |
+| supply rejection at 1 kHz, fast_hot at 1.08 V (dB) | at least 45 | | | 50.6 | 48.5 | met (own row) |
+| phase margin, 5 pF on VREF (deg) | at least 55 | 78.6 | 79.6 | 75.4 | 78.6 / 79.2 / 75.4 | met |
+| start-up settling, worst of ramp and held start (us) | at most 50 | 12.59 | 16.66 | 10.94 | 12.59 / 16.65 / 10.95 | met |
+| bias start-up settling (us) | at most 50 | 10.21 | 10.21 | 10.19 | 10.21 / 10.21 / 10.19 | met |
+| Vref at the end of each start-up (mV) | 580 to 620 | 598.3 | 601.1 | 595.8 | 598.9 / 601.7 / 596.4 | met (own row) |
+| supply current (uA) | at most 24 | 18.64 | | | 18.64 | met |
+| envelope, 1.08 to 1.32 V, 0 to 85 C (mV) | at most 4 | 1.09 | 0.53 | 1.51 | 0.55 / 0.50 / 1.06 | met |
+| envelope, 10 seeds, each at its own trimmed code (mV) | at most 4 | 0.43 to 1.70 | | | 0.60 to 1.89 | met (own row) |
+| supply current in power-down (nA) | at most 10 at tt, 200 at every corner | 4.63 | 0.42 | 118.1 | 4.63 / 0.42 / 118.1 | met (own rows) |
+| wake time from PD's falling edge (us) | at most 50 | 9.85 | 9.51 | 6.49 | 9.84 / 9.51 / 6.48 | met (own row) |
+| PD through the supply ramp, released 20 us after it (us) | at most 50 | 9.91 | 9.59 | 6.57 | 9.95 / 9.60 / 6.57 | met (own row) |
+| 200 ns PD pulse on a running part (us) | at most 50 | 4.86 | 5.82 | 4.60 | 4.85 / 5.87 / 4.66 | met (own row) |
+| PD held 1 ms at 1.08 V, then released (us) | at most 50 | 10.48 | 9.67 | 6.19 | 10.49 / 9.67 / 6.20 | met (own row) |
+| model against transistors, 84 points (mV) | at most 1 | 0.216 | 0.249 | 0.221 | 0.122 / 0.139 / 0.129 | met at tt, printed at the others (own stretch row) |
+| trim tool's code against the search's, 30 seeds (codes) | at most 1 | 0 on 29 seeds, 1 on seed 16 | | | 0 on 29 seeds, 1 on seed 4 | met (own row) |
+| abs(Vref - 600 mV) at the trim tool's code, 30 seeds (mV) | at most 1.5 | 0.395 | | | 0.401 | met (own row) |
+| worst-seed temperature coefficient, 30 seeds (ppm/C) | at most 80 (stretch) | 56.2 | | | 55.9 | met |
+| output noise, 10 Hz to 10 kHz (uVrms) | at most 50 (stretch) | 78.4 | 81.5 | 75.1 | 78.5 / 79.2 / 75.3 | missed |
 
-The power-down devices alone, on the schematic at tt, lowered the supply current
-by 0.15 uA (the series device below the second stage's sink takes about 30 mV
-from it) and Vref at code 32 by 0.07 mV (supply bench, 18.79 to 18.64 uA and
-598.94 to 598.87 mV). That small shift moved the nominal trimmed code from 31 to
-30, which is why the nominal trimmed Vref and the envelope at tt read differently
-from the first release: both are taken at the trimmed code. The trim steps and
-spans are unchanged to 0.01 mV. Supply rejection, phase margin and start-up moved
-by at most 1.6 dB, 0.8 deg and 0.8 us with the five newly drawn leaves, and the
-mismatch rows with the draws that the new extracted netlists reorder. On seed 4 the trim tool
-picks code 37 where the search picks 36, because the two codes lie 0.401 mV below
-and 0.394 mV above 600 mV, closer together than the tool's model resolves (it
-predicts 599.617 mV at code 37).
+The slope trim moved the figures at slope code 16 little. R3 gave one unit to the
+foot ladder, whose 3.8 kohm at code 16 stands in series with it, so Vref at code
+32 lies 0.63 mV lower at tt (598.24 against 598.87 mV), and the trim steps and
+spans are unchanged to 0.06 mV. Supply rejection rose by up to 2.5 dB and the
+envelope at tt and fast_hot grew by about 0.5 mV, mostly because the nominal
+trimmed code sits 0.25 mV below 600 mV at 27 C where it sat 0.37 mV above.
+
+### Slope trim
+
+The slope bench reads Vref at trim code 32 at 0, 27 and 85 C for each of the 32
+slope codes, and the box slope of each code is Vref at 85 C less Vref at 0 C over
+Vref at 27 C and 85 K (CI run of 448f57c, every leaf extracted):
+
+| Row | Limit | tt | slow_cold | fast_hot |
+|---|---|---|---|---|
+| slope step between neighbouring codes, smallest (ppm/C) | at least 3 | 3.89 | 3.73 | 3.27 |
+| slope step between neighbouring codes, largest (ppm/C) | at most 6 | 4.42 | 4.26 | 5.51 |
+| slope reach above code 16 (ppm/C) | at least 60 | 64.9 | 63.6 | 65.5 |
+| slope reach below code 16 (ppm/C) | at least 60 | 63.5 | 62.6 | 62.8 |
+| Vref at 27 C over the 32 codes, from code 16's (mV) | at most 1.5 | 0.89 | 1.02 | 0.93 |
+| box slope at code 16 (ppm/C) | | -13.4 | -1.0 | -21.3 |
+
+Every slope step falls as the code rises. The room trim's rows are judged at
+slope code 16. At slope codes 0 and 31 the core's current moves by about 2%, and
+so does the room step: the trim span below code 32 at slope code 0 is 23.92,
+23.78 and 23.92 mV and the largest step at slope code 31 is 0.813, 0.812 and
+0.816 mV at tt, slow_cold and fast_hot, against 24 and 0.8 mV. Both stand in
+signoff/pending. The span above code 32 at slope code 0 (24.35 mV at the least)
+and the span below at slope code 31 (25.05 mV) meet their limits. The trim tool
+takes the room step at its slope code from the model, so a part is trimmed with
+the step that it has.
+
+### Two-temperature trim
+
+The two-temperature bench reads each part at trim code 32 and slope code 16 at
+27 and 85 C and 1.2 V, runs the trim tool on the two readings, and simulates the
+part at the tool's codes over 1.08 to 1.32 V and 0 to 85 C. The columns before
+the second trim are the same part at the code that its room reading alone gives
+(CI run of 448f57c, every leaf extracted; the before columns came from that
+run's bench, which `make two-temperature` now runs outside CI):
+
+| Part | Trim code | Slope code | Envelope before (mV) | Envelope after (mV) | Box TC before (ppm/C) | Box TC after (ppm/C) |
+|---|---|---|---|---|---|---|
+| tt, seed 1 | 29 | 6 | 1.70 | 0.61 | 40.9 | 2.7 |
+| tt, seed 2 | 29 | 10 | 1.03 | 0.47 | 27.4 | 4.2 |
+| tt, seed 3 | 33 | 13 | 0.47 | 0.21 | 11.2 | 2.8 |
+| tt, seed 4 | 36 | 19 | 0.62 | 0.42 | 13.2 | 2.9 |
+| tt, seed 5 | 23 | 9 | 1.14 | 0.58 | 32.4 | 4.7 |
+| tt, seed 6 | 25 | 14 | 0.43 | 0.31 | 9.8 | 3.2 |
+| tt, seed 7 | 41 | 20 | 0.65 | 0.18 | 19.3 | 3.5 |
+| tt, seed 8 | 29 | 12 | 0.76 | 0.41 | 17.4 | 3.1 |
+| tt, seed 9 | 32 | 9 | 1.28 | 0.49 | 30.1 | 3.1 |
+| tt, seed 10 | 28 | 12 | 1.40 | 0.38 | 19.0 | 4.4 |
+| slow_cold, nominal | 33 | 17 | 0.53 | 0.46 | 2.2 | 5.1 |
+| fast_hot, nominal | 27 | 10 | 1.51 | 0.47 | 21.9 | 4.6 |
+| slow_cold, seed 1 | 33 | 11 | 1.16 | 0.64 | 27.7 | 8.0 |
+| slow_cold, seed 2 | 33 | 14 | 0.47 | 0.33 | 14.5 | 6.8 |
+| slow_cold, seed 3 | | | | | | |
+| fast_hot, seed 1 | 26 | 3 | 2.13 | 0.81 | 49.3 | 5.7 |
+| fast_hot, seed 2 | 27 | 7 | 1.46 | 0.52 | 35.6 | 4.2 |
+| fast_hot, seed 3 | 31 | 11 | 1.09 | 0.52 | 19.1 | 4.0 |
+
+The limits are 1.2 mV and 20 ppm/C after the second trim. Every part read in that
+run met them, with at most 0.81 mV and 8.0 ppm/C. The third slow_cold seed did not
+finish there: its start-ups at 85 C stopped at every step then tried, and the run
+was ended; the start-up without the ramp that carried the first seed's readings is
+now tried first (doc/failures.rst). Its figures are those of the CI run that
+follows.
 
 Every operating point is the end of a simulated start-up from a 10 us supply
 ramp (ngspice's transient operating point, gear integration, reltol 1e-4, and
 1e-6 in the psrr, loop and noise benches), so sign-off notes that the operating
 points came from a transient. The trim bench steps the code in one transient that
 begins with such a start-up. In the command benches, a start-up that stops with
-"timestep too small" is run again at a finer step; in this run seed 6 of the
-trimmed, tempco and envelope benches went through at 50 ns (doc/failures.rst).
+"timestep too small" is run again with the supply on from the start, and then
+at finer steps (doc/failures.rst).
 The open items, with their reasons, are listed in signoff/pending.
 
-The configuration carries three planted circuit faults, each a patch under
-tests/faults that sign-off applies to a copy: trim_switches_one_width (every
+The configuration carries four planted circuit faults, each a patch under
+tests/faults that sign-off applies to a copy: slope_bits_reversed (R2b's slope
+ladder with its bits in the reverse order, in the netlist script and the layout
+script alike, caught by the slope step row at -202 ppm/C), trim_switches_one_width (every
 trim switch at the LSB width, in the netlist script and the layout script alike,
 caught by the trim step row), mirror_m3_length (M3 of the core mirror 15 um long
 against 14 um for M1 and M2, schematic and drawing alike, which the model takes
@@ -169,32 +225,32 @@ CI's set, `make mismatch`) and doc/crossings.rst (the crossings of the ranges,
 
 ### The macro extracted whole
 
-The macro's own configuration (`signoff run signoff/knitbandgap_macro.toml`, run of
-commit 4400e13, SIGNOFF PASS) passes the kit's DRC, signoff's LVS of the drawn
+The macro's own configuration (`signoff run signoff/knitbandgap_macro.toml`, CI run
+of commit 448f57c, SIGNOFF PASS) passes the kit's DRC, signoff's LVS of the drawn
 macro against spice/knitbandgap.spice and every leaf, extraction, the LEF check,
-the project's rule script and rescheck of all 261 rppd units (283 drawn, 22 of
+the project's rule script and rescheck of all 353 rppd units (382 drawn, 29 of
 them shorted dummies). Its rows simulate the flat extraction of the whole macro,
 wires and rails included, with selft=0 on all 432 npn13G2 units (written by
-layout/npn_selft.py from signoff's extraction). The extraction is capacitance
-only, so the DC rows (trim steps and span, temperature coefficient, envelope)
-equal those of the leaves joined by the schematic's wiring, and the rows that the
-wiring can move are run again here.
+layout/npn_selft.py from signoff's extraction), at trim code 32 and slope code 16.
+The extraction is capacitance only, so the DC rows (trim steps and span,
+temperature coefficient, envelope) equal those of the leaves joined by the
+schematic's wiring, and the rows that the wiring can move are run again here.
 
 | Row | Limit | tt | slow_cold | fast_hot | Leaves joined by the schematic (tt / slow_cold / fast_hot) |
 |---|---|---|---|---|---|
-| phase margin, 5 pF on VREF (deg) | at least 55 | 79.1 | 79.4 | 76.7 | 78.6 / 79.2 / 75.4 |
-| supply rejection at 1 kHz (dB) | at least 45 | 58.2 | 57.6 | 57.3 | 58.3 / 57.3 / 57.6 |
-| start-up settling, worst of ramp and held start (us) | at most 50 | 12.56 | 16.76 | 10.80 | 12.59 / 16.65 / 10.95 |
+| phase margin, 5 pF on VREF (deg) | at least 55 | 77.8 | 80.6 | 78.0 | 78.6 / 79.6 / 75.4 |
+| supply rejection at 1 kHz (dB) | at least 45 | 61.6 | 56.1 | 59.2 | 60.7 / 55.8 / 60.1 |
+| start-up settling, worst of ramp and held start (us) | at most 50 | 12.57 | 16.74 | 10.80 | 12.59 / 16.66 / 10.94 |
 | bias start-up settling (us) | at most 50 | 10.23 | 10.24 | 10.21 | 10.21 / 10.21 / 10.19 |
-| Vref at the end of each start-up (mV) | 580 to 620 | 598.9 | 601.7 | 596.4 | 598.9 / 601.7 / 596.4 |
+| Vref at the end of each start-up (mV) | 580 to 620 | 598.3 | 601.1 | 595.8 | 598.3 / 601.1 / 595.8 |
 | supply current (uA) | at most 24 | 18.64 | | | 18.64 |
-| supply current in power-down (nA) | at most 10 at tt, 200 at every corner | 4.62 | 0.31 | 118.1 | 4.63 / 0.42 / 118.1 |
-| wake time from PD's falling edge (us) | at most 50 | 8.55 | 9.52 | 6.28 | 9.84 / 9.51 / 6.48 |
-| PD through the supply ramp, released 20 us after it (us) | at most 50 | 8.64 | 9.60 | 6.34 | 9.95 / 9.60 / 6.57 |
-| 200 ns PD pulse on a running part (us) | at most 50 | 4.90 | 6.00 | 4.44 | 4.85 / 5.87 / 4.66 |
-| PD held 1 ms at 1.08 V, then released (us) | at most 50 | 9.33 | 9.65 | 5.91 | 10.49 / 9.67 / 6.20 |
-| Vref at the end of each mode change (mV) | 580 to 620 | 598.8 to 598.9 | 601.7 | 596.0 to 596.4 | 598.8 to 598.9 / 601.7 / 596.0 to 596.4 |
-| trimmed Vref, nominal (mV) | 598.5 to 601.5 | 600.37 (code 30) | | | 600.37 (code 30) |
+| supply current in power-down (nA) | at most 10 at tt, 200 at every corner | 4.62 | 0.32 | 118.1 | 4.63 / 0.42 / 118.1 |
+| wake time from PD's falling edge (us) | at most 50 | 8.38 | 9.52 | 6.25 | 9.85 / 9.51 / 6.49 |
+| PD through the supply ramp, released 20 us after it (us) | at most 50 | 8.45 | 9.59 | 6.32 | 9.91 / 9.59 / 6.57 |
+| 200 ns PD pulse on a running part (us) | at most 50 | 4.89 | 5.98 | 4.45 | 4.86 / 5.82 / 4.60 |
+| PD held 1 ms at 1.08 V, then released (us) | at most 50 | 9.14 | 9.64 | 5.89 | 10.48 / 9.67 / 6.19 |
+| Vref at the end of each mode change (mV) | 580 to 620 | 598.3 | 601.1 | 595.5 to 595.8 | 598.3 / 601.1 / 595.5 to 595.8 |
+| trimmed Vref, nominal (mV) | 598.5 to 601.5 | 599.75 (code 30) | | | 599.75 (code 30) |
 
 The loop bench of the macro (knitbandgap.macro_loop) cuts the flat netlist at the
 amplifier's output: the 21 devices that touch VG and also DP or a net inside
@@ -219,25 +275,29 @@ units also run rescheck. The PNGs are made from the GDS by layout/picture.py.
 | Leaf | Area (um2) | Wiring capacitance (fF) | Row on the leaf alone | LU.b distance (um) |
 |---|---|---|---|---|
 | knit_npn | 27,478 (178.2 x 154.2 um) | 1,012 | VBE(Q1) - VBE(Q2) sigma, 30 seeds: 0.40 mV (at most 0.5) | 2.1 |
-| knit_res | 28,496 (127.5 x 223.5 um) | 2,080 | rescheck: 0 mismatched, 0 unpaired of 181 units | no N+ area |
+| knit_res | 29,167 (130.5 x 223.5 um) | 2,133 | rescheck: 0 mismatched, 0 unpaired of 174 units (21 shorted dummies) | no N+ area |
 | knit_pair | 4,137 (97.6 x 42.4 um) | 271 | input offset sigma, 30 seeds: 0.215 mV (at most 0.25) | 9.95 |
 | knit_mirror | 3,164 (126.0 x 25.1 um) | 218 | I(M2)/I(M1) and I(M3)/I(M1) sigma, 30 seeds: 0.137 and 0.119% (at most 0.18); nominal ratios within 0.035% (at most 0.05) | no N+ area |
 | knit_amp | 9,506 (77.6 x 122.5 um) | 303 | the load mirror's share of the input offset, sigma of 30 seeds: 0.148 mV (at most 0.213); rescheck of Rz: 0 mismatched, 0 unpaired | 8.6 |
 | knit_bias | 3,838 (75.4 x 50.9 um) | 208 | bias current 0.517 uA at tt (0.45 to 0.55), 0.402 and 0.731 uA at slow_cold and fast_hot (within 5% of the schematic); supply current in power-down 12.3 nA at fast_hot (at most 50); rescheck of RB: 0 mismatched, 0 unpaired | 9.2 |
 | knit_startup | 1,163 (52.4 x 22.2 um) | 86 | detector flip point VB - VQ2: 23.9, 24.5 and 27.3 mV (13.6 to 35.3) | 7.8 |
 | knit_trim | 5,766 (184.8 x 31.2 um) | 322 | largest step against the mean, every code: 1.0068, 1.0085 and 1.0115 (at most 1.033); rescheck: 0 mismatched, 0 unpaired of 68 units | 12.95 |
+| knit_slope | 7,813 (205.0 x 38.1 um) | 432 | R2a's ladder against R2b's at every code: at most 0.0018, 0.0020 and 0.0038% apart (at most 0.1); largest step against the mean, R2 ladder 1.0042, 1.0063 and 1.0071, foot ladder 1.0052, 1.0087 and 1.0071 (at most 1.2); rescheck: 0 mismatched, 0 unpaired of 93 units | 16.69 |
 
-The leaves cover 83,548 um2 in all. Each passes DRC, LVS and extraction with no
-wide-metal spacing violation (`signoff run signoff/CELL.toml` on commit 6ba4601,
-SIGNOFF PASS for all eight), and the rows in the table are those runs' figures on
-the extracted leaf. A row held to the kit's own mismatch figure catches a gross
+The leaves cover 92,032 um2 in all. Each passes DRC, LVS and extraction with no
+wide-metal spacing violation (`signoff run signoff/CELL.toml` on commit 6ba4601
+for the six leaves that the slope trim left alone, and in the CI run of 448f57c
+for knit_res and knit_slope, SIGNOFF PASS for all nine), and the rows in the
+table are those runs' figures on the extracted leaf. A row held to the kit's own mismatch figure catches a gross
 slip only: the amplifier's load-offset row still passed with the load mirror at
 half its area on a scratch copy (0.208 against 0.213 mV), and no mismatch row sees
 placement, which the centroid figures that the scripts print stand for. The configuration of knit_res
 carries the layout fault res_unit_lengths (two units of one R3 string drawn 31
 and 33 um long, which signoff's LVS merges into an equal series pair), caught by
 the rescheck row. Those of knit_trim and knit_mirror carry their circuit faults,
-each patching the leaf's schematic and its layout script alike.
+each patching the leaf's schematic and its layout script alike, and knit_slope's
+carries slope_bits_reversed (R2b's ladder with its bits in the reverse order),
+caught by its ladder row at 724 to 768% apart.
 
 ![knit_npn](doc/layout_knit_npn.png)
 
@@ -317,10 +377,11 @@ edge; both reach the left and right edges, and a Metal5 VSS trunk and two Metal4
 straps over a substrate ring join VSS around the macro. knit_mirror's substrate
 ring is tied through the substrate to the macro's ring.
 
-The outline is 384 x 382 um (146,688 um2, of which the leaves fill 83,548 um2).
-Signoff's extraction gives 4,878 fF of wiring capacitance for the whole macro,
-of which about 380 fF is the wiring between the leaves. The farthest N+ area lies
-12.95 um from its substrate tie, and no wide-metal spacing is violated.
+The outline is 384 x 426.8 um (163,891 um2, of which the leaves fill 92,032 um2).
+Signoff's extraction gives 5,489 fF of wiring capacitance for the whole macro,
+of which about 500 fF is the wiring between the leaves (CI run of 448f57c). The
+farthest N+ area lies 16.69 um from its substrate tie, and no wide-metal spacing
+is violated.
 
 | Pin | Edge | Layer | Position (um, from the lower left corner) |
 |---|---|---|---|
