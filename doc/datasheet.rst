@@ -531,6 +531,76 @@ These steps are the model's at tt. Its parameters came from the model bench's
 block simulations on the schematic (with the first foot switches), and signoff's
 extraction adds capacitance only, so they hold for the extracted leaves as well. TWO_TEMPERATURE_RESULTS
 
+Slope trim and two-temperature results
+--------------------------------------
+
+The slope bench reads Vref at trim code 32 at 0, 27 and 85 C for each of the 32
+slope codes (CI run of commit 448f57c, every leaf extracted):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Parameter
+     - slow_cold
+     - tt
+     - fast_hot
+     - Unit
+   * - Slope step between neighbouring codes, least to largest (limit 3 to 6)
+     - 3.73 to 4.26
+     - 3.89 to 4.42
+     - 3.27 to 5.51
+     - ppm/C
+   * - Slope reach above and below code 16 (limit 60 each way)
+     - 63.6 / 62.6
+     - 64.9 / 63.5
+     - 65.5 / 62.8
+     - ppm/C
+   * - Vref at 27 C over the 32 codes, from code 16's (limit 1.5)
+     - 1.02
+     - 0.89
+     - 0.93
+     - mV
+   * - Box slope at code 16
+     - -1.0
+     - -13.4
+     - -21.3
+     - ppm/C
+
+The two-temperature bench trims each part from its two readings with the trim
+tool and simulates it at the tool's codes over 1.08 to 1.32 V and 0 to 85 C. The
+figures before the second trim are the same part at the code that its room
+reading alone gives. In the CI run of commit 448f57c (every leaf extracted):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Parts
+     - Envelope before (mV)
+     - Envelope after (mV)
+     - Box TC before (ppm/C)
+     - Box TC after (ppm/C)
+   * - tt, seeds 1 to 10, worst
+     - 1.70
+     - 0.61
+     - 40.9
+     - 4.7
+   * - slow_cold and fast_hot, nominal
+     - 0.53 / 1.51
+     - 0.46 / 0.47
+     - 2.2 / 21.9
+     - 5.1 / 4.6
+   * - slow_cold and fast_hot, seeds 1 to 3, worst
+     - 1.16 / 2.13
+     - 0.64 / 0.81
+     - 27.7 / 49.3
+     - 8.0 / 5.7
+
+The limits after the second trim are 1.2 mV and 20 ppm/C. The third slow_cold
+seed did not finish in that run, whose start-up retries at 85 C were then tried
+in the other order; the README gives each part's codes.
+
 Curves
 ------
 

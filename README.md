@@ -417,6 +417,7 @@ has failed only on the open items listed in signoff/pending.
     make test        # the tests of the project's own tooling (pytest)
     make plots       # the datasheet's curves, doc/plot_*.png, from fresh runs of the extracted core
     make nominal     # the model parameters that the trim tool reads, from the model bench at tt
+    make two-temperature  # the two-temperature parts with their figures before the second trim
 
 While designing, `make sim BENCH=trim CORNER=slow_cold` runs one bench at one
 corner. `make crossings` and `make mismatch` repeat the recorded runs outside CI.
