@@ -598,8 +598,9 @@ reading alone gives. In the CI run of commit 448f57c (every leaf extracted):
      - 8.0 / 5.7
 
 The limits after the second trim are 1.2 mV and 20 ppm/C. The third slow_cold
-seed did not finish in that run, whose start-up retries at 85 C were then tried
-in the other order; the README gives each part's codes.
+seed did not finish in that run; in the CI run of commit 45d3033, with the
+start-up retries at 85 C tried in the other order, it trimmed to codes 37 and 18
+with 0.22 mV and 6.7 ppm/C. The README gives each part's codes.
 
 Curves
 ------

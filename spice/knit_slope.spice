@@ -91,8 +91,9 @@ XRB4_13 B4_14 B4_13 VSS rppd w=2u l=5.9u
 XRB4_14 B4_15 B4_14 VSS rppd w=2u l=5.9u
 XRB4_15 R2B B4_15 VSS rppd w=2u l=5.9u
 XSB4 R2B SLOPE4 B4 VSS sg13_lv_nmos w=1.675u l=0.13u ng=1
-* foot switches: W0 43.2 um, a closed one keeps about 5.7% of its segment at tt;
-* an open one passes at most about 0.02% of the segment's current at ff, 85 C, 1.32 V (limit 1%)
+* foot switches: W0 43.2 um, half the first cut's 86.4 um, whose closed switch kept 2.8 to 2.9%
+* and open switch passed at most 0.038% of its segment at ff, 85 C, 1.32 V (limit 1%); about
+* twice and half of those by scaling, the foot ladder's step row on the leaf holds the steps
 * foot ladder, FOOT to LAD, carries the branch current between r3 and knit_trim's top;
 * its sources sit up to about 70 mV above VSS on the trim ladder, which costs a little gate drive
 * segment 0, 1 unit

@@ -186,7 +186,7 @@ run's bench, which `make two-temperature` now runs outside CI):
 | fast_hot, nominal | 27 | 10 | 1.51 | 0.47 | 21.9 | 4.6 |
 | slow_cold, seed 1 | 33 | 11 | 1.16 | 0.64 | 27.7 | 8.0 |
 | slow_cold, seed 2 | 33 | 14 | 0.47 | 0.33 | 14.5 | 6.8 |
-| slow_cold, seed 3 | | | | | | |
+| slow_cold, seed 3 | 37 | 18 | | 0.22 | | 6.7 |
 | fast_hot, seed 1 | 26 | 3 | 2.13 | 0.81 | 49.3 | 5.7 |
 | fast_hot, seed 2 | 27 | 7 | 1.46 | 0.52 | 35.6 | 4.2 |
 | fast_hot, seed 3 | 31 | 11 | 1.09 | 0.52 | 19.1 | 4.0 |
@@ -195,8 +195,9 @@ The limits are 1.2 mV and 20 ppm/C after the second trim. Every part read in tha
 run met them, with at most 0.81 mV and 8.0 ppm/C. The third slow_cold seed did not
 finish there: its start-ups at 85 C stopped at every step then tried, and the run
 was ended; the start-up without the ramp that carried the first seed's readings is
-now tried first (doc/failures.rst). Its figures are those of the CI run that
-follows.
+now tried first (doc/failures.rst). Its row comes from the CI run of 45d3033, which
+no longer simulates the part before the second trim; there every part again met
+both limits, with at most 0.80 mV and 8.0 ppm/C (box TC from six temperatures).
 
 Every operating point is the end of a simulated start-up from a 10 us supply
 ramp (ngspice's transient operating point, gear integration, reltol 1e-4, and
