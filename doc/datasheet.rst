@@ -242,7 +242,13 @@ mismatch models.
      -
      - 0.795
      - mV
-     - every code, every corner; monotonic
+     - every code, at tt, slow_cold and fast_hot; monotonic
+   * - Trim step, ff and bcs at 1.32 V and 0 C
+     - 0.745
+     -
+     - 0.803
+     - mV
+     - every code; misses the 0.8 mV limit
    * - Supply rejection at 1 kHz
      - 55.8
      - 60.7
@@ -301,6 +307,15 @@ mismatch models.
 Output noise misses the specification's stretch row of 50 uVrms. Its cause and
 the attempt to cut it are described in the design failures document, under
 output noise above its stretch row.
+
+The largest trim step fails 0.8 mV with fast devices at 1.32 V and 0 C: 0.8029 mV
+from code 62 to 63 with ff devices and bcs passives, 0.8016 mV with wcs passives,
+and 0.8002 mV with ss devices and bcs passives (trim bench, every leaf extracted,
+run of commit 9eedcac). Typical and slow devices with their own passives give
+0.7987 and 0.7979 mV there. The span of at least 24 mV each way and the
+monotonic steps hold. The attempts to lower the step are described in the
+design failures document, under room trim step above 0.8 mV with fast devices
+at 1.32 V and 0 C.
 
 Vref offset before and after trim
 ---------------------------------

@@ -362,3 +362,9 @@ Cases of the review of the third release's plan
        the port LAD for the foot ladder's lower end.
      - lvs of signoff/knit_trim.toml, signoff/knit_slope.toml and
        signoff/knitbandgap_macro.toml; the locked trim rows at every corner
+   * - S5
+     - ff, bcs, 1.32 V, 0 C: the largest room trim step is 0.8029 mV.
+     - misses a trim row
+     - None kept. Every ladder change tried either misses there or costs the
+       slope-code-0 span more than a tenth of its miss.
+     - row trim_step_fast_cold, listed open

@@ -534,3 +534,72 @@ Vref 600.29 mV at 27 C and 599.37 mV at 85 C. Another ss part stopped the same
 way in its envelope run at 1.32 V and 85 C, and each finer step took minutes. The
 command benches now try a start-up without the ramp first, then the two finer
 steps, with a note on stderr, and still fail if every one stops.
+
+Room trim step above 0.8 mV with fast devices at 1.32 V and 0 C
+---------------------------------------------------------------
+
+With ff devices, passives and bipolars bcs, 1.32 V and 0 C the largest room trim
+step is 0.8029 mV (code 62 to 63) against 0.8 mV, and the mean step is 0.7965 mV
+(trim bench, row trim_step_fast_cold, every leaf extracted, commit 9eedcac). The
+sign-off corners never paired fast devices or bcs passives with the cold end and
+the high supply. The same bench gives 0.8016 mV with ff devices and wcs passives
+and 0.8002 mV with ss devices and bcs passives at 1.32 V and 0 C.
+
+The step is the core's branch current through one unit, less the share that a
+closed switch keeps. Three effects raise it at this crossing, each taken from
+simulations at the crossing and at ff, 1.08 V and 85 C, where the span below code
+32 is smallest (24.15 mV):
+
+- A closed switch keeps 2.7% of its segment at 0 C and 1.32 V and 3.9% at 85 C
+  and 1.08 V, which moves the step by 1.2%.
+- The unit's contacts are 8% of its resistance, against under 1% for an R3 unit,
+  and they barely follow the sheet's corner. At bcs the unit is 0.8% larger
+  against R3 than at typical.
+- The gate current of the closed upper switches (0.23 nA/um at ff, 0 C and
+  1.32 V, 0.37 nA/um at 85 C) flows through the LSB unit, so the TRIM0 steps grow
+  by 6 uV from code 0 to code 62. The TRIM0 steps average 0.7999 mV and the
+  carries 0.7931 mV.
+
+At slope code 16 these effects leave room. The step limit against the span limit
+(24 mV over 31 steps) allows the largest step to exceed the smallest crossing's
+mean below code 32 by 3.3%, and the crossings take 3.1%. The span below code 32
+at slope code 0 is already 2.4% lower and stands in signoff/pending, and any
+change that lowers the mean step lowers it too. Every change below was simulated
+on a scratch copy, with every leaf extracted except the ladder, which ran from
+its schematic (0.8029 mV unchanged):
+
+1. The LSB switch narrowed from 96 to 88 um brings the TRIM0 steps down to
+   0.7979 mV and raises the carries to 0.7951 mV. The largest step is 0.8010 mV,
+   with the carry from 61 to 62 at 0.8006 mV. With ss devices and bcs passives the
+   step rose from 0.8002 to 0.8018 mV, and the listed step at slope code 31 at
+   slow_cold from 0.8122 to 0.8143 mV. At 84 and 80 um the carries set 0.8017
+   and 0.8029 mV.
+2. The unit shortened from 3.15 to 3.135 um (0.44% less) gives 0.7994 mV at the
+   crossing and meets every trim row at 14 crossings of slope code 16 (largest
+   step 0.7994 mV, smallest span 24.04 mV at ff, 1.08 V and 85 C). The span below
+   code 32 at slope code 0 falls from 23.924, 23.783 and 23.919 to 23.816, 23.676
+   and 23.812 mV at tt, slow_cold and fast_hot, five to fourteen times the tenth
+   of that miss that a change may cost. With the 88 um LSB switch a unit of 3.145 um gives
+   0.7998 mV, but 0.8005 mV with ss devices and bcs passives and 23.886 mV at
+   slope code 0 at tt.
+3. A unit of 6 x 4.865 um (221.6 ohm at tt and 27 C, contacts 5.5% of it) with
+   the 88 um LSB switch gives 0.7995 mV at the crossing, but 0.8005 mV with ff
+   devices and wcs passives at 85 C and 1.32 V, and the listed step at slope code
+   31 rises from 0.8132 and 0.8122 to 0.8159 and 0.8174 mV at tt and slow_cold.
+4. Every switch 1.5 times as wide (126 um for the LSB), which narrows the spread
+   of the kept share and raises the gate current by half, with the unit shortened to
+   3.12 um to hold the mean step, gives 0.8025 mV at the crossing and 0.8012 mV
+   with ss devices and bcs passives.
+
+A search followed over the six switch widths and the unit's width and length. It
+ran on the ladder alone, fed at each corner by the core's current from the whole
+circuit and fitted to its steps within 1.7 uV, over 13 crossings at slope code 16
+and the slope codes' ends, and it minimized the worst relative miss. Its best
+(switches of 90.55, 48.75, 24.35, 12.15, 5.75 and 2.95 um, unit 4.44 x 3.525 um)
+gave 0.8007 mV at the crossing and 0.8003 mV with ss devices and bcs passives
+when simulated whole, and the span below code 32 at slope code 0 fell from 23.924
+and 23.919 to 23.901 and 23.891 mV at tt and fast_hot.
+
+No change to the ladder met the step at every cold, high-supply crossing without
+leaving a listed miss at the slope codes' ends more than a tenth worse. The
+circuit is unchanged, and the row stays open at 0.8029 mV.

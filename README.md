@@ -89,9 +89,11 @@ joined by the schematic's wiring here, and the drawn macro, wires included, is
 simulated whole in its own configuration (see "The macro extracted whole" below).
 Corners are tt (1.2 V, 27 C), slow_cold (ss,
 1.08 V, 0 C, resistors, capacitors and bipolars wcs) and fast_hot (ff, 1.32 V,
-85 C, all bcs). Every locked row and every own row is met, the three planted
-faults are caught, and the run ends in SIGNOFF PASS. The stretch row on noise is
-missed and gates nothing. It stays in signoff/pending with the plan's amplifier
+85 C, all bcs). Every locked row is met and the four planted faults are caught.
+Three own rows miss and stand in signoff/pending, so the run ends in SIGNOFF
+OPEN: the room trim's step and span at the slope codes' ends, and the largest
+trim step with fast devices at 1.32 V and 0 C (both below). The stretch row on
+noise is missed and gates nothing. It stays in signoff/pending with the plan's amplifier
 gain budget, which make size holds. The first release's
 column gives the sign-off run of 4a4ee51, with only the npn array, the resistors
 and the pair drawn and no power-down. The datasheet (doc/datasheet.rst) gives
@@ -104,6 +106,9 @@ the same figures as minimum, typical and maximum.
 | trim span above code 32 (mV) | at least 24 | 25.19 | 25.03 | 25.11 | 25.14 / 24.95 / 25.08 | met |
 | largest trim step (mV) | at most 0.8 | 0.793 | 0.791 | 0.795 | 0.792 / 0.789 / 0.794 | met |
 | smallest trim step (mV) | at least 0.01 | 0.717 | 0.667 | 0.734 | 0.716 / 0.665 / 0.733 | met |
+| largest trim step, ff and bcs at 1.32 V and 0 C (mV) | at most 0.8 | | | 0.8029 | | missed (own row, out of reach) |
+| trim span below and above code 32, ff and bcs at 1.32 V and 0 C (mV) | at least 24 | | | 24.74 and 25.44 | | met (own rows) |
+| smallest trim step, ff and bcs at 1.32 V and 0 C (mV) | at least 0.01 | | | 0.745 | | met (own row) |
 | lowest reachable Vref (mV) | at most 588 | 573.7 | 576.6 | 571.4 | 574.4 / 577.2 / 572.0 | met |
 | highest reachable Vref (mV) | at least 612 | 623.4 | 626.1 | 620.9 | 624.0 / 626.6 / 621.5 | met |
 | trimmed Vref, 30 seeds (mV) | 598.5 to 601.5 | 599.63 to 600.40 | | | 599.62 to 600.39 | met |
@@ -160,6 +165,21 @@ signoff/pending. The span above code 32 at slope code 0 (24.35 mV at the least)
 and the span below at slope code 31 (25.05 mV) meet their limits. The trim tool
 takes the room step at its slope code from the model, so a part is trimmed with
 the step that it has.
+
+The largest trim step fails 0.8 mV with fast devices at 1.32 V and 0 C. With ff
+devices, passives and bipolars bcs, 1.32 V and 0 C it is 0.8029 mV (code 62 to
+63), the mean step is 0.7965 mV, and the spans below and above code 32 are 24.74
+and 25.44 mV (trim bench at slope code 16, every leaf extracted, run of commit
+9eedcac). A closed switch keeps the least of its segment there, the unit stands
+largest against R3 with bcs passives, and the gate current of the closed upper
+switches crosses the LSB unit. The same bench gives 0.8016 mV with ff devices
+and wcs passives and 0.8002 mV with ss devices and bcs passives at 1.32 V and
+0 C (Crossings of the ranges, "Trim ladder"). The row trim_step_fast_cold
+stands in signoff/pending. A unit 0.44% shorter met every trim row at slope code 16 (0.7994 mV here) but
+lowered the already missed span at slope code 0 by 0.11 mV, and no change of
+switch widths or unit shape met the step at every such crossing without a like
+cost, so the circuit is unchanged (Design failures, "Room trim step above 0.8 mV
+with fast devices at 1.32 V and 0 C").
 
 ### Two-temperature trim
 
