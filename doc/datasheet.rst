@@ -248,7 +248,7 @@ mismatch models.
      -
      - 0.803
      - mV
-     - every code; misses the 0.8 mV limit
+     - every code; misses the 0.8 mV limit; run of commit 9eedcac
    * - Supply rejection at 1 kHz
      - 55.8
      - 60.7

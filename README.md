@@ -89,12 +89,14 @@ joined by the schematic's wiring here, and the drawn macro, wires included, is
 simulated whole in its own configuration (see "The macro extracted whole" below).
 Corners are tt (1.2 V, 27 C), slow_cold (ss,
 1.08 V, 0 C, resistors, capacitors and bipolars wcs) and fast_hot (ff, 1.32 V,
-85 C, all bcs). Every locked row is met and the four planted faults are caught.
-Three own rows miss and stand in signoff/pending, so the run ends in SIGNOFF
-OPEN: the room trim's step and span at the slope codes' ends, and the largest
-trim step with fast devices at 1.32 V and 0 C (both below). The stretch row on
-noise is missed and gates nothing. It stays in signoff/pending with the plan's amplifier
-gain budget, which make size holds. The first release's
+85 C, all bcs). In the CI run of commit 32f2adb every locked row is met and the
+four planted faults are caught. Three own rows miss and stand in signoff/pending,
+so that run ends in SIGNOFF OPEN: the room trim's step and span at the slope
+codes' ends, and the largest trim step with fast devices at 1.32 V and 0 C (both
+below). The three rows at that crossing come from the run of commit 9eedcac, every
+leaf extracted, and the CI run of 32f2adb gives the same figures. The stretch row
+on noise is missed and gates nothing. It stays in signoff/pending with the plan's
+amplifier gain budget, which make size holds. The first release's
 column gives the sign-off run of 4a4ee51, with only the npn array, the resistors
 and the pair drawn and no power-down. The datasheet (doc/datasheet.rst) gives
 the same figures as minimum, typical and maximum.
@@ -175,10 +177,11 @@ largest against R3 with bcs passives, and the gate current of the closed upper
 switches crosses the LSB unit. The same bench gives 0.8016 mV with ff devices
 and wcs passives and 0.8002 mV with ss devices and bcs passives at 1.32 V and
 0 C (Crossings of the ranges, "Trim ladder"). The row trim_step_fast_cold
-stands in signoff/pending. A unit 0.44% shorter met every trim row at slope code 16 (0.7994 mV here) but
-lowered the already missed span at slope code 0 by 0.11 mV, and no change of
-switch widths or unit shape met the step at every such crossing without a like
-cost, so the circuit is unchanged (Design failures, "Room trim step above 0.8 mV
+stands in signoff/pending. On a scratch copy (every leaf extracted but the
+ladder, simulated from its schematic), a unit 0.44% shorter met every trim row at
+slope code 16 (0.7994 mV here) but lowered the already missed span at slope code
+0 by 0.11 mV, and no change of switch widths or unit shape met the step at every
+such crossing without a like cost, so the circuit is unchanged (Design failures, "Room trim step above 0.8 mV
 with fast devices at 1.32 V and 0 C").
 
 ### Two-temperature trim
