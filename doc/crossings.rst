@@ -7,7 +7,9 @@ the other way, and cross the passives and bipolars against the MOS corner. Each
 block's shortest bench was run once at each crossing with every leaf simulated
 from its extracted layout and no mismatch. The runs were made by ``make
 crossings`` on commit f92a201, apart from the trim ladder's, which were made on
-commit 9eedcac, and none is part of CI. Fast devices at the cold end and the high
+commit 9eedcac. The three crossings at 0 C that came with those (fast_hot cold,
+tt cold and ff_passives_wcs cold) ran the trim bench alone. None of these runs is
+part of CI. Fast devices at the cold end and the high
 supply have a row of their own in the sign-off (trim_step_fast_cold and the span
 and monotonic rows beside it).
 
