@@ -30,7 +30,7 @@ OUT = ROOT / "build" / "gds" / "knit_trim.gds"
 
 # the ladder, as spice/knit_trim.py types it
 UNIT_WIDTH = 4.0
-UNIT_LENGTH = 3.15
+UNIT_LENGTH = 3.135
 BITS = 6
 FIXED_UNITS = 5
 SWITCH_LSB_UM = 96

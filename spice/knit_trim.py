@@ -2,7 +2,7 @@
 
 import pathlib
 
-UNIT = "rppd w=4u l=3.15u"
+UNIT = "rppd w=4u l=3.135u"
 BITS = 6
 FIXED_UNITS = 5
 SWITCH_LSB_UM = 96
@@ -20,7 +20,8 @@ def netlist():
         "* knit_trim: segment i holds 2^i units and is shorted by switch i when TRIMi is high",
         "* written by spice/knit_trim.py; edit that script, not this file",
         ".subckt knit_trim LAD VSS " + " ".join(f"TRIM{bit}" for bit in range(BITS)),
-        "* unit near 232 ohm, 4 um wide so its contacts stay within 8% of it",
+        "* unit near 221 ohm at tt and 27 C, 4 um wide so its contacts stay within 8% of it",
+        "* 3.135 um long, so the largest step stays under 0.8 mV where a closed switch keeps least (ff, 1.32 V, 0 C)",
         "* switch i is W0/2^i wide, so every shorted segment keeps 3% of itself and the steps stay equal",
         "* lsb at VSS and msb on top: a switch that loses gate drive shortens a carry step",
     ]
