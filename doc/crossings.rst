@@ -7,7 +7,7 @@ the other way, and cross the passives and bipolars against the MOS corner. Each
 block's shortest bench was run once at each crossing with every leaf simulated
 from its extracted layout and no mismatch. The runs were made by ``make
 crossings`` on commit f92a201, apart from the trim ladder's, which were made on
-commit 9eedcac. The three crossings at 0 C that came with those (fast_hot cold,
+the circuit of commit cd98f0d. The three crossings at 0 C that came with those (fast_hot cold,
 tt cold and ff_passives_wcs cold) ran the trim bench alone. None of these runs is
 part of CI. Fast devices at the cold end and the high
 supply have a row of their own in the sign-off (trim_step_fast_cold and the span
@@ -76,96 +76,89 @@ for fast_hot and tt at 0 C and 1.32 V. Every figure is at slope code 16.
      - Lowest Vref (mV)
      - Highest Vref (mV)
    * - fast_hot, 1.08 V
-     - 24.15
-     - 24.77
-     - 0.7825
-     - 0.690
-     - 571.31
-     - 620.23
+     - 24.04
+     - 24.66
+     - 0.7790
+     - 0.686
+     - 571.29
+     - 619.99
    * - fast_hot, 0 C, 1.08 V
-     - 24.51
-     - 25.13
-     - 0.7937
-     - 0.696
-     - 572.52
-     - 622.16
+     - 24.40
+     - 25.02
+     - 0.7902
+     - 0.692
+     - 572.50
+     - 621.92
    * - fast_hot, 0 C, 1.32 V
-     - 24.74
-     - 25.44
-     - 0.8029
-     - 0.745
-     - 572.14
-     - 622.32
+     - 24.63
+     - 25.33
+     - 0.7993
+     - 0.742
+     - 572.12
+     - 622.08
    * - slow_cold, 1.32 V
-     - 24.69
-     - 25.39
-     - 0.7979
-     - 0.739
-     - 576.18
-     - 626.27
+     - 24.58
+     - 25.28
+     - 0.7943
+     - 0.735
+     - 576.17
+     - 626.03
    * - tt, 0 C, 1.32 V
-     - 24.69
-     - 25.40
-     - 0.7987
-     - 0.741
-     - 573.58
-     - 623.67
+     - 24.58
+     - 25.28
+     - 0.7950
+     - 0.738
+     - 573.57
+     - 623.43
    * - ss_passives_bcs, 1.08 V
-     - 24.48
-     - 25.03
-     - 0.7922
-     - 0.643
-     - 572.66
-     - 622.16
+     - 24.37
+     - 24.92
+     - 0.7887
+     - 0.640
+     - 572.64
+     - 621.92
    * - ss_passives_bcs, 1.32 V
-     - 24.76
-     - 25.45
-     - 0.8002
-     - 0.729
-     - 572.17
-     - 622.38
+     - 24.65
+     - 25.33
+     - 0.7966
+     - 0.726
+     - 572.15
+     - 622.14
    * - ff_passives_wcs, 1.08 V
-     - 24.22
-     - 24.87
-     - 0.7850
-     - 0.707
-     - 576.62
-     - 625.71
+     - 24.11
+     - 24.75
+     - 0.7814
+     - 0.704
+     - 576.60
+     - 625.47
    * - ff_passives_wcs, 1.32 V
-     - 24.46
-     - 25.17
-     - 0.7974
-     - 0.744
-     - 576.74
-     - 626.36
+     - 24.35
+     - 25.05
+     - 0.7938
+     - 0.740
+     - 576.72
+     - 626.12
    * - ff_passives_wcs, 0 C, 1.08 V
-     - 24.47
-     - 25.11
-     - 0.7924
-     - 0.710
-     - 576.50
-     - 626.07
+     - 24.36
+     - 25.00
+     - 0.7888
+     - 0.706
+     - 576.48
+     - 625.83
    * - ff_passives_wcs, 0 C, 1.32 V
-     - 24.68
-     - 25.39
-     - 0.8016
-     - 0.751
-     - 576.15
-     - 626.21
+     - 24.56
+     - 25.28
+     - 0.7979
+     - 0.747
+     - 576.13
+     - 625.97
 
-The largest trim step fails its limit of 0.8 mV at three crossings, all at 0 C
-and 1.32 V: fast devices with bcs passives (0.8029 mV, code 62 to 63), fast
-devices with wcs passives (0.8016 mV) and slow devices with bcs passives
-(0.8002 mV). At 0 C and 1.32 V typical and slow devices with their own passives
-give 0.7987 and 0.7979 mV. The first of these is the sign-off's row
-trim_step_fast_cold, which stands open in signoff/pending. Cold, a high supply,
-fast devices and bcs passives each make a closed switch keep less of its
-segment or the unit larger against R3, and the ladder changes that would lower
-the step there lower the span at slope code 0 as well (Design failures, "Room
-trim step above 0.8 mV with fast devices at 1.32 V and 0 C"). Every other trim
-row holds at every crossing: the span at least 24.15 mV each way (fast_hot at
-1.08 V), every step at least 0.64 mV, the lowest Vref at most 576.74 mV and the
-highest at least 620.23 mV.
+Every trim row holds at every crossing. The largest step, 0.7993 mV (code 62
+to 63), comes with fast devices and bcs passives at 0 C and 1.32 V, where a closed
+switch keeps the least of its segment and the unit stands largest against R3;
+that crossing is the sign-off's row trim_step_fast_cold. The span is at least
+24.04 mV each way (fast_hot at 1.08 V), every step at least 0.64 mV, the lowest
+Vref at most 576.72 mV and the highest at least 619.99 mV.
 
 Untrimmed Vref, start-up, loop and supply rejection
 ---------------------------------------------------

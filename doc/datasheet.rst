@@ -16,10 +16,10 @@ edges.
 
 Every figure is simulated on extracted layout. Two sign-off runs give them. The
 run of the macro's own configuration (``signoff run signoff/knitbandgap_macro.toml``,
-CI run of commit 448f57c) simulates the drawn macro whole, from the flat extraction of its
+sign-off run of commit cd98f0d) simulates the drawn macro whole, from the flat extraction of its
 GDS with every wire between the leaves, and gives the stability, supply
 rejection, start-up, power-down and nominal trimmed figures. The run of
-``signoff run signoff/knitbandgap.toml`` (CI run of commit 448f57c) simulates each
+``signoff run signoff/knitbandgap.toml`` (sign-off run of commit cd98f0d) simulates each
 of the nine leaves from its own extraction, joined by the schematic's wiring, and
 gives the trim, slope, temperature, envelope, mismatch, noise and model figures. In both the
 npn array carries selft=0 on every unit, set by the project's own rewrite of
@@ -123,7 +123,7 @@ cover Metal1 to Metal5 and TopMetal1 elsewhere.
      - each 4.00 um to the right of the one before, TRIM5 at x = 378.81 to 379.19
 
 A substrate ring tied to VSS runs inside the outline. Signoff's extraction gives
-5,489 fF of wiring capacitance for the whole macro (CI run of commit 448f57c).
+5,488 fF of wiring capacitance for the whole macro (sign-off run of commit cd98f0d).
 
 Operating conditions
 --------------------
@@ -185,26 +185,26 @@ mismatch models.
      - Conditions
    * - Vref after trim, nominal
      -
-     - 599.75
+     - 599.62
      -
      - mV
      - tt, 27 C, 1.2 V, trimmed code 30
    * - Vref after trim, 30 seeds
-     - 599.63
-     - 600.05
-     - 600.40
+     - 599.61
+     - 599.98
+     - 600.33
      - mV
      - tt, 27 C, 1.2 V, each seed at its own code
    * - Envelope, largest abs(Vref - 600 mV), nominal
-     - 0.53
+     - 0.41
      -
-     - 1.51
+     - 1.65
      - mV
      - 1.08 to 1.32 V, 0 to 85 C, code trimmed at 27 C; least and worst corner
    * - Envelope, 10 seeds
-     - 0.43
+     - 0.50
      -
-     - 1.70
+     - 1.82
      - mV
      - tt corner, each seed at its own code
    * - Box temperature coefficient, nominal
@@ -226,29 +226,29 @@ mismatch models.
      - mV
      - tt, code 32
    * - Trim span below code 32
+     - 24.30
      - 24.41
-     - 24.52
      -
      - mV
      - every corner
    * - Trim span above code 32
-     - 25.03
-     - 25.19
+     - 24.91
+     - 25.07
      -
      - mV
      - every corner
    * - Trim step
-     - 0.667
+     - 0.663
      -
-     - 0.795
+     - 0.791
      - mV
      - every code, at tt, slow_cold and fast_hot; monotonic
    * - Trim step, ff and bcs at 1.32 V and 0 C
-     - 0.745
+     - 0.742
      -
-     - 0.803
+     - 0.799
      - mV
-     - every code; misses the 0.8 mV limit; run of commit 9eedcac
+     - every code, the largest step of the crossings of the ranges
    * - Supply rejection at 1 kHz
      - 55.8
      - 60.7
@@ -282,7 +282,7 @@ mismatch models.
    * - Output noise, 10 Hz to 10 kHz
      - 75.1
      - 78.4
-     - 81.5
+     - 81.6
      - uVrms
      - code 32, every corner
    * - Output noise density
@@ -299,7 +299,7 @@ mismatch models.
      - 10 Hz, every corner
    * - Phase margin of the core's loop
      - 75.4
-     - 78.6
+     - 78.5
      -
      - deg
      - 5 pF on VREF, every corner
@@ -308,14 +308,11 @@ Output noise misses the specification's stretch row of 50 uVrms. Its cause and
 the attempt to cut it are described in the design failures document, under
 output noise above its stretch row.
 
-The largest trim step fails 0.8 mV with fast devices at 1.32 V and 0 C: 0.8029 mV
-from code 62 to 63 with ff devices and bcs passives, 0.8016 mV with wcs passives,
-and 0.8002 mV with ss devices and bcs passives (trim bench, every leaf extracted,
-run of commit 9eedcac). Typical and slow devices with their own passives give
-0.7987 and 0.7979 mV there. The span of at least 24 mV each way and the
-monotonic steps hold. The attempts to lower the step are described in the
-design failures document, under room trim step above 0.8 mV with fast devices
-at 1.32 V and 0 C.
+The largest trim step of every crossing of the ranges comes with fast devices
+and bcs passives at 1.32 V and 0 C: 0.7993 mV from code 62 to 63 (trim bench,
+every leaf extracted, sign-off run of commit cd98f0d). Every trim row holds at
+the 14 crossings, the smallest span being 24.04 mV at ff, bcs, 1.08 V and 85 C
+(Crossings of the ranges, run on the circuit of commit cd98f0d).
 
 Vref offset before and after trim
 ---------------------------------
@@ -333,21 +330,21 @@ the trim tool and simulates the tool's code.
      - Sigma
      - Worst seed
    * - before trim, code 32, 50 seeds
-     - -1.72
+     - -1.84
      - 3.32
-     - -9.68 (seed 42)
+     - -9.77 (seed 42)
    * - before trim, code 32, 30 seeds
-     - -1.00
+     - -1.13
      - 3.20
-     - +7.19 (seed 7)
+     - +7.06 (seed 7)
    * - after trim, 30 seeds
-     - +0.04
-     - 0.23
-     - +0.40 (seed 5)
+     - -0.02
+     - 0.20
+     - -0.39 (seed 27)
 
-The trim tool chose the same code as the transistor search on 29 of the 30
-seeds, and on seed 16 a code one away, which left 0.35 mV. The simulated Vref
-at the tool's code lay at most 0.40 mV from 600 mV (CI run of 448f57c). On 100 further
+The trim tool chose the same code as the transistor search on all 30 seeds. The
+simulated Vref at the tool's code lay at most 0.39 mV from 600 mV (sign-off run
+of commit cd98f0d). On 100 further
 seeds (70001 to 70100, ``make mismatch`` on commit 1010196, with only the core
 drawn) it again chose the search's code on every seed, with at most 0.38 mV left,
 and the trimmed Vref spanned 599.62 to 600.38 mV. That run was not repeated with
@@ -366,7 +363,7 @@ power-down, because the ladder carries no current. The pd bench holds PD through
 a 10 us supply ramp, takes the supply current as the mean of the settled
 transient over the 20 us before the release, then releases PD with a 1 ns edge
 through 1 kohm and measures the wake time to within 1% of the final Vref. The
-figures are those of the extracted macro (CI run of commit 448f57c).
+figures are those of the extracted macro (sign-off run of commit cd98f0d).
 
 .. list-table::
    :header-rows: 1
@@ -393,9 +390,9 @@ figures are those of the extracted macro (CI run of commit 448f57c).
      - 6.3
      - us
    * - Vref at the end of the wake run
-     - 601.13
-     - 598.31
-     - 595.84
+     - 601.00
+     - 598.18
+     - 595.71
      - mV
 
 The mode changes recover within the same time (pd_cases bench, extracted macro):
@@ -425,7 +422,7 @@ The mode changes recover within the same time (pd_cases bench, extracted macro):
      - 5.9
      - us
 
-Every run ends within 595.5 to 601.2 mV. A PD pulse as short as 200 ns is a full
+Every run ends within 595.4 to 601.0 mV. A PD pulse as short as 200 ns is a full
 power-down: the core's current stops, and the part restarts through its bias and
 start-up, so any PD pulse costs a wake time of about 4 to 10 us. A part held in
 power-down while the supply ramps draws its power-down current and starts only
@@ -440,7 +437,7 @@ Integration
 
 VREF is the unbuffered top of R3, with an output resistance of 161 kohm at tt,
 176 kohm at slow_cold and 147 kohm at fast_hot (psrr bench at 10 Hz, extracted
-macro, CI run of commit 448f57c). It may
+macro, sign-off run of commit cd98f0d). It may
 drive up to 5 pF and no DC load: 10 nA drawn from it moves Vref by 1.6 mV, more
 than the trimmed accuracy. The ADC reference input and the electrode bias must
 therefore be fed through a buffer outside the macro, whose input draws well
@@ -533,24 +530,24 @@ room trim's step, which the tool takes from the model at the chosen slope code:
      - Mean trim step (mV)
      - Largest trim step (mV)
    * - 0
-     - 0.769
-     - 0.771
+     - 0.766
+     - 0.768
    * - 16
-     - 0.787
-     - 0.790
+     - 0.784
+     - 0.786
    * - 31
-     - 0.806
-     - 0.808
+     - 0.802
+     - 0.805
 
 These steps are the model's at tt. Its parameters came from the model bench's
-block simulations on the schematic (with the first foot switches), and signoff's
+block simulations on the schematic (make nominal on commit cd98f0d), and signoff's
 extraction adds capacitance only, so they hold for the extracted leaves as well. TWO_TEMPERATURE_RESULTS
 
 Slope trim and two-temperature results
 --------------------------------------
 
 The slope bench reads Vref at trim code 32 at 0, 27 and 85 C for each of the 32
-slope codes (CI run of commit 448f57c, every leaf extracted):
+slope codes (sign-off run of commit cd98f0d, every leaf extracted):
 
 .. list-table::
    :header-rows: 1
@@ -562,9 +559,9 @@ slope codes (CI run of commit 448f57c, every leaf extracted):
      - fast_hot
      - Unit
    * - Slope step between neighbouring codes, least to largest (limit 3 to 6)
-     - 3.73 to 4.26
-     - 3.89 to 4.42
-     - 3.27 to 5.51
+     - 3.74 to 4.26
+     - 3.88 to 4.42
+     - 3.28 to 5.51
      - ppm/C
    * - Slope reach above and below code 16 (limit 60 each way)
      - 63.6 / 62.6
@@ -616,6 +613,12 @@ The limits after the second trim are 1.2 mV and 20 ppm/C. The third slow_cold
 seed did not finish in that run; in the CI run of commit 45d3033, with the
 start-up retries at 85 C tried in the other order, it trimmed to codes 37 and 18
 with 0.22 mV and 6.7 ppm/C. The README gives each part's codes.
+
+In the sign-off run of commit cd98f0d, with the ladder's unit at 3.135 um, every part
+met both limits after the second trim: at most 0.76 mV and 4.7 ppm/C for the ten
+tt seeds, 0.34 and 0.32 mV (5.1 and 4.5 ppm/C) for the nominal part at slow_cold
+and fast_hot, and at most 0.68 mV and 8.2 ppm/C for the three seeds at each of
+those corners. The columns before the second trim were not run again.
 
 Curves
 ------

@@ -363,8 +363,9 @@ Cases of the review of the third release's plan
      - lvs of signoff/knit_trim.toml, signoff/knit_slope.toml and
        signoff/knitbandgap_macro.toml; the locked trim rows at every corner
    * - S5
-     - ff, bcs, 1.32 V, 0 C: the largest room trim step is 0.8029 mV.
+     - ff, bcs, 1.32 V, 0 C: largest room trim step 0.8029 mV with a 3.15 um
+       unit.
      - misses a trim row
-     - None kept. Every ladder change tried either misses there or costs the
-       slope-code-0 span more than a tenth of its miss.
-     - row trim_step_fast_cold, listed open
+     - Unit shortened 0.44% to 3.135 um: 0.7993 mV there; every slope-16 trim
+       row holds at 14 crossings.
+     - row trim_step_fast_cold

@@ -578,8 +578,10 @@ its schematic (0.8029 mV unchanged):
    crossing and meets every trim row at 14 crossings of slope code 16 (largest
    step 0.7994 mV, smallest span 24.04 mV at ff, 1.08 V and 85 C). The span below
    code 32 at slope code 0 falls from 23.924, 23.783 and 23.919 to 23.816, 23.676
-   and 23.812 mV at tt, slow_cold and fast_hot, five to fourteen times the tenth
-   of that miss that a change may cost. With the 88 um LSB switch a unit of 3.145 um gives
+   and 23.812 mV at tt, slow_cold and fast_hot, and the step at slope code 31
+   falls. The change was first left out on reading the allowance, a tenth of a
+   listed miss's figure, as a tenth of its distance from the limit; 0.108 mV is
+   0.45% of that figure. With the 88 um LSB switch a unit of 3.145 um gives
    0.7998 mV, but 0.8005 mV with ss devices and bcs passives and 23.886 mV at
    slope code 0 at tt.
 3. A unit of 6 x 4.865 um (221.6 ohm at tt and 27 C, contacts 5.5% of it) with
@@ -600,6 +602,12 @@ gave 0.8007 mV at the crossing and 0.8003 mV with ss devices and bcs passives
 when simulated whole, and the span below code 32 at slope code 0 fell from 23.924
 and 23.919 to 23.901 and 23.891 mV at tt and fast_hot.
 
-No change to the ladder met the step at every cold, high-supply crossing without
-leaving a listed miss at the slope codes' ends more than a tenth worse. The
-circuit is unchanged, and the row stays open at 0.8029 mV.
+Fix: the unit of attempt 2, 4 x 3.135 um, carried through the ladder's netlist,
+the layout of knit_trim and the macro and the model's parameters (ru 221.64 to
+220.66 ohm at tt). With every leaf extracted (trim bench on the circuit of
+commit cd98f0d) the largest step at this crossing is 0.7993 mV and the mean
+0.7930 mV, and every trim row at slope code 16 holds at the 14 crossings: the
+largest step 0.7993 mV, the smallest span 24.04 mV at ff, bcs, 1.08 V and 85 C
+(Crossings of the ranges, "Trim ladder"). The listed span below code 32 at slope
+code 0 is 23.816, 23.676 and 23.811 mV at tt, slow_cold and fast_hot, and the
+listed step at slope code 31 0.8094, 0.8086 and 0.8121 mV.

@@ -51,7 +51,7 @@ LADDERS = {
 }
 SLOPE_CODES = range(2 ** LADDERS["r2"].bits)
 SLOPE_UNTRIMMED = 16
-# the trim ladder at code 32, about 36 units of 222 ohm, under the foot ladder in its block
+# the trim ladder at code 32, about 36 units of 221 ohm, under the foot ladder in its block
 # simulation: it sets only the foot switches' source voltage, so an estimate serves
 TRIM_LADDER_OHMS = 8.0e3
 

@@ -80,7 +80,7 @@ budgets of 10 and 200 nA.
 ## Results
 
 The figures below come from the sign-off run `signoff run signoff/knitbandgap.toml`
-in the CI run of commit 448f57c, at slope code 16. Every row simulates all nine leaves from their extracted
+of commit cd98f0d, at slope code 16. Every row simulates all nine leaves from their extracted
 layouts: knit_npn from the project's own extraction (signoff's, with self-heating
 off and the shorted dummies dropped) and the other seven from signoff's Magic
 extraction. A run's cells.spice holds the nine extracted subcircuits, no
@@ -89,12 +89,10 @@ joined by the schematic's wiring here, and the drawn macro, wires included, is
 simulated whole in its own configuration (see "The macro extracted whole" below).
 Corners are tt (1.2 V, 27 C), slow_cold (ss,
 1.08 V, 0 C, resistors, capacitors and bipolars wcs) and fast_hot (ff, 1.32 V,
-85 C, all bcs). In the CI run of commit 32f2adb every locked row is met and the
-four planted faults are caught. Three own rows miss and stand in signoff/pending,
+85 C, all bcs). In that run every locked row is met and the
+four planted faults are caught. Two own rows miss and stand in signoff/pending,
 so that run ends in SIGNOFF OPEN: the room trim's step and span at the slope
-codes' ends, and the largest trim step with fast devices at 1.32 V and 0 C (both
-below). The three rows at that crossing come from the run of commit 9eedcac, every
-leaf extracted, and the CI run of 32f2adb gives the same figures. The stretch row
+codes' ends (below). The stretch row
 on noise is missed and gates nothing. It stays in signoff/pending with the plan's
 amplifier gain budget, which make size holds. The first release's
 column gives the sign-off run of 4a4ee51, with only the npn array, the resistors
@@ -103,55 +101,57 @@ the same figures as minimum, typical and maximum.
 
 | Row | Limit | tt | slow_cold | fast_hot | Second release, run of 707a55c (tt / slow_cold / fast_hot) | Status |
 |---|---|---|---|---|---|---|
-| untrimmed Vref sigma, 50 seeds (mV) | at most 4 | 3.32 | | | 3.33 | met |
-| trim span below code 32 (mV) | at least 24 | 24.52 | 24.44 | 24.41 | 24.48 / 24.38 / 24.38 | met |
-| trim span above code 32 (mV) | at least 24 | 25.19 | 25.03 | 25.11 | 25.14 / 24.95 / 25.08 | met |
-| largest trim step (mV) | at most 0.8 | 0.793 | 0.791 | 0.795 | 0.792 / 0.789 / 0.794 | met |
-| smallest trim step (mV) | at least 0.01 | 0.717 | 0.667 | 0.734 | 0.716 / 0.665 / 0.733 | met |
-| largest trim step, ff and bcs at 1.32 V and 0 C (mV) | at most 0.8 | | | 0.8029 | | missed (own row, out of reach) |
-| trim span below and above code 32, ff and bcs at 1.32 V and 0 C (mV) | at least 24 | | | 24.74 and 25.44 | | met (own rows) |
-| smallest trim step, ff and bcs at 1.32 V and 0 C (mV) | at least 0.01 | | | 0.745 | | met (own row) |
+| untrimmed Vref sigma, 50 seeds (mV) | at most 4 | 3.32 |  |  | 3.33 | met |
+| trim span below code 32 (mV) | at least 24 | 24.41 | 24.33 | 24.30 | 24.48 / 24.38 / 24.38 | met |
+| trim span above code 32 (mV) | at least 24 | 25.07 | 24.91 | 24.99 | 25.14 / 24.95 / 25.08 | met |
+| largest trim step (mV) | at most 0.8 | 0.790 | 0.787 | 0.791 | 0.792 / 0.789 / 0.794 | met |
+| smallest trim step (mV) | at least 0.01 | 0.713 | 0.663 | 0.731 | 0.716 / 0.665 / 0.733 | met |
+| largest trim step, ff and bcs at 1.32 V and 0 C (mV) | at most 0.8 |  |  | 0.7993 |  | met (own row) |
+| trim span below and above code 32, ff and bcs at 1.32 V and 0 C (mV) | at least 24 |  |  | 24.63 and 25.33 |  | met (own rows) |
+| smallest trim step, ff and bcs at 1.32 V and 0 C (mV) | at least 0.01 |  |  | 0.742 |  | met (own row) |
 | lowest reachable Vref (mV) | at most 588 | 573.7 | 576.6 | 571.4 | 574.4 / 577.2 / 572.0 | met |
-| highest reachable Vref (mV) | at least 612 | 623.4 | 626.1 | 620.9 | 624.0 / 626.6 / 621.5 | met |
-| trimmed Vref, 30 seeds (mV) | 598.5 to 601.5 | 599.63 to 600.40 | | | 599.62 to 600.39 | met |
-| trimmed Vref, nominal (mV) | 598.5 to 601.5 | 599.75 (code 30) | | | 600.37 (code 30) | met |
+| highest reachable Vref (mV) | at least 612 | 623.2 | 625.8 | 620.7 | 624.0 / 626.6 / 621.5 | met |
+| trimmed Vref, 30 seeds (mV) | 598.5 to 601.5 | 599.61 to 600.33 |  |  | 599.62 to 600.39 | met |
+| trimmed Vref, nominal (mV) | 598.5 to 601.5 | 599.62 (code 30) |  |  | 600.37 (code 30) | met |
 | box temperature coefficient (ppm/C) | at most 50 | 13.7 | 2.2 | 21.9 | 13.3 / 2.0 / 21.8 | met |
 | supply rejection at 1 kHz (dB) | at least 45 | 60.7 | 55.8 | 60.1 | 58.3 / 57.3 / 57.6 | met |
-| supply rejection at 1 kHz, fast_hot at 1.08 V (dB) | at least 45 | | | 50.6 | 48.5 | met (own row) |
-| phase margin, 5 pF on VREF (deg) | at least 55 | 78.6 | 79.6 | 75.4 | 78.6 / 79.2 / 75.4 | met |
+| supply rejection at 1 kHz, fast_hot at 1.08 V (dB) | at least 45 |  |  | 50.6 | 48.5 | met (own row) |
+| phase margin, 5 pF on VREF (deg) | at least 55 | 78.5 | 80.0 | 75.4 | 78.6 / 79.2 / 75.4 | met |
 | start-up settling, worst of ramp and held start (us) | at most 50 | 12.59 | 16.66 | 10.94 | 12.59 / 16.65 / 10.95 | met |
 | bias start-up settling (us) | at most 50 | 10.21 | 10.21 | 10.19 | 10.21 / 10.21 / 10.19 | met |
-| Vref at the end of each start-up (mV) | 580 to 620 | 598.3 | 601.1 | 595.8 | 598.9 / 601.7 / 596.4 | met (own row) |
-| supply current (uA) | at most 24 | 18.64 | | | 18.64 | met |
-| envelope, 1.08 to 1.32 V, 0 to 85 C (mV) | at most 4 | 1.09 | 0.53 | 1.51 | 0.55 / 0.50 / 1.06 | met |
-| envelope, 10 seeds, each at its own trimmed code (mV) | at most 4 | 0.43 to 1.70 | | | 0.60 to 1.89 | met (own row) |
+| Vref at the end of each start-up (mV) | 580 to 620 | 598.2 | 601.0 | 595.7 | 598.9 / 601.7 / 596.4 | met (own row) |
+| supply current (uA) | at most 24 | 18.64 |  |  | 18.64 | met |
+| envelope, 1.08 to 1.32 V, 0 to 85 C (mV) | at most 4 | 1.22 | 0.41 | 1.65 | 0.55 / 0.50 / 1.06 | met |
+| envelope, 10 seeds, each at its own trimmed code (mV) | at most 4 | 0.50 to 1.82 |  |  | 0.60 to 1.89 | met (own row) |
 | supply current in power-down (nA) | at most 10 at tt, 200 at every corner | 4.63 | 0.42 | 118.1 | 4.63 / 0.42 / 118.1 | met (own rows) |
 | wake time from PD's falling edge (us) | at most 50 | 9.85 | 9.51 | 6.49 | 9.84 / 9.51 / 6.48 | met (own row) |
 | PD through the supply ramp, released 20 us after it (us) | at most 50 | 9.91 | 9.59 | 6.57 | 9.95 / 9.60 / 6.57 | met (own row) |
 | 200 ns PD pulse on a running part (us) | at most 50 | 4.86 | 5.82 | 4.60 | 4.85 / 5.87 / 4.66 | met (own row) |
-| PD held 1 ms at 1.08 V, then released (us) | at most 50 | 10.48 | 9.67 | 6.19 | 10.49 / 9.67 / 6.20 | met (own row) |
-| model against transistors, 84 points (mV) | at most 1 | 0.216 | 0.249 | 0.221 | 0.122 / 0.139 / 0.129 | met at tt, printed at the others (own stretch row) |
-| trim tool's code against the search's, 30 seeds (codes) | at most 1 | 0 on 29 seeds, 1 on seed 16 | | | 0 on 29 seeds, 1 on seed 4 | met (own row) |
-| abs(Vref - 600 mV) at the trim tool's code, 30 seeds (mV) | at most 1.5 | 0.395 | | | 0.401 | met (own row) |
-| worst-seed temperature coefficient, 30 seeds (ppm/C) | at most 80 (stretch) | 56.2 | | | 55.9 | met |
-| output noise, 10 Hz to 10 kHz (uVrms) | at most 50 (stretch) | 78.4 | 81.5 | 75.1 | 78.5 / 79.2 / 75.3 | missed |
+| PD held 1 ms at 1.08 V, then released (us) | at most 50 | 10.47 | 9.67 | 6.19 | 10.49 / 9.67 / 6.20 | met (own row) |
+| model against transistors, 84 points (mV) | at most 1 | 0.216 | 0.249 | 0.220 | 0.122 / 0.139 / 0.129 | met at tt, printed at the others (own stretch row) |
+| trim tool's code against the search's, 30 seeds (codes) | at most 1 | 0 on 30 seeds |  |  | 0 on 29 seeds, 1 on seed 4 | met (own row) |
+| abs(Vref - 600 mV) at the trim tool's code, 30 seeds (mV) | at most 1.5 | 0.391 |  |  | 0.401 | met (own row) |
+| worst-seed temperature coefficient, 30 seeds (ppm/C) | at most 80 (stretch) | 56.2 |  |  | 55.9 | met |
+| output noise, 10 Hz to 10 kHz (uVrms) | at most 50 (stretch) | 78.4 | 81.6 | 75.1 | 78.5 / 79.2 / 75.3 | missed |
 
-The slope trim moved the figures at slope code 16 little. R3 gave one unit to the
-foot ladder, whose 3.8 kohm at code 16 stands in series with it, so Vref at code
-32 lies 0.63 mV lower at tt (598.24 against 598.87 mV), and the trim steps and
-spans are unchanged to 0.06 mV. Supply rejection rose by up to 2.5 dB and the
-envelope at tt and fast_hot grew by about 0.5 mV, mostly because the nominal
-trimmed code sits 0.25 mV below 600 mV at 27 C where it sat 0.37 mV above.
+Against the second release, the slope trim and the shorter ladder unit moved the
+figures at slope code 16 little. R3 gave one unit to the foot ladder, whose 3.8
+kohm at code 16 stands in series with it, and the ladder's unit is 0.44% shorter,
+so Vref at code 32 lies 0.75 mV lower at tt (598.12 against 598.87 mV), and the
+trim steps and spans are at most 0.3% smaller. Supply rejection rose by up to
+2.5 dB and the envelope at tt and fast_hot grew by about 0.6 mV, mostly because
+the nominal trimmed code sits 0.38 mV below 600 mV at 27 C where it sat 0.37 mV
+above.
 
 ### Slope trim
 
 The slope bench reads Vref at trim code 32 at 0, 27 and 85 C for each of the 32
 slope codes, and the box slope of each code is Vref at 85 C less Vref at 0 C over
-Vref at 27 C and 85 K (CI run of 448f57c, every leaf extracted):
+Vref at 27 C and 85 K (sign-off run of cd98f0d, every leaf extracted):
 
 | Row | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| slope step between neighbouring codes, smallest (ppm/C) | at least 3 | 3.89 | 3.73 | 3.27 |
+| slope step between neighbouring codes, smallest (ppm/C) | at least 3 | 3.88 | 3.74 | 3.28 |
 | slope step between neighbouring codes, largest (ppm/C) | at most 6 | 4.42 | 4.26 | 5.51 |
 | slope reach above code 16 (ppm/C) | at least 60 | 64.9 | 63.6 | 65.5 |
 | slope reach below code 16 (ppm/C) | at least 60 | 63.5 | 62.6 | 62.8 |
@@ -160,29 +160,23 @@ Vref at 27 C and 85 K (CI run of 448f57c, every leaf extracted):
 
 Every slope step falls as the code rises. The room trim's rows are judged at
 slope code 16. At slope codes 0 and 31 the core's current moves by about 2%, and
-so does the room step: the trim span below code 32 at slope code 0 is 23.92,
-23.78 and 23.92 mV and the largest step at slope code 31 is 0.813, 0.812 and
-0.816 mV at tt, slow_cold and fast_hot, against 24 and 0.8 mV. Both stand in
-signoff/pending. The span above code 32 at slope code 0 (24.35 mV at the least)
-and the span below at slope code 31 (25.05 mV) meet their limits. The trim tool
+so does the room step: the trim span below code 32 at slope code 0 is 23.82,
+23.68 and 23.81 mV and the largest step at slope code 31 is 0.809, 0.809 and
+0.812 mV at tt, slow_cold and fast_hot, against 24 and 0.8 mV. Both stand in
+signoff/pending. The span above code 32 at slope code 0 (24.24 mV at the least)
+and the span below at slope code 31 (24.93 mV) meet their limits. The trim tool
 takes the room step at its slope code from the model, so a part is trimmed with
 the step that it has.
 
-The largest trim step fails 0.8 mV with fast devices at 1.32 V and 0 C. With ff
-devices, passives and bipolars bcs, 1.32 V and 0 C it is 0.8029 mV (code 62 to
-63), the mean step is 0.7965 mV, and the spans below and above code 32 are 24.74
-and 25.44 mV (trim bench at slope code 16, every leaf extracted, run of commit
-9eedcac). A closed switch keeps the least of its segment there, the unit stands
-largest against R3 with bcs passives, and the gate current of the closed upper
-switches crosses the LSB unit. The same bench gives 0.8016 mV with ff devices
-and wcs passives and 0.8002 mV with ss devices and bcs passives at 1.32 V and
-0 C (Crossings of the ranges, "Trim ladder"). The row trim_step_fast_cold
-stands in signoff/pending. On a scratch copy (every leaf extracted but the
-ladder, simulated from its schematic), a unit 0.44% shorter met every trim row at
-slope code 16 (0.7994 mV here) but lowered the already missed span at slope code
-0 by 0.11 mV, and no change of switch widths or unit shape met the step at every
-such crossing without a like cost, so the circuit is unchanged (Design failures, "Room trim step above 0.8 mV
-with fast devices at 1.32 V and 0 C").
+With ff devices, passives and bipolars bcs, 1.32 V and 0 C, where a closed
+switch keeps the least of its segment and the unit stands largest against R3,
+the largest trim step is 0.7993 mV (code 62 to 63), the mean step 0.7930 mV,
+and the spans below and above code 32 are 24.63 and 25.33 mV (rows
+trim_*_fast_cold, trim bench at slope code 16, every leaf extracted, sign-off run of cd98f0d).
+The ladder's unit is 3.135 um long for this crossing. Every trim row at slope
+code 16 holds at the 14 crossings of the ranges, with the largest step 0.7993 mV
+and the smallest span 24.04 mV at ff, bcs, 1.08 V and 85 C (Crossings of the
+ranges, "Trim ladder").
 
 ### Two-temperature trim
 
@@ -222,6 +216,12 @@ now tried first (doc/failures.rst). Its row comes from the CI run of 45d3033, wh
 no longer simulates the part before the second trim; there every part again met
 both limits, with at most 0.80 mV and 8.0 ppm/C (box TC from six temperatures).
 
+In the sign-off run of cd98f0d, with the ladder's unit at 3.135 um, every part
+met both limits after the second trim: at most 0.76 mV and 4.7 ppm/C for the ten
+tt seeds, 0.34 and 0.32 mV (5.1 and 4.5 ppm/C) for the nominal part at slow_cold
+and fast_hot, and at most 0.68 mV and 8.2 ppm/C for the three seeds at each of
+those corners. The columns before the second trim were not run again.
+
 Every operating point is the end of a simulated start-up from a 10 us supply
 ramp (ngspice's transient operating point, gear integration, reltol 1e-4, and
 1e-6 in the psrr, loop and noise benches), so sign-off notes that the operating
@@ -249,10 +249,10 @@ CI's set, `make mismatch`) and doc/crossings.rst (the crossings of the ranges,
 
 ### The macro extracted whole
 
-The macro's own configuration (`signoff run signoff/knitbandgap_macro.toml`, CI run
-of commit 448f57c, SIGNOFF PASS) passes the kit's DRC, signoff's LVS of the drawn
+The macro's own configuration (`signoff run signoff/knitbandgap_macro.toml`, sign-off
+run of commit cd98f0d, SIGNOFF PASS) passes the kit's DRC, signoff's LVS of the drawn
 macro against spice/knitbandgap.spice and every leaf, extraction, the LEF check,
-the project's rule script and rescheck of all 353 rppd units (382 drawn, 29 of
+the project's rule script and rescheck of all 347 rppd units (382 drawn, 35 of
 them shorted dummies). Its rows simulate the flat extraction of the whole macro,
 wires and rails included, with selft=0 on all 432 npn13G2 units (written by
 layout/npn_selft.py from signoff's extraction), at trim code 32 and slope code 16.
@@ -262,19 +262,19 @@ schematic's wiring, and the rows that the wiring can move are run again here.
 
 | Row | Limit | tt | slow_cold | fast_hot | Leaves joined by the schematic (tt / slow_cold / fast_hot) |
 |---|---|---|---|---|---|
-| phase margin, 5 pF on VREF (deg) | at least 55 | 77.8 | 80.6 | 78.0 | 78.6 / 79.6 / 75.4 |
+| phase margin, 5 pF on VREF (deg) | at least 55 | 77.8 | 80.6 | 78.0 | 78.5 / 80.0 / 75.4 |
 | supply rejection at 1 kHz (dB) | at least 45 | 61.6 | 56.1 | 59.2 | 60.7 / 55.8 / 60.1 |
 | start-up settling, worst of ramp and held start (us) | at most 50 | 12.57 | 16.74 | 10.80 | 12.59 / 16.66 / 10.94 |
 | bias start-up settling (us) | at most 50 | 10.23 | 10.24 | 10.21 | 10.21 / 10.21 / 10.19 |
-| Vref at the end of each start-up (mV) | 580 to 620 | 598.3 | 601.1 | 595.8 | 598.3 / 601.1 / 595.8 |
+| Vref at the end of each start-up (mV) | 580 to 620 | 598.2 | 601.0 | 595.6 to 595.7 | 598.2 / 601.0 / 595.7 |
 | supply current (uA) | at most 24 | 18.64 | | | 18.64 |
 | supply current in power-down (nA) | at most 10 at tt, 200 at every corner | 4.62 | 0.32 | 118.1 | 4.63 / 0.42 / 118.1 |
 | wake time from PD's falling edge (us) | at most 50 | 8.38 | 9.52 | 6.25 | 9.85 / 9.51 / 6.49 |
 | PD through the supply ramp, released 20 us after it (us) | at most 50 | 8.45 | 9.59 | 6.32 | 9.91 / 9.59 / 6.57 |
 | 200 ns PD pulse on a running part (us) | at most 50 | 4.89 | 5.98 | 4.45 | 4.86 / 5.82 / 4.60 |
-| PD held 1 ms at 1.08 V, then released (us) | at most 50 | 9.14 | 9.64 | 5.89 | 10.48 / 9.67 / 6.19 |
-| Vref at the end of each mode change (mV) | 580 to 620 | 598.3 | 601.1 | 595.5 to 595.8 | 598.3 / 601.1 / 595.5 to 595.8 |
-| trimmed Vref, nominal (mV) | 598.5 to 601.5 | 599.75 (code 30) | | | 599.75 (code 30) |
+| PD held 1 ms at 1.08 V, then released (us) | at most 50 | 9.14 | 9.64 | 5.88 | 10.47 / 9.67 / 6.19 |
+| Vref at the end of each mode change (mV) | 580 to 620 | 598.2 | 601.0 | 595.4 to 595.7 | 598.2 / 601.0 / 595.4 to 595.7 |
+| trimmed Vref, nominal (mV) | 598.5 to 601.5 | 599.62 (code 30) | | | 599.62 (code 30) |
 
 The loop bench of the macro (knitbandgap.macro_loop) cuts the flat netlist at the
 amplifier's output: the 21 devices that touch VG and also DP or a net inside
@@ -305,13 +305,13 @@ units also run rescheck. The PNGs are made from the GDS by layout/picture.py.
 | knit_amp | 9,506 (77.6 x 122.5 um) | 303 | the load mirror's share of the input offset, sigma of 30 seeds: 0.148 mV (at most 0.213); rescheck of Rz: 0 mismatched, 0 unpaired | 8.6 |
 | knit_bias | 3,838 (75.4 x 50.9 um) | 208 | bias current 0.517 uA at tt (0.45 to 0.55), 0.402 and 0.731 uA at slow_cold and fast_hot (within 5% of the schematic); supply current in power-down 12.3 nA at fast_hot (at most 50); rescheck of RB: 0 mismatched, 0 unpaired | 9.2 |
 | knit_startup | 1,163 (52.4 x 22.2 um) | 86 | detector flip point VB - VQ2: 23.9, 24.5 and 27.3 mV (13.6 to 35.3) | 7.8 |
-| knit_trim | 5,766 (184.8 x 31.2 um) | 322 | largest step against the mean, every code: 1.0068, 1.0085 and 1.0115 (at most 1.033); rescheck: 0 mismatched, 0 unpaired of 68 units | 12.95 |
+| knit_trim | 5,760 (184.8 x 31.2 um) | 322 | largest step against the mean, every code: 1.0071, 1.0067 and 1.0124 (at most 1.033); rescheck: 0 mismatched, 0 unpaired of 68 units | 12.94 |
 | knit_slope | 7,813 (205.0 x 38.1 um) | 432 | R2a's ladder against R2b's at every code: at most 0.0018, 0.0020 and 0.0038% apart (at most 0.1); largest step against the mean, R2 ladder 1.0042, 1.0063 and 1.0071, foot ladder 1.0052, 1.0087 and 1.0071 (at most 1.2); rescheck: 0 mismatched, 0 unpaired of 93 units | 16.69 |
 
-The leaves cover 92,032 um2 in all. Each passes DRC, LVS and extraction with no
+The leaves cover 92,027 um2 in all. Each passes DRC, LVS and extraction with no
 wide-metal spacing violation (`signoff run signoff/CELL.toml` on commit 6ba4601
-for the six leaves that the slope trim left alone, and in the CI run of 448f57c
-for knit_res and knit_slope, SIGNOFF PASS for all nine), and the rows in the
+for the six leaves that the slope trim left alone, in the CI run of 448f57c
+for knit_res and knit_slope, and on commit cd98f0d for knit_trim, SIGNOFF PASS for all nine), and the rows in the
 table are those runs' figures on the extracted leaf. A row held to the kit's own mismatch figure catches a gross
 slip only: the amplifier's load-offset row still passed with the load mirror at
 half its area on a scratch copy (0.208 against 0.213 mV), and no mismatch row sees
@@ -401,9 +401,9 @@ edge; both reach the left and right edges, and a Metal5 VSS trunk and two Metal4
 straps over a substrate ring join VSS around the macro. knit_mirror's substrate
 ring is tied through the substrate to the macro's ring.
 
-The outline is 384 x 426.8 um (163,891 um2, of which the leaves fill 92,032 um2).
-Signoff's extraction gives 5,489 fF of wiring capacitance for the whole macro,
-of which about 500 fF is the wiring between the leaves (CI run of 448f57c). The
+The outline is 384 x 426.8 um (163,891 um2, of which the leaves fill 92,027 um2).
+Signoff's extraction gives 5,488 fF of wiring capacitance for the whole macro,
+of which about 500 fF is the wiring between the leaves (sign-off run of cd98f0d). The
 farthest N+ area lies 16.69 um from its substrate tie, and no wide-metal spacing
 is violated.
 
