@@ -645,8 +645,11 @@ Output noise density at tt, code 32 (noise bench):
 
 The curves are made by ``make plots`` from fresh runs with every leaf extracted on
 commit 6ba4601, before the slope trim joined the macro. Since then R3 stands on
-the foot ladder with one unit less, and Vref at code 32 lies 0.6 mV lower at tt,
-so the curves were not run again for this edition.
+the foot ladder with one unit less and the trim ladder's unit is 0.44% shorter, so
+Vref at code 32 lies about 0.7 mV lower at tt and the trim steps are 0.3% smaller. The
+curves were not run again: on commit 10c26ab ``make plots`` stopped at its trim
+run, where ``signoff sim`` exits with 1 because the listed rows at the slope
+codes' ends miss.
 
 Verilog-A model
 ---------------
